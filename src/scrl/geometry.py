@@ -2,9 +2,21 @@
 
 from __future__ import annotations
 
+import math
+
 import gdsfactory as gf
 
 from scrl.template import snap
+
+GRID = 0.005
+
+
+def snap_down(value: float, grid: float = GRID) -> float:
+    return round(math.floor(value / grid + 1e-6) * grid, 6)
+
+
+def snap_up(value: float, grid: float = GRID) -> float:
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
 def rect(component: gf.Component, layer, x0: float, y0: float, x1: float, y1: float) -> None:
@@ -24,6 +36,30 @@ def contact_count(span: float, size: float, space: float, enclosure: float) -> i
 
 
 def contact_positions(centre: float, count: int, size: float, space: float) -> list[float]:
+    """Cut centres at the exact pitch, the first one snapped down to the grid.
+
+    Snapping each cut on its own can close up a space by 5 nm where the centre falls on a
+    2.5 nm point, so only the first cut is snapped.
+    """
     pitch = size + space
-    first = centre - (count - 1) * pitch / 2
+    first = snap_down(centre - (count - 1) * pitch / 2)
     return [snap(first + index * pitch) for index in range(count)]
+
+
+def contact_row(low: float, high: float, size: float, space: float, enclosure: float) -> list[float]:
+    """Centres of the most cuts that keep the enclosure at both ends of low to high once placed."""
+    for count in range(contact_count(high - low, size, space, enclosure), 0, -1):
+        positions = contact_positions((low + high) / 2, count, size, space)
+        bottom = positions[0] - size / 2 - enclosure
+        top = positions[-1] + size / 2 + enclosure
+        if bottom >= low - 1e-9 and top <= high + 1e-9:
+            return positions
+    return []
+
+
+def strip_ends(positions: list[float], size: float, enclosure: float, least: float) -> tuple[float, float]:
+    """Ends of a strip over a row of cuts that encloses the end cuts and is at least least long."""
+    low = positions[0] - size / 2 - enclosure
+    high = positions[-1] + size / 2 + enclosure
+    grow = snap_up(max(0.0, least - (high - low)) / 2)
+    return snap(low - grow), snap(high + grow)

@@ -52,7 +52,8 @@ def inverter(name: str, wn: float, wp: float, l: float) -> gf.Component:
 
     # GATE AND INPUT PIN
     gate_y = row.met1_track(row["pins"]["gate_track"])
-    rect(c, LAYER.POLY, gate_x - l / 2, n_bottom + wn, gate_x + l / 2, p_top - wp)
+    gate_left = x0 + n_device.info["gates"][0]
+    rect(c, LAYER.POLY, gate_left, n_bottom + wn, gate_left + l, p_top - wp)
     contact = c.add_ref(via_stack(bottom="poly", top="li1"))
     contact.dmove((gate_x, gate_y))
     pad = contact.dbbox(LAYER.LI1)

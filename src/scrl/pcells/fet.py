@@ -5,7 +5,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from scrl import template
-from scrl.geometry import contact_count, contact_positions, rect
+from scrl.geometry import contact_positions, contact_row, rect, snap_down, strip_ends
 from scrl.layers import LAYER
 from scrl.template import snap
 
@@ -35,7 +35,7 @@ def fet(kind: str = "nfet_g5v0d10v5", w: float = 0.75, l: float = 0.5, nf: int =
 
     The diffusion starts at x = 0 and y = 0. Source and drain strips alternate from the left,
     each with a column of licons and an li1 strip; ports sd0..sdN sit on the li1 strips and
-    g0..gN-1 on the gate centres. contacts sets the licons per strip (default: as many as fit).
+    g0..gN-1 on the gates. contacts sets the licons per strip (default: as many as fit).
     implants draws the implant, thick-oxide, tip-implant and well layers around the device for
     use outside a row cell, where the row's bands are absent.
     """
@@ -47,35 +47,47 @@ def fet(kind: str = "nfet_g5v0d10v5", w: float = 0.75, l: float = 0.5, nf: int =
     inner = 2 * rules["licon_gate_space"] + licon
     length = snap(2 * outer + nf * l + (nf - 1) * inner)
 
-    fit = contact_count(w, licon, rules["licon_space"], rules["licon_diff_enclosure"])
+    space = rules["licon_space"]
+    fit = len(contact_row(0.0, w, licon, space, rules["licon_diff_enclosure"]))
     if contacts is None:
         contacts = fit
     if contacts < 1 or contacts > fit:
         raise ValueError(f"fet {kind}: {contacts} contacts per strip don't fit in W {w} um (at most {fit})")
 
+    # An odd multiple of 5 nm puts W/2 on a 2.5 nm point. The licons, li1 strips and ports all
+    # take the one centre snapped down to the grid, so they agree on which way it went.
+    middle = snap_down(w / 2)
+    rows = contact_positions(w / 2, contacts, licon, space)
+    # A strip of exactly the least li1 area is clean, because li.6 flags only smaller ones.
+    least = rules["li_area"] / rules["li_width"]
+    li_bottom, li_top = strip_ends(rows, licon, rules["li_licon_enclosure_end"], least)
+
     # DIFFUSION AND GATES
     rect(c, LAYER.DIFF, 0, 0, length, w)
     gates = [snap(outer + index * (l + inner)) for index in range(nf)]
+
+    # kfactory takes only an even port width in nm, so the gate port is L rounded down to 10 nm
+    # and starts at the gate's left edge.
+    port_width = snap_down(l, 0.01)
     for index, x in enumerate(gates):
         rect(c, LAYER.POLY, x, -rules["poly_extension"], x + l, w + rules["poly_extension"])
-        c.add_port(f"g{index}", center=(snap(x + l / 2), snap(w / 2)), width=l, orientation=90,
+        c.add_port(f"g{index}", center=(snap(x + port_width / 2), middle), width=port_width, orientation=90,
                    layer=LAYER.POLY, port_type="electrical")
 
     # SOURCE AND DRAIN STRIPS
     strips = [snap(outer - rules["licon_gate_space"] - licon / 2)]
     strips += [snap(x + l + rules["licon_gate_space"] + licon / 2) for x in gates]
-    li_length = max((contacts - 1) * (licon + rules["licon_space"]) + licon + 2 * rules["li_licon_enclosure_end"],
-                    rules["li_area"] / rules["li_width"] + 0.005)
     for index, x in enumerate(strips):
-        for y in contact_positions(w / 2, contacts, licon, rules["licon_space"]):
+        for y in rows:
             rect(c, LAYER.LICON1, x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2)
-        rect(c, LAYER.LI1, x - licon / 2, w / 2 - li_length / 2, x + licon / 2, w / 2 + li_length / 2)
-        c.add_port(f"sd{index}", center=(x, snap(w / 2)), width=licon, orientation=90,
+        rect(c, LAYER.LI1, x - licon / 2, li_bottom, x + licon / 2, li_top)
+        c.add_port(f"sd{index}", center=(x, middle), width=licon, orientation=90,
                    layer=LAYER.LI1, port_type="electrical")
 
     if implants:
         _surround(c, kind, length, w)
     c.info["length"] = length
+    c.info["gates"] = gates
     c.info["kind"] = kind
     return c
 

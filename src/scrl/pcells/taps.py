@@ -5,9 +5,8 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from scrl import template
-from scrl.geometry import contact_count, contact_positions, rect
+from scrl.geometry import contact_row, rect, snap_down, strip_ends
 from scrl.layers import LAYER
-from scrl.template import snap
 
 KINDS = ("ntap", "ptap")
 
@@ -22,29 +21,36 @@ def _check(kind: str, **sizes: float) -> None:
 
 
 def _contact_row(c: gf.Component, x0: float, y0: float, x1: float, y1: float) -> int:
-    """Licons along the longer side of a tap rectangle, with an li1 strip over them."""
+    """Licons along the longer side of a tap rectangle, with an li1 strip over them.
+
+    Returns the licon count. Where no licon fits with its enclosures, nothing is drawn and the
+    count is 0.
+    """
     rules = template.get().rules
     licon = rules["licon_size"]
     horizontal = (x1 - x0) >= (y1 - y0)
-    along = (x1 - x0) if horizontal else (y1 - y0)
-    across = (y1 - y0) if horizontal else (x1 - x0)
-    if across < licon + 2 * rules["licon_diff_enclosure"] - 1e-9:
-        raise ValueError(f"tap: {across:.3f} um is too narrow for a licon")
-    count = contact_count(along, licon, rules["licon_space"], rules["licon_tap_enclosure_end"])
-    if count < 1:
-        raise ValueError(f"tap: {along:.3f} um is too short for a licon with its end enclosure")
-    centre = ((x0 + x1) / 2, (y0 + y1) / 2)
-    positions = contact_positions(centre[0] if horizontal else centre[1], count, licon, rules["licon_space"])
+    along = (x0, x1) if horizontal else (y0, y1)
+    across = (y0, y1) if horizontal else (x0, x1)
+    middle = _middle(*across)
+    if min(middle - across[0], across[1] - middle) < licon / 2 + rules["licon_diff_enclosure"] - 1e-9:
+        return 0
+    positions = contact_row(*along, licon, rules["licon_space"], rules["licon_tap_enclosure_end"])
+    if not positions:
+        return 0
     for position in positions:
-        x, y = (position, centre[1]) if horizontal else (centre[0], position)
+        x, y = (position, middle) if horizontal else (middle, position)
         rect(c, LAYER.LICON1, x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2)
-    reach = (count - 1) * (licon + rules["licon_space"]) / 2 + licon / 2 + rules["li_licon_enclosure_end"]
-    reach = max(reach, rules["li_area"] / licon / 2 + 0.005)
+    low, high = strip_ends(positions, licon, rules["li_licon_enclosure_end"], rules["li_area"] / licon)
     if horizontal:
-        rect(c, LAYER.LI1, centre[0] - reach, centre[1] - licon / 2, centre[0] + reach, centre[1] + licon / 2)
+        rect(c, LAYER.LI1, low, middle - licon / 2, high, middle + licon / 2)
     else:
-        rect(c, LAYER.LI1, centre[0] - licon / 2, centre[1] - reach, centre[0] + licon / 2, centre[1] + reach)
-    return count
+        rect(c, LAYER.LI1, middle - licon / 2, low, middle + licon / 2, high)
+    return len(positions)
+
+
+def _middle(low: float, high: float) -> float:
+    """Centre line of a licon row; the licons, the li1 strips and the ports all take this one."""
+    return snap_down((low + high) / 2)
 
 
 def _surround(c: gf.Component, kind: str, x0: float, y0: float, x1: float, y1: float) -> None:
@@ -65,12 +71,18 @@ def tap(kind: str = "ptap", width: float = 0.78, height: float = 0.27, implants:
     implants draws the implant, well and thick-oxide layers for use outside a row cell.
     """
     _check(kind, width=width, height=height)
+    rules = template.get().rules
     c = gf.Component()
     rect(c, LAYER.TAP, 0, 0, width, height)
     count = _contact_row(c, 0, 0, width, height)
+    if count == 0:
+        sides = sorted([("width", width), ("height", height)], key=lambda side: side[1])
+        narrow = sides[0][1] < rules["licon_size"] + 2 * rules["licon_diff_enclosure"] - 1e-9
+        name, value = sides[0] if narrow else sides[1]
+        raise ValueError(f"{kind}: {name} {value} um leaves no room for a licon with its tap enclosure")
     if implants:
         _surround(c, kind, 0, 0, width, height)
-    c.add_port("tap", center=(snap(width / 2), snap(height / 2)), width=template.get().rules["licon_size"],
+    c.add_port("tap", center=(_middle(0, width), _middle(0, height)), width=rules["licon_size"],
                orientation=90, layer=LAYER.LI1, port_type="electrical")
     c.info["contacts"] = count
     return c
@@ -81,7 +93,8 @@ def guard_ring(kind: str = "ptap", inner_width: float = 2.0, inner_height: float
                ring_width: float | None = None, implants: bool = True) -> gf.Component:
     """Tap ring around an inner rectangle of inner_width by inner_height um at the origin.
 
-    Each side carries its own row of licons and li1 strip; the li1 strips meet at the corners.
+    Each side carries its own row of licons where one fits. The li1 strips of the four sides
+    meet at the corners.
     """
     rules = template.get().rules
     ring = ring_width if ring_width is not None else rules["guard_ring_width"]
@@ -103,17 +116,20 @@ def guard_ring(kind: str = "ptap", inner_width: float = 2.0, inner_height: float
         contacts += _contact_row(c, x0, y0, x1, y1)
     for x0, y0, x1, y1 in sides[2:]:
         contacts += _contact_row(c, x0, y0 + ring, x1, y1 - ring) if inner_height > 2 * ring else 0
-    li = rules["licon_size"]
-    middle = ring / 2
-    rect(c, LAYER.LI1, -middle - li / 2, -middle - li / 2, -middle + li / 2, inner_height + middle + li / 2)
-    rect(c, LAYER.LI1, inner_width + middle - li / 2, -middle - li / 2, inner_width + middle + li / 2,
-         inner_height + middle + li / 2)
-    rect(c, LAYER.LI1, -middle - li / 2, -middle - li / 2, inner_width + middle + li / 2, -middle + li / 2)
-    rect(c, LAYER.LI1, -middle - li / 2, inner_height + middle - li / 2, inner_width + middle + li / 2,
-         inner_height + middle + li / 2)
+
+    # LI1 RING
+    # Each strip runs on the centre line of its side's licons
+    li = rules["licon_size"] / 2
+    left, right = _middle(-ring, 0.0), _middle(inner_width, inner_width + ring)
+    bottom, top = _middle(-ring, 0.0), _middle(inner_height, inner_height + ring)
+    for x in (left, right):
+        rect(c, LAYER.LI1, x - li, bottom - li, x + li, top + li)
+    for y in (bottom, top):
+        rect(c, LAYER.LI1, left - li, y - li, right + li, y + li)
+
     if implants:
         _surround(c, kind, *outer)
-    c.add_port("ring", center=(snap(inner_width / 2), snap(-middle)), width=li, orientation=270,
+    c.add_port("ring", center=(_middle(0.0, inner_width), bottom), width=rules["licon_size"], orientation=270,
                layer=LAYER.LI1, port_type="electrical")
     c.info["contacts"] = contacts
     return c

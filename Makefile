@@ -7,9 +7,9 @@ CONFIG := signoff/scrl.toml
 # gdsfactory imports matplotlib, whose font cache would otherwise go to HOME
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv cells lef views test check sizing clean
+.PHONY: all venv cells lef views invariants test check sizing clean
 
-all: views
+all: views invariants
 
 # SET-UP
 $(VENV)/installed: pyproject.toml constraints.txt
@@ -29,6 +29,10 @@ lef: cells
 views: lef
 	cp build/lef/*.lef lef/
 
+# The template's invariants on every generated cell, read back from its GDS and LEF
+invariants: lef
+	$(PY) -m scrl check --gds build/gds --lef build/lef
+
 # MODELS
 # ngspice can't expand PDK_ROOT in a deck, so each corner's .lib line is written here.
 build/models/%.spice:
@@ -47,7 +51,7 @@ test: venv
 
 check: venv
 	rm -rf build/gds build/lef
-	$(MAKE) test lef
+	$(MAKE) test invariants
 	$(SIGNOFF) run $(CONFIG)
 
 # SIZING

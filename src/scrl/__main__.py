@@ -1,0 +1,5 @@
+import sys
+
+from scrl.cli import main
+
+sys.exit(main())

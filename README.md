@@ -25,20 +25,43 @@ make          # sets up .venv and builds the layouts and LEF views
 make check    # tests, a rebuild of every view from source, and signoff run signoff/scrl.toml
 ```
 
-`make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, and copies the LEF views to `lef/`. `make sizing` extracts scrl_inv_1 and prints its rise and fall delay into 10 fF at tt 27 C.
+`make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, copies the LEF views to `lef/` and runs `scrl check` on every cell. `make sizing` extracts scrl_inv_1 and prints its rise and fall delay into 10 fF at tt 27 C.
+
+## Cell invariants
+
+`scrl check` (run by `make invariants`, which `make` and `make check` call) reads each generated GDS and LEF back and checks the row template's invariants. A failure names the cell, the rule and the place in um, and the command exits 1. A missing or unreadable GDS or LEF stops it with exit 2.
+
+| rule | what must hold |
+|---|---|
+| grid | boundary at the origin, 4.07 um high and a whole number of 0.48 um sites wide; every vertex on the 5 nm grid |
+| devices | every gate (poly over diffusion) is a thick-oxide rectangle under hvi with a source and a drain, L at least 0.5 um and W at least 0.42 um |
+| pins | each li1 signal pin holds an mcon on a crossing of an li1 track and a met1 track; VNW and VSUB are the full-width met1 rails, PC_P and PC_N the full-width met2 clock tracks, and no power clock is on met1 |
+| lef | the LEF size and every pin's rectangles equal the layout's boundary and pin shapes |
+| clocks | traced through licon, li1, mcon and vias: every pfet reaches PC_P and every nfet PC_N through devices of its own kind, no source or drain reaches an edge rail, and no clock is joined to a rail or to the other clock |
+| hvntm | hvntm encloses thick-oxide n+ diffusion by 0.185 um, with a band that reaches a side edge taken to continue into the neighbour |
+
+The hvntm rule is checked here because neither DRC deck checks it. The other rules overlap signoff's drc, lvs and lef checks in part, and are kept because the template states them as invariants of every cell.
 
 ## Sign-off
 
-The library is judged by `signoff`, the machine's sign-off command, configured in `signoff/scrl.toml`. The specification's corners and limits are in `signoff/scrl.limits.toml`, which is locked, and open items are in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and that is the expected verdict until the list is empty.
+The library is judged by `signoff`, the machine's sign-off command, which the project needs installed. It is configured in `signoff/scrl.toml`, which also lists the planted faults (patches under `tests/faults/`) that signoff applies to a copy of the project and that must each fail a check. The specification's corners and limits are in `signoff/scrl.limits.toml`, which is locked, and open items are in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and that is the expected verdict until the list is empty.
+
+| planted fault | patch | must fail |
+|---|---|---|
+| PC_N via stack of scrl_inv_1 removed | `clock_via_stack_removed.patch` | lvs |
+| first nfet finger drawn at L 0.495 um | `finger_under_min_length.patch` | drc (Magic's poly.13), and `scrl check` |
+| scrl_inv_1 asks the FET PCell for L 0.495 um | `inv_asks_short_length.patch` | the PCell's refusal, printed by `make invariants` |
+| pfet source of scrl_inv_1 tied to the VNW rail | `pc_p_on_edge_rail.patch` | lvs, and `scrl check` |
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `template/row.toml` | the row template: height, site, tracks, rails, clock tracks, bands and the kit rules the generators use |
-| `src/scrl/` | layer map and cross-sections, PCells, cell generators and the LEF writer |
+| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer and `scrl check` |
 | `cells/` | CDL schematics and Verilog models, written from each cell's function |
 | `lef/` | generated LEF, committed |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest; `tests/cases/` our own test inputs, `tests/faults/` planted patches |
 | `doc/` | cell notes, design review and CI budget |

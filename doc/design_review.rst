@@ -33,7 +33,7 @@ simulation.
        and the cell declares ``legal = "(A ^ A_N) & (B ^ B_N)"``.
      - Recovery bench printing the null residual of Y and Y_N for each legal
        input vector, held to ``null_residual`` at every corner. Not built yet
-       (pending row ``brief:cell:scrl_nand2dr_1``).
+       (pending row ``plan:cell:scrl_nand2dr_1``).
    * - R2. Series stacks lose energy that does not fall with ramp time
      - A nand2 with "1" on the output-side nfet and "0" on the lower one. The
        inner node follows the output only to about 2.5 V while the output is at
@@ -48,7 +48,7 @@ simulation.
        cycle down to 30, 13 and 17 aJ.
      - Bench run of each input vector of every multi-input cell, with the slope
        of the worst vector held to ``triode_slope``. Not built yet (pending
-       rows ``brief:cell:scrl_nand2_1`` and ``brief:part:recovery_bench``).
+       rows ``plan:cell:scrl_nand2_1`` and ``plan:part:recovery_bench``).
    * - R3. The default gmin of ngspice sets the slow-ramp energy and the
        leakage tables
      - The default 1e-12 S across each junction adds 32.7 pW to the
@@ -79,7 +79,7 @@ simulation.
        two cycles agree within 1 %.
      - Spec row ``cycle_closure``, and a pytest that runs one point with a
        single cycle and expects it to be refused. Not built yet (pending rows
-       ``scrl:spec`` and ``brief:part:recovery_bench``).
+       ``scrl:spec`` and ``plan:part:recovery_bench``).
    * - R5. Linear clock ramps stop ngspice at the tolerances the bench needs
      - At reltol 1e-6 the run stops with "timestep too small" where the hold
        ends and the merge starts, at ss 125 C (t_r 1 ns and 10 ns) and at
@@ -90,7 +90,7 @@ simulation.
        the same waveform.
      - Sweep running to completion at tt 27 C and ss 125 C with reltol 1e-6
        and 1e-7, the two agreeing within the printed noise floor. Not built yet
-       (pending row ``brief:part:recovery_bench``).
+       (pending row ``plan:part:recovery_bench``).
    * - R6. A one-site fill or tap breaks the hvntm spacing
      - A one-finger inverter in 1.44 um keeps exactly the 0.185 um hvntm
        enclosure on each side, so its hvntm reaches both cell edges. A 0.48 um
@@ -123,13 +123,18 @@ simulation.
        passes, and logic and arcs cannot tell the difference because both nets
        sit at 3.3 V.
      - Medium
-     - ``scrl check`` traces connectivity from each source diffusion through
-       licon, li1, mcon and vias. pfet sources must reach PC_P, nfet sources
-       must reach PC_N, and no source may reach a met1 edge rail.
-     - The planted patch failing ``scrl check`` on that cell, as a
-       ``[[fault]]`` entry with ``command`` and ``says``, while a clean copy
-       passes. The trace and the entry are not built yet (pending rows
-       ``brief:part:invariants`` and ``brief:fault:pc_p_on_edge_rail``).
+     - ``scrl check`` traces connectivity from each source and drain
+       diffusion through licon, li1, mcon and vias. Every pfet must reach PC_P
+       and every nfet PC_N, through devices of its own kind only where it sits
+       in a series stack, and no source or drain may reach a met1 edge rail.
+     - ``tests/faults/pc_p_on_edge_rail.patch`` ties the pfet source of
+       ``scrl_inv_1`` to VNW and leaves the PC_P track in place. Two
+       ``[[fault]]`` entries in ``signoff/scrl.toml`` plant it: one must fail
+       signoff's lvs, and one must make ``make invariants`` print the rail
+       failure of ``scrl check`` while a clean copy passes. The trace itself
+       is tested in ``tests/test_check.py`` on edited copies of the inverter
+       (a source on the rail, a removed clock via, clocks shorted together or
+       to a rail).
    * - R9. The gate-level Bennett check expects X on outputs that are valid
        early
      - In the BBMCA element S and the pass-through outputs are on level 2 and
@@ -140,7 +145,7 @@ simulation.
      - Each output follows its driver's row. It must be X while that row is
        relaxed and equal to the RTL while the row is energized.
      - Icarus run of ``tests/cases/bbmca_pe.v`` passing with the per-output
-       rule. Not built yet (pending row ``brief:part:gate_level_bennett``).
+       rule. Not built yet (pending row ``plan:part:gate_level_bennett``).
    * - R10. The gate-level Bennett check passes a wrong clock order
      - A row that splits while its input sits at null draws 25 uA from PC_P to
        PC_N in an inverter at tt 27 C, with its output at 0.40 V. The Verilog
@@ -150,7 +155,7 @@ simulation.
        between the start of the row's split and the end of its merge.
      - Two patches that must each fail the simulation, one relaxing the rows
        out of order and one moving a gate a row below its level. Not built yet
-       (pending row ``brief:part:gate_level_bennett``).
+       (pending row ``plan:part:gate_level_bennett``).
    * - R11. Issues sized past three hours
      - The first stage budgets gave 54 min for one ``make check`` on two
        cores. Seven new cells and the block in one issue left about 9 min of
@@ -185,7 +190,7 @@ simulation.
        extracted netlists.
      - Recovery bench at one corner finishing within 10 minutes on one core,
        recorded in ``doc/ci_budget.md``. Not built yet (pending row
-       ``brief:part:recovery_bench``).
+       ``plan:part:recovery_bench``).
    * - R13 (second review, case 1). Refusing unclosed points makes the closure
        row always pass and can hide the true energy minimum
      - Points whose last two cycles differ by over 1 % are refused and never
@@ -202,4 +207,4 @@ simulation.
        and if that does not settle it the bench fails and reports that no
        minimum was found. ``cycle_drift_pct`` is computed before refusal, over
        every point of the slope window and the points around the minimum.
-     - Not built yet (pending row ``brief:part:recovery_bench``).
+     - Not built yet (pending row ``plan:part:recovery_bench``).

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from scrl import template
+from scrl.files import read_text
 from scrl.layers import LAYER, PIN_LAYERS
 
 # Pin kinds of a CDL *.PININFO line
@@ -32,12 +33,7 @@ class Pin:
 
 def read_pininfo(cdl: Path, cell: str) -> list[tuple[str, str]]:
     """Port names and kinds in the order of the subcircuit."""
-    try:
-        text = cdl.read_text()
-    except OSError as error:
-        raise LefError(f"{cell}: schematic {cdl} can't be read: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise LefError(f"{cell}: schematic {cdl} is not text: {error.reason}") from error
+    text = read_text(cdl, f"{cell}: schematic", LefError)
     text = re.sub(r"\n\+", " ", text)
     body = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ENDS", text, re.M | re.I | re.S)
     if not body:

@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scrl.files import read_text
+
 # Statements that carry nothing the checks need, by where they may stand
 HEADER = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE"}
 MACRO = {"CLASS", "FOREIGN", "ORIGIN", "SYMMETRY", "SITE", "SOURCE", "EEQ", "FIXEDMASK"}
@@ -26,12 +28,7 @@ class Macro:
 
 
 def read_lef(path: Path) -> dict[str, Macro]:
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LefReadError(f"LEF {path} can't be read: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise LefReadError(f"LEF {path} is not text: {error.reason}") from error
+    text = read_text(path, "LEF", LefReadError)
 
     macros: dict[str, Macro] = {}
     macro: Macro | None = None

@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from scrl.files import read_text
+
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "template" / "row.toml"
 TECH_LEF = "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
@@ -165,12 +167,7 @@ def tech_lef_path() -> Path:
 
 def read_layer_rules(lef: Path) -> dict[str, tuple[float, float]]:
     """Width and least spacing of each routing layer."""
-    try:
-        text = lef.read_text()
-    except OSError as error:
-        raise TemplateError(f"technology LEF {lef} can't be read: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise TemplateError(f"technology LEF {lef} is not text: {error.reason}") from error
+    text = read_text(lef, "technology LEF", TemplateError)
     rules = {}
     for match in re.finditer(r"^LAYER\s+(\S+)\s*\n(.*?)^END\s+\1", text, re.S | re.M):
         name, body = match.group(1), match.group(2)
@@ -192,12 +189,9 @@ def read_layer_rules(lef: Path) -> dict[str, tuple[float, float]]:
 # LOADER
 def load(path: Path | str = TEMPLATE, tech_lef: Path | str | None = None) -> Template:
     path = Path(path)
+    text = read_text(path, "template", TemplateError)
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise TemplateError(f"template {path} can't be read: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise TemplateError(f"template {path} is not text: {error.reason}") from error
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"template {path} is not valid TOML: {error}") from error
 

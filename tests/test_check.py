@@ -307,6 +307,25 @@ def test_hvntm_enclosure_short(work, area):
     assert len(found) == 1 and "less than 0.185 um" in found[0].message
 
 
+# BANDS
+@pytest.mark.parametrize("name", ["scrl_fill_1", "scrl_inv_1"])
+@pytest.mark.parametrize(("side", "area"), [("left", box(0, 0.595, 0.005, 1.515)),
+                                            ("right", box(0.475, 0.595, 0.48, 1.515))])
+def test_hvntm_band_missing_at_an_edge(work, name, side, area):
+    if name == "scrl_inv_1":
+        area = area.moved(um(0.96) if side == "right" else 0, 0)
+    edit(work, cut(LAYER.HVNTM, area), name)
+    found = [failure for failure in failures(work, name) if failure.rule == "bands"]
+    assert len(found) == 1 and found[0].message.startswith(f"hvntm on the {side} edge spans []")
+
+
+def test_band_edge_moved(work):
+    edit(work, cut(LAYER.NSDM, box(0, 0.535, 0.48, 0.54)), "scrl_fill_1")
+    found = [failure for failure in failures(work, "scrl_fill_1") if failure.rule == "bands"]
+    assert [failure.message.split(" spans")[0] for failure in found] == ["nsdm on the left edge",
+                                                                         "nsdm on the right edge"]
+
+
 # COMMAND LINE
 def test_command_line(work, capsys):
     assert check.main(["--gds", str(work / "gds"), "--lef", str(work / "lef"), *CELLS]) == 0

@@ -358,6 +358,31 @@ def reachable(start: set, channels: list[list]) -> set:
     return reached
 
 
+# BANDS
+def check_bands(cell: Cell) -> list[Failure]:
+    """Each side edge carries the template's implant bands, well and hvi, so any neighbour meets them."""
+    row = template.get()
+    boundary = cell.boundary()
+    if boundary is None:
+        return [Failure(cell.name, "bands", "the cell has no boundary, so its edges can't be read")]
+    expected = {name: [tuple(span) for span in spans] for name, spans in row["bands"].items()}
+    expected["nwell"] = [(row["wells"]["nwell_bottom"], row.height)]
+    expected["hvi"] = [(0.0, row.height)]
+    layers = {"psdm": LAYER.PSDM, "nsdm": LAYER.NSDM, "hvntm": LAYER.HVNTM, "nwell": LAYER.NWELL,
+              "hvi": LAYER.HVI}
+    failures = []
+    for side, edge in (("left", boundary.left), ("right", boundary.right - 1)):
+        strip = kdb.Region(kdb.Box(edge, boundary.bottom, edge + 1, boundary.top))
+        for name, layer in layers.items():
+            spans = sorted((cell.um(piece.bbox().bottom), cell.um(piece.bbox().top))
+                           for piece in (cell.region(layer) & strip).each())
+            if spans != sorted(expected[name]):
+                failures.append(Failure(cell.name, "bands", f"{name} on the {side} edge spans {spans}, not the "
+                                        f"template's {sorted(expected[name])}",
+                                        (cell.um(edge), cell.um(boundary.center().y))))
+    return failures
+
+
 # HVNTM
 def check_hvntm(cell: Cell) -> list[Failure]:
     """hvntm must enclose thick-oxide n+ diffusion, which neither DRC deck checks."""
@@ -400,6 +425,7 @@ def check_cell(gds: Path, lef: Path, name: str) -> list[Failure]:
     failures += check_pins(cell, pins)
     failures += check_lef(cell, pins, lef)
     failures += check_clocks(cell, devices)
+    failures += check_bands(cell)
     failures += check_hvntm(cell)
     return failures
 

@@ -33,12 +33,13 @@ make check    # tests, a rebuild of every view from source, and signoff run sign
 
 | rule | what must hold |
 |---|---|
-| grid | boundary at the origin, 4.07 um high and a whole number of 0.48 um sites wide; every vertex on the 5 nm grid |
-| devices | every gate (poly over diffusion) is a thick-oxide rectangle under hvi with a source and a drain, L at least 0.5 um and W at least 0.42 um |
+| grid | boundary at the origin, one row high and a whole number of sites wide, with every vertex on the template's grid |
+| devices | every gate (poly over diffusion) is a rectangle under hvi with a source and a drain, and L and W are at least the template's device minimums |
 | pins | each li1 signal pin holds an mcon on a crossing of an li1 track and a met1 track; VNW and VSUB are the full-width met1 rails, PC_P and PC_N the full-width met2 clock tracks, and no power clock is on met1 |
 | lef | the LEF size and every pin's rectangles equal the layout's boundary and pin shapes |
 | clocks | traced through licon, li1, mcon and vias: every pfet reaches PC_P and every nfet PC_N through devices of its own kind, no source or drain reaches an edge rail, and no clock is joined to a rail or to the other clock |
-| hvntm | hvntm encloses thick-oxide n+ diffusion by 0.185 um, with a band that reaches a side edge taken to continue into the neighbour |
+| bands | at both side edges, psdm, nsdm and hvntm span exactly the template's bands, the n-well its well span and hvi the full height |
+| hvntm | hvntm encloses thick-oxide n+ diffusion by the template's hvntm enclosure, with a band that reaches a side edge taken to continue into the neighbour, which the bands rule makes true |
 
 The hvntm rule is checked here because neither DRC deck checks it. The other rules overlap signoff's drc, lvs and lef checks in part, and are kept because the template states them as invariants of every cell.
 

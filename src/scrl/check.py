@@ -12,6 +12,7 @@ import klayout.db as kdb
 from scrl import template
 from scrl.cells import CELLS
 from scrl.layers import LAYER, PIN_LAYERS
+from scrl.lef import labels, pin_shapes
 from scrl.lefread import LefReadError, read_lef
 
 class CheckError(ValueError):
@@ -70,24 +71,12 @@ class Cell:
         box = shape.bbox()
         return round((box.left + box.right) * self.dbu / 2, 6), round((box.bottom + box.top) * self.dbu / 2, 6)
 
-    def labels(self, layer: tuple[int, int]) -> list[tuple[str, kdb.Point]]:
-        found = []
-        iterator = self.cell.begin_shapes_rec(self.index(layer))
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if shape.is_text():
-                found.append((shape.text.string, iterator.trans() * shape.text.trans.disp))
-            iterator.next()
-        return found
-
     def pins(self) -> tuple[dict[str, dict[str, kdb.Region]], list[Failure]]:
         """Pin-purpose shapes by name and layer, named by the label inside each."""
         pins: dict[str, dict[str, kdb.Region]] = {}
         failures = []
-        for layer_name, (_, pin_layer, label_layer) in PIN_LAYERS.items():
-            labels = self.labels(label_layer)
-            for polygon in self.region(pin_layer).each():
-                names = sorted({text for text, point in labels if polygon.inside(point)})
+        for layer_name in PIN_LAYERS:
+            for polygon, names in pin_shapes(self.cell, self.layout, layer_name):
                 if len(names) != 1:
                     failures.append(Failure(self.name, "pins", f"a {layer_name} pin shape carries the labels "
                                             f"{names or 'none'}", self.centre(polygon)))
@@ -297,7 +286,7 @@ def check_clocks(cell: Cell, devices: list[Device]) -> list[Failure]:
     names: dict[int, set[str]] = {}
     failures = []
     for layer_name, (_, _, label_layer) in PIN_LAYERS.items():
-        for text, point in cell.labels(label_layer):
+        for text, point in labels(cell.cell, layout, label_layer):
             net = netlist.probe_net(layers[layer_name], point)
             if net is None:
                 failures.append(Failure(cell.name, "clocks", f"label {text} sits on no drawn {layer_name}",
@@ -307,9 +296,9 @@ def check_clocks(cell: Cell, devices: list[Device]) -> list[Failure]:
 
     rails = {row["rails"]["bottom"], row["rails"]["top"]}
     supply = {"pfet": "PC_P", "nfet": "PC_N"}
-    for cluster, labels in sorted(names.items()):
-        clocks_here = sorted(labels & set(supply.values()))
-        shorted = sorted(labels & rails) if clocks_here else []
+    for cluster, texts in sorted(names.items()):
+        clocks_here = sorted(texts & set(supply.values()))
+        shorted = sorted(texts & rails) if clocks_here else []
         if len(clocks_here) > 1 or shorted:
             failures.append(Failure(cell.name, "clocks", f"{' and '.join(clocks_here + shorted)} are one net"))
 
@@ -327,7 +316,7 @@ def check_clocks(cell: Cell, devices: list[Device]) -> list[Failure]:
 
     # Each device must reach its own clock through devices of its own kind only.
     for kind, clock in supply.items():
-        start = {cluster for cluster, labels in names.items() if clock in labels}
+        start = {cluster for cluster, texts in names.items() if clock in texts}
         reached = reachable(start, [nets for device, nets in zip(devices, terminal_nets) if device.kind == kind])
         for device, nets in zip(devices, terminal_nets):
             if device.kind == kind and not any(net in reached for net in nets if net is not None):

@@ -2,21 +2,9 @@
 
 from __future__ import annotations
 
-import math
-
 import gdsfactory as gf
 
-from scrl.template import snap
-
-GRID = 0.005
-
-
-def snap_down(value: float, grid: float = GRID) -> float:
-    return round(math.floor(value / grid + 1e-6) * grid, 6)
-
-
-def snap_up(value: float, grid: float = GRID) -> float:
-    return round(math.ceil(value / grid - 1e-6) * grid, 6)
+from scrl.template import snap, snap_down, snap_up
 
 
 def rect(component: gf.Component, layer, x0: float, y0: float, x1: float, y1: float) -> None:

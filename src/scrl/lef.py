@@ -62,6 +62,29 @@ def _region(cell: kdb.Cell, layout: kdb.Layout, layer: tuple[int, int]) -> kdb.R
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def labels(cell: kdb.Cell, layout: kdb.Layout, layer: tuple[int, int]) -> list[tuple[str, kdb.Point]]:
+    """Texts on a layer, with their places in the cell's frame."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = []
+    iterator = cell.begin_shapes_rec(index)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            found.append((shape.text.string, iterator.trans() * shape.text.trans.disp))
+        iterator.next()
+    return found
+
+
+def pin_shapes(cell: kdb.Cell, layout: kdb.Layout, layer_name: str) -> list[tuple[kdb.Polygon, list[str]]]:
+    """Each merged pin-purpose shape of a routing layer, with the labels that lie inside it."""
+    _, pin_layer, label_layer = PIN_LAYERS[layer_name]
+    texts = labels(cell, layout, label_layer)
+    return [(polygon, sorted({name for name, point in texts if polygon.inside(point)}))
+            for polygon in _region(cell, layout, pin_layer).each()]
+
+
 def _boxes(region: kdb.Region) -> list[kdb.Box]:
     boxes = []
     for polygon in region.merged().decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
@@ -91,29 +114,22 @@ def read_cell(gds: Path, cell_name: str, cdl: Path) -> tuple[float, list[Pin], d
     ports = read_pininfo(cdl, cell_name)
     pins = {name: Pin(name, *DIRECTIONS[kind]) for name, kind in ports}
     obstructions = {}
-    for layer_name, (drawing, pin_layer, label_layer) in PIN_LAYERS.items():
-        pin_shapes = _region(cell, layout, pin_layer)
+    for layer_name, (drawing, pin_layer, _) in PIN_LAYERS.items():
+        pin_region = _region(cell, layout, pin_layer)
         drawn = _region(cell, layout, drawing)
-        bare = pin_shapes - drawn
+        bare = pin_region - drawn
         if not bare.is_empty():
             raise LefError(f"{cell_name}: a {layer_name} pin shape at {bare.bbox().to_dtype(dbu)} has no "
                            f"drawn {layer_name} under it")
-        label_index = layout.find_layer(*label_layer)
-        labels = []
-        if label_index is not None:
-            for shape in cell.each_shape(label_index):
-                if shape.is_text():
-                    labels.append((shape.text.string, shape.text.trans.disp))
-        for polygon in pin_shapes.each():
-            names = {name for name, point in labels if polygon.inside(point)}
+        for polygon, names in pin_shapes(cell, layout, layer_name):
             if len(names) != 1:
                 raise LefError(f"{cell_name}: a {layer_name} pin shape at {polygon.bbox().to_dtype(dbu)} "
-                               f"carries labels {sorted(names) or 'none'}")
-            name = names.pop()
+                               f"carries labels {names or 'none'}")
+            name = names[0]
             if name not in pins:
                 raise LefError(f"{cell_name}: pin {name} on {layer_name} is not a port of {cdl}")
             pins[name].shapes.setdefault(layer_name, []).extend(_boxes(kdb.Region(polygon)))
-        rest = drawn - pin_shapes
+        rest = drawn - pin_region
         if not rest.is_empty():
             obstructions[layer_name] = _boxes(rest)
     for pin in pins.values():

@@ -58,6 +58,14 @@ def snap(value: float, grid: float = 0.005) -> float:
     return round(round(value / grid) * grid, 6)
 
 
+def snap_down(value: float, grid: float = 0.005) -> float:
+    return round(math.floor(value / grid + 1e-6) * grid, 6)
+
+
+def snap_up(value: float, grid: float = 0.005) -> float:
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
+
+
 # SCHEMA
 # Each key and the kind of value it must hold
 NUMBER = "number"

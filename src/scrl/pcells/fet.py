@@ -5,9 +5,9 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from scrl import template
-from scrl.geometry import contact_positions, contact_row, rect, snap_down, strip_ends
+from scrl.geometry import contact_positions, contact_row, rect, strip_ends
 from scrl.layers import LAYER
-from scrl.template import snap
+from scrl.template import snap, snap_down
 
 KINDS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 

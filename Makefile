@@ -3,11 +3,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/scrl.toml
+CORNERS := tt ss
+TYPICAL := scrl__tt_027C_3v30
+JOBS ?= $(shell nproc)
 
 # gdsfactory imports matplotlib, whose font cache would otherwise go to HOME
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv cells lef views invariants test check sizing clean
+.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing clean
 
 all: views invariants
 
@@ -26,8 +29,24 @@ cells: venv
 lef: cells
 	$(PY) -m scrl.build lef --gds build/gds --cdl cells --out build/lef
 
-views: lef
+# CHARACTERISATION
+# signoff extract writes the netlists that the characteriser and signoff's arcs check both simulate.
+extract: cells
+	$(SIGNOFF) extract $(CONFIG)
+
+liberty: extract lef
+	rm -rf build/lib
+	$(PY) -m scrl.characterise cells --config $(CONFIG) --jobs $(JOBS)
+	for corner in $(CORNERS); do $(PY) -m scrl.characterise merge --config $(CONFIG) --corner $$corner || exit 1; done
+
+verilog: liberty
+	$(PY) -m scrl.specify --lib build/lib/$(TYPICAL).lib --source lib/$(TYPICAL).lib --models cells --out build/verilog
+
+views: lef liberty verilog
 	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp build/lib/scrl__*.lib lib/
+	cp build/verilog/*.v cells/
 
 # The template's invariants on every generated cell, read back from its GDS and LEF
 invariants: lef
@@ -50,8 +69,8 @@ test: venv
 	$(PY) -m pytest -q
 
 check: venv
-	rm -rf build/gds build/lef
-	$(MAKE) test invariants
+	rm -rf build/gds build/lef build/extracted build/lib build/verilog
+	$(MAKE) test invariants verilog
 	$(SIGNOFF) run $(CONFIG)
 
 # SIZING

@@ -32,6 +32,11 @@ module scrl_inv_1 (
   assign Y = ~A;
 `endif
 
+  // SPECIFY, written by scrl.specify from lib/scrl__tt_027C_3v30.lib, cell_rise and cell_fall at slew 0.2 ns and load 0.01 pF
+  specify
+    (A => Y) = (0.1868, 0.1690);
+  endspecify
+
 endmodule
 `endcelldefine
 

@@ -1,4 +1,4 @@
-"""Row cells, by name."""
+"""Row cells, by name, with the Liberty function of each output."""
 
 from scrl.cells.inv import scrl_inv_1
 from scrl.cells.physical import scrl_fill_1, scrl_tap_1
@@ -7,4 +7,10 @@ CELLS = {
     "scrl_inv_1": scrl_inv_1,
     "scrl_tap_1": scrl_tap_1,
     "scrl_fill_1": scrl_fill_1,
+}
+
+FUNCTIONS = {
+    "scrl_inv_1": {"Y": "!A"},
+    "scrl_tap_1": {},
+    "scrl_fill_1": {},
 }

@@ -1,0 +1,117 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from scrl import spice
+from scrl.characterise import logic, setup
+from scrl.characterise.__main__ import JobError, characterise
+from scrl.libread import read_liberty
+
+CASES = Path(__file__).parent / "cases"
+CONFIG = Path(__file__).parent.parent / "signoff" / "scrl.toml"
+PORTS = (("A", "I"), ("Y", "O"), ("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"), ("VSUB", "G"))
+CORNER = setup.Corner("tt", "tt", 3.3, 27)
+GRID = setup.Grid(slews=(0.05, 0.5), loads=(0.001, 0.02), point=(0, 0))
+
+pytestmark = pytest.mark.skipif(not __import__("shutil").which("ngspice"), reason="needs ngspice")
+
+
+def run(tmp_path: Path, name: str, function: str) -> Path:
+    cell = setup.Cell(name, PORTS, {"Y": logic.parse(function)}, 1.0)
+    # These cells hold no kit device, so the deck goes without the kit's models.
+    return characterise(cell, CORNER, GRID, CASES / f"{name}.spice", tmp_path / "lib", tmp_path / "runs",
+                        spice.options(CONFIG), header="")
+
+
+def timing(path: Path, cell: str):
+    library = read_liberty(path)
+    (group,) = library.find("cell", cell)
+    (output,) = group.find("pin", "Y")
+    (arc,) = output.find("timing")
+    return group, arc
+
+
+def ramp_response(ramp: float, tau: float, level: float, rising: bool = True) -> float:
+    """Time at which an RC driven by a 0 to 1 ramp of length ramp reaches level, by bisection."""
+    def value(time: float) -> float:
+        if time <= ramp:
+            return (time - tau * (1 - math.exp(-time / tau))) / ramp
+        at_end = (ramp - tau * (1 - math.exp(-ramp / tau))) / ramp
+        return 1 - (1 - at_end) * math.exp(-(time - ramp) / tau)
+
+    low, high = 0.0, ramp + 50 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if value(middle) < level else (low, middle)
+    return (low + high) / 2
+
+
+def hand_delay_and_slew(slew: float, tau: float) -> tuple[float, float]:
+    ramp = slew / 0.6
+    delay = ramp_response(ramp, tau, 0.5) - ramp / 2
+    return delay, ramp_response(ramp, tau, 0.8) - ramp_response(ramp, tau, 0.2)
+
+
+def test_plain_capacitor_is_measured_as_pin_capacitance(tmp_path):
+    path = run(tmp_path, "char_cap", "A")
+    text = path.read_text().replace(f"/* corner {CORNER.label} */\n", "")
+    library = tmp_path / "one.lib"
+    library.write_text('library ("one") {\n' + text + "}\n")
+    (cell,) = read_liberty(library).find("cell", "char_cap")
+    (pin,) = cell.find("pin", "A")
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert float(pin.attributes[name]) == pytest.approx(0.005, rel=0.005)
+
+
+def test_rc_delay_and_slew_match_the_hand_result(tmp_path):
+    path = run(tmp_path, "char_rc", "A")
+    library = tmp_path / "one.lib"
+    library.write_text('library ("one") {\n' + path.read_text().split("\n", 1)[1] + "}\n")
+    _, arc = timing(library, "char_rc")
+    assert arc.attributes["timing_sense"] == "positive_unate"
+    for kind, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        slews, loads, delays = arc.table(kind)
+        _, _, slews_out = arc.table(transition)
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                tau = 10e3 * (10e-15 + load * 1e-12) * 1e9
+                delay, edge = hand_delay_and_slew(slew, tau)
+                assert delays[i][j] == pytest.approx(delay, rel=0.005), (kind, slew, load)
+                assert slews_out[i][j] == pytest.approx(edge, rel=0.005), (transition, slew, load)
+
+
+def test_slow_rise_lands_in_the_rise_tables(tmp_path):
+    path = run(tmp_path, "char_slow_rise", "!A")
+    library = tmp_path / "one.lib"
+    library.write_text('library ("one") {\n' + path.read_text().split("\n", 1)[1] + "}\n")
+    _, arc = timing(library, "char_slow_rise")
+    assert arc.attributes["timing_sense"] == "negative_unate"
+    slews, loads, rise = arc.table("cell_rise")
+    _, _, fall = arc.table("cell_fall")
+    _, _, rise_slew = arc.table("rise_transition")
+    _, _, fall_slew = arc.table("fall_transition")
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            assert rise[i][j] > 3 * fall[i][j]
+            assert rise_slew[i][j] > 1.5 * fall_slew[i][j]
+            # The rise goes through 100 kohm alone, as an RC driven by the inverted ramp.
+            tau = 100e3 * (5e-15 + load * 1e-12) * 1e9
+            assert rise[i][j] == pytest.approx(hand_delay_and_slew(slew, tau)[0], rel=0.005)
+
+
+def test_failed_measurement_fails_the_run_and_writes_no_table(tmp_path):
+    stale = tmp_path / "lib" / CORNER.label / "char_stuck.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("left from an earlier run\n")
+    with pytest.raises(JobError, match="Error: measure"):
+        run(tmp_path, "char_stuck", "A")
+    assert not stale.exists()
+
+
+def test_missing_netlist_fails(tmp_path):
+    cell = setup.Cell("char_none", PORTS, {"Y": logic.parse("A")}, 1.0)
+    with pytest.raises(JobError, match="extracted netlist .* is missing"):
+        characterise(cell, CORNER, GRID, tmp_path / "char_none.spice", tmp_path / "lib", tmp_path / "runs",
+                     spice.options(CONFIG), header="")
+    assert not (tmp_path / "lib").exists()

@@ -65,7 +65,10 @@ simulation.
      - Fix in place. Spec row ``gmin_independence`` (minimum cycle energy
        shifts by under 5 % when gmin drops a thousandfold), also run at
        ss -40 C in ``make corners``, is not built yet (pending row
-       ``scrl:spec``).
+       ``scrl:spec``). The characteriser reads ``[spice]`` through
+       ``scrl.spice``, and in signoff's arcs check the Liberty leakage of
+       scrl_inv_1 lies within 0.2 % of signoff's own runs at tt 27 C and
+       ss 125 C.
    * - R4. A single cycle from the operating point does not close the energy
      - The relaxed load and load-of-load of the test circuit in "Adiabatic
        CMOS: Limits of Reversible Energy Recovery and First Steps for Design

@@ -115,3 +115,19 @@ def test_missing_netlist_fails(tmp_path):
         characterise(cell, CORNER, GRID, tmp_path / "char_none.spice", tmp_path / "lib", tmp_path / "runs",
                      spice.options(CONFIG), header="")
     assert not (tmp_path / "lib").exists()
+
+
+def test_switched_output_energy_is_its_own_capacitance_times_v_squared(tmp_path):
+    path = run(tmp_path, "char_switched", "!A")
+    library = tmp_path / "one.lib"
+    library.write_text('library ("one") {\n' + path.read_text().split("\n", 1)[1] + "}\n")
+    (cell,) = read_liberty(library).find("cell", "char_switched")
+    (power,) = cell.find("pin", "Y")[0].find("internal_power")
+    _, _, rise = power.table("rise_power")
+    _, _, fall = power.table("fall_power")
+    # PC_P gives the load and the cell's own 5 fF C V^2 on a rise; the load's share is not the cell's.
+    for row_rise, row_fall in zip(rise, fall):
+        for value in row_rise:
+            assert value == pytest.approx(5e-3 * 3.3 ** 2, rel=0.01)
+        for value in row_fall:
+            assert abs(value) < 1e-4

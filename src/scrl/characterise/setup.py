@@ -28,10 +28,11 @@ class Corner:
 
     @property
     def label(self) -> str:
-        """The kit's way of naming a corner, as in tt_027C_3v30."""
-        sign = "n" if self.temp < 0 else ""
+        """The kit's way of naming a corner, as in tt_027C_3v30 and ss_n40C_3v30."""
+        degrees = round(self.temp)
+        temp = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
         volts, hundredths = divmod(round(self.vdd * 100), 100)
-        return f"{self.process}_{sign}{abs(round(self.temp)):03d}C_{volts}v{hundredths:02d}"
+        return f"{self.process}_{temp}C_{volts}v{hundredths:02d}"
 
 
 @dataclass(frozen=True)

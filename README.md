@@ -10,7 +10,7 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-The other cells, the Liberty views, the routed block and the charge-recovery bench are not built yet. `signoff/pending` lists each of them.
+The other cells, the routed block and the charge-recovery bench are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up
 
@@ -25,7 +25,22 @@ make          # sets up .venv and builds the layouts and LEF views
 make check    # tests, a rebuild of every view from source, and signoff run signoff/scrl.toml
 ```
 
-`make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, copies the LEF views to `lef/` and runs `scrl check` on every cell. `make sizing` extracts scrl_inv_1 and prints its rise and fall delay into 10 fF at tt 27 C.
+`make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, extracts each cell with `signoff extract`, characterises it at tt and ss, copies the LEF, Liberty and Verilog views to `lef/`, `lib/` and `cells/`, and runs `scrl check` on every cell. `make sizing` prints the rise and fall delay of scrl_inv_1 into 10 fF at tt 27 C. `JOBS` sets the number of ngspice processes (default: the number of cores).
+
+## Liberty
+
+The characteriser (`python -m scrl.characterise`, run by `make liberty`) simulates the netlist that `signoff extract` writes for each cell, with the kit's combined models and the `[spice]` options of `signoff/scrl.toml`, in the energized static state (PC_P at 3.3 V, PC_N at 0 V). Each cell and corner is one ngspice process with one thread in its own folder under `build/characterise/`, and a pool of `JOBS` workers shares the cores. Each writes `build/lib/CORNER/CELL.lib`, and make merges them into one library per corner:
+
+| corner | process | temperature | PC_P | library |
+|---|---|---|---|---|
+| tt | tt | 27 C | 3.3 V | `lib/scrl__tt_027C_3v30.lib` |
+| ss | ss | 125 C | 3.3 V | `lib/scrl__ss_125C_3v30.lib` |
+
+The tables are NLDM delay, transition and internal energy over 8 input slews (0.02 to 3 ns) and 8 loads (0.5 fF to 0.1 pF). The driver is a straight ramp, delays are taken at 50 % and slews from 20 % to 80 %. An arc whose input passes to the output in more than one state of the other inputs gets one timing group per state, with `when` and `sdf_cond`. Pin capacitance is the charge the driver gives over the swing, at 0.2 ns and 10 fF. Leakage is given for every input state. Internal energy is the energy from the supplies less leakage and, on a rising output, less the load's C V^2. PC_P and PC_N are the primary power and ground pg_pins, VNW and VSUB the n-well and p-well pg_pins.
+
+A run fails, and writes no cell file, when ngspice stops, a measurement is missing or is no number, an output has not settled within 1 % of its rail before the next edge, or a static output is more than 10 % of the swing off the level that its function gives.
+
+The `specify` block of each Verilog model is written by `python -m scrl.specify` (run by `make verilog`) from the tt library, as the cell_rise and cell_fall entries at 0.2 ns and 10 fF.
 
 ## Cell invariants
 
@@ -59,9 +74,9 @@ The library is judged by `signoff`, the machine's sign-off command, which the pr
 | path | contents |
 |---|---|
 | `template/row.toml` | the row template: height, site, tracks, rails, clock tracks, bands and the kit rules the generators use |
-| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer and `scrl check` |
-| `cells/` | CDL schematics and Verilog models, written from each cell's function |
-| `lef/` | generated LEF, committed |
+| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, the characteriser (`characterise/`) and the specify writer |
+| `cells/` | CDL schematics and Verilog models, written from each cell's function; the specify blocks are generated |
+| `lef/`, `lib/` | generated LEF and Liberty, committed |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` our own test inputs, `tests/faults/` planted patches |

@@ -30,6 +30,21 @@ The cell is three sites wide (1.44 um by 4.07 um, 5.8608 um2), the same as the k
 
 These come from `make sizing` (the deck `benches/inv_delay.sp`) on the netlist that `signoff extract` wrote from the generated layout, at tt 27 C with PC_P at 3.3 V, PC_N at 0 V, a 100 ps input ramp, delays at 50 % and the simulator options of `[spice]` in `signoff/scrl.toml`. The target was rise and fall within 20 % of each other.
 
+The characteriser gives these figures for scrl_inv_1, read from the committed Liberty files, which `make liberty` wrote at commit fe807ed (delays at an input slew of 0.2 ns and a load of 10 fF):
+
+| figure | tt 27 C | ss 125 C |
+|---|---|---|
+| input capacitance of A | 3.42 fF | 3.40 fF |
+| rise delay | 186.8 ps | 212.9 ps |
+| fall delay | 169.0 ps | 211.6 ps |
+| rise transition | 163.7 ps | 201.6 ps |
+| fall transition | 145.8 ps | 190.2 ps |
+| internal energy, rise plus fall | 26.6 fJ | 26.9 fJ |
+| leakage with A low | 12.7 pW | 418 pW |
+| leakage with A high | 0.038 pW | 13.6 pW |
+
+The delays are longer than those of `make sizing` because the input ramp is slower (0.2 ns from 20 % to 80 %, against 0.1 ns from 0 to 100 %). With A low, the leakage is the off nfet's, from PC_P through Y to PC_N.
+
 ## scrl_tap_1 and scrl_fill_1
 
 scrl_tap_1 is three sites wide. Its n-well tap and substrate tap are kept 0.33 um from the side edges, because a row ends on a tap and the n-well must enclose the n-tap by that much there. Two sites are too few: the licon of a tap needs 0.12 um of tap beyond it in one direction, which neither direction of a 0.30 um tap gives. The clock tracks pass through without a connection.

@@ -267,3 +267,25 @@ def test_merge_refuses_other_corners_garbled_and_repeated_cells(tmp_path):
         liberty.merge(CORNER, GRID, [tmp_path / "missing.lib"])
     with pytest.raises(liberty.LibertyError, match="no cell files"):
         liberty.merge(CORNER, GRID, [])
+
+
+# COMMAND LINE
+def test_command_line_refuses_unknown_cells_corners_and_empty_merges(tmp_path, capsys):
+    from scrl.characterise.__main__ import main
+    config = str(ROOT / "signoff" / "scrl.toml")
+    assert main(["cells", "--config", config, "nokit_inv_1"]) == 2
+    assert "unknown cell nokit_inv_1" in capsys.readouterr().err
+    assert main(["cells", "--config", config, "--corner", "nokit"]) == 2
+    assert "no corner named nokit" in capsys.readouterr().err
+    assert main(["merge", "--config", config, "--corner", "tt", "--dir", str(tmp_path)]) == 2
+    assert "no cell files" in capsys.readouterr().err
+
+
+def test_a_failed_job_fails_the_command_and_names_the_cell(tmp_path, capsys, monkeypatch):
+    from scrl.characterise.__main__ import main
+    monkeypatch.chdir(ROOT)
+    status = main(["cells", "--corner", "tt", "--netlists", str(tmp_path), "--lef", "lef",
+                   "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs"), "scrl_inv_1"])
+    assert status == 1
+    assert "FAIL scrl_inv_1 at tt: extracted netlist" in capsys.readouterr().out
+    assert not (tmp_path / "lib").exists()

@@ -14,9 +14,6 @@ PORTS = (("A", "I"), ("Y", "O"), ("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"), ("V
 CORNER = setup.Corner("tt", "tt", 3.3, 27)
 GRID = setup.Grid(slews=(0.05, 0.5), loads=(0.001, 0.02), point=(0, 0))
 
-pytestmark = pytest.mark.skipif(not __import__("shutil").which("ngspice"), reason="needs ngspice")
-
-
 def run(tmp_path: Path, name: str, function: str) -> Path:
     cell = setup.Cell(name, PORTS, {"Y": logic.parse(function)}, 1.0)
     # These cells hold no kit device, so the deck goes without the kit's models.
@@ -24,12 +21,18 @@ def run(tmp_path: Path, name: str, function: str) -> Path:
                         spice.options(CONFIG), header="")
 
 
-def timing(path: Path, cell: str):
-    library = read_liberty(path)
-    (group,) = library.find("cell", cell)
-    (output,) = group.find("pin", "Y")
+def read_cell(tmp_path: Path, path: Path, name: str):
+    """The cell group of a cell file, read as a library of one cell."""
+    library = tmp_path / "one.lib"
+    library.write_text('library ("one") {\n' + path.read_text().split("\n", 1)[1] + "}\n")
+    (cell,) = read_liberty(library).find("cell", name)
+    return cell
+
+
+def timing(tmp_path: Path, path: Path, name: str):
+    (output,) = read_cell(tmp_path, path, name).find("pin", "Y")
     (arc,) = output.find("timing")
-    return group, arc
+    return arc
 
 
 def ramp_response(ramp: float, tau: float, level: float, rising: bool = True) -> float:
@@ -55,20 +58,13 @@ def hand_delay_and_slew(slew: float, tau: float) -> tuple[float, float]:
 
 def test_plain_capacitor_is_measured_as_pin_capacitance(tmp_path):
     path = run(tmp_path, "char_cap", "A")
-    text = path.read_text().replace(f"/* corner {CORNER.label} */\n", "")
-    library = tmp_path / "one.lib"
-    library.write_text('library ("one") {\n' + text + "}\n")
-    (cell,) = read_liberty(library).find("cell", "char_cap")
-    (pin,) = cell.find("pin", "A")
+    (pin,) = read_cell(tmp_path, path, "char_cap").find("pin", "A")
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         assert float(pin.attributes[name]) == pytest.approx(0.005, rel=0.005)
 
 
 def test_rc_delay_and_slew_match_the_hand_result(tmp_path):
-    path = run(tmp_path, "char_rc", "A")
-    library = tmp_path / "one.lib"
-    library.write_text('library ("one") {\n' + path.read_text().split("\n", 1)[1] + "}\n")
-    _, arc = timing(library, "char_rc")
+    arc = timing(tmp_path, run(tmp_path, "char_rc", "A"), "char_rc")
     assert arc.attributes["timing_sense"] == "positive_unate"
     for kind, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
         slews, loads, delays = arc.table(kind)
@@ -82,10 +78,7 @@ def test_rc_delay_and_slew_match_the_hand_result(tmp_path):
 
 
 def test_slow_rise_lands_in_the_rise_tables(tmp_path):
-    path = run(tmp_path, "char_slow_rise", "!A")
-    library = tmp_path / "one.lib"
-    library.write_text('library ("one") {\n' + path.read_text().split("\n", 1)[1] + "}\n")
-    _, arc = timing(library, "char_slow_rise")
+    arc = timing(tmp_path, run(tmp_path, "char_slow_rise", "!A"), "char_slow_rise")
     assert arc.attributes["timing_sense"] == "negative_unate"
     slews, loads, rise = arc.table("cell_rise")
     _, _, fall = arc.table("cell_fall")
@@ -118,10 +111,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_switched_output_energy_is_its_own_capacitance_times_v_squared(tmp_path):
-    path = run(tmp_path, "char_switched", "!A")
-    library = tmp_path / "one.lib"
-    library.write_text('library ("one") {\n' + path.read_text().split("\n", 1)[1] + "}\n")
-    (cell,) = read_liberty(library).find("cell", "char_switched")
+    cell = read_cell(tmp_path, run(tmp_path, "char_switched", "!A"), "char_switched")
     (power,) = cell.find("pin", "Y")[0].find("internal_power")
     _, _, rise = power.table("rise_power")
     _, _, fall = power.table("fall_power")

@@ -108,6 +108,8 @@ def test_command_writes_every_model_and_refuses_bad_input(tmp_path, capsys):
     (LIBRARY[:-3], "ends early"),
     (LIBRARY + "cell (\"x\") { }\n", "text after the library group"),
     ('cell ("x") {\n}\n', "holds no library group"),
+    ('time_unit : "1ns";\n' + LIBRARY, "stands outside a group"),
+    ('voltage_map (PC_P, 3.3);\n' + LIBRARY, "stands outside a group"),
     (LIBRARY.replace("direction : output;", "direction output;"), "':' or '\\(' expected"),
     (LIBRARY.replace("related_pin : \"B\";", "related_pin : \"B\""), "';' expected"),
 ])

@@ -85,6 +85,8 @@ def read_liberty(path: Path) -> Group:
         if name in "{}():;,":
             raise fail(f"{name!r} where a name belongs")
         if take() == ":":
+            if parent is None:
+                raise fail(f"{name} stands outside a group")
             value = take()
             take(";")
             parent.attributes[name] = unquote(value)

@@ -99,23 +99,20 @@ def parse(text: str) -> Function:
             node = ("not", node)
         return node
 
-    def conjunction() -> tuple:
-        node = primary()
-        while take("&") or take("*"):
-            node = ("and", node, primary())
+    def operands(next_level, kind: str, *symbols: str) -> tuple:
+        node = next_level()
+        while any(take(symbol) for symbol in symbols):
+            node = (kind, node, next_level())
         return node
+
+    def conjunction() -> tuple:
+        return operands(primary, "and", "&", "*")
 
     def exclusive() -> tuple:
-        node = conjunction()
-        while take("^"):
-            node = ("xor", node, conjunction())
-        return node
+        return operands(conjunction, "xor", "^")
 
     def disjunction() -> tuple:
-        node = exclusive()
-        while take("|") or take("+"):
-            node = ("or", node, exclusive())
-        return node
+        return operands(exclusive, "or", "|", "+")
 
     tree = disjunction()
     if index != len(tokens):

@@ -54,15 +54,14 @@ invariants: lef
 
 # MODELS
 # ngspice can't expand PDK_ROOT in a deck, so each corner's .lib line is written here.
-build/models/%.spice:
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+build/models/%.spice: $(VENV)/installed
 	mkdir -p $(@D)
-	echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" $*' > $@
+	$(PY) -m scrl.spice --models $* > $@ || { rm -f $@; exit 1; }
 
 # The decks take gmin and the tolerances from the sign-off configuration, where they are set once.
 build/models/options.spice: $(CONFIG) $(VENV)/installed
 	mkdir -p $(@D)
-	$(PY) -m scrl.spice $(CONFIG) > $@
+	$(PY) -m scrl.spice $(CONFIG) > $@ || { rm -f $@; exit 1; }
 
 # CHECKS
 test: venv

@@ -113,12 +113,6 @@ def test_cell_setup_reads_ports_and_area_and_refuses_mismatches():
         setup.cell("scrl_inv_1", {"Y": "!A"}, ROOT / "cells" / "missing.cdl", ROOT / "lef" / "scrl_inv_1.lef")
 
 
-def test_missing_pdk_root_is_named(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(setup.SetupError, match="PDK_ROOT is not set"):
-        setup.models(CORNER)
-
-
 # NGSPICE OUTPUT
 def three_input_cell() -> setup.Cell:
     return setup.Cell("aoi", PORTS, {"Y": logic.parse("!((A&B)|C)")}, 1.0)

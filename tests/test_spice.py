@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from scrl.spice import SpiceError, options
+from scrl.spice import SpiceError, models, options
 
 CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "scrl.toml"
 
@@ -31,3 +31,17 @@ def test_refusals(tmp_path, text):
 def test_missing_file(tmp_path):
     with pytest.raises(SpiceError, match="can't be read"):
         options(tmp_path / "absent.toml")
+
+
+def test_model_line_names_the_process_and_refuses_a_missing_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(SpiceError, match="combined models .*nokit.* are missing"):
+        models("tt")
+    library = tmp_path / "nokit" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("* models\n")
+    assert models("ss") == f'.lib "{library}" ss\n'
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        models("tt")

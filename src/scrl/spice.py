@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -28,6 +29,17 @@ def options(config: Path) -> str:
     return f".options {text.strip()}\n"
 
 
+def models(process: str) -> str:
+    """The .lib line of the kit's combined models for a process corner."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    library = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise SpiceError(f"the combined models {library} are missing")
+    return f'.lib "{library}" {process}\n'
+
+
 def _is_number(text: str) -> bool:
     try:
         float(text)
@@ -37,11 +49,16 @@ def _is_number(text: str) -> bool:
 
 
 def main() -> int:
-    if len(sys.argv) != 2:
-        print("usage: python -m scrl.spice CONFIG", file=sys.stderr)
+    arguments = sys.argv[1:]
+    if len(arguments) == 1:
+        write = lambda: options(Path(arguments[0]))  # noqa: E731
+    elif len(arguments) == 2 and arguments[0] == "--models":
+        write = lambda: models(arguments[1])  # noqa: E731
+    else:
+        print("usage: python -m scrl.spice CONFIG | --models PROCESS", file=sys.stderr)
         return 2
     try:
-        sys.stdout.write(options(Path(sys.argv[1])))
+        sys.stdout.write(write())
     except SpiceError as error:
         print(f"scrl.spice: {error}", file=sys.stderr)
         return 1

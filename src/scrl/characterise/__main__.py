@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from scrl import spice
-from scrl.cells import FUNCTIONS
+from scrl.cells import CELLS, FUNCTIONS
 from scrl.characterise import deck, liberty, ngspice, setup, tables
 
 
@@ -19,16 +19,13 @@ class JobError(RuntimeError):
 
 
 def characterise(cell: setup.Cell, corner: setup.Corner, grid: setup.Grid, netlist: Path, out: Path, runs: Path,
-                 options: str, header: str | None = None) -> Path:
-    """Runs one cell at one corner and writes its Liberty cell file, or writes nothing.
-
-    header holds the model lines, by default the kit's combined models of the corner's process.
-    """
+                 options: str, header: str) -> Path:
+    """Runs one cell at one corner and writes its Liberty cell file, or writes nothing. header holds the model lines."""
     target = out / corner.label / f"{cell.name}.lib"
     target.unlink(missing_ok=True)
     if not netlist.is_file():
         raise JobError(f"{cell.name} at {corner.name}: extracted netlist {netlist} is missing")
-    text, arcs, points = deck.write(cell, corner, grid, netlist, setup.models(corner) if header is None else header, options)
+    text, arcs, points = deck.write(cell, corner, grid, netlist, header, options)
     try:
         output = ngspice.run(text, runs / corner.label / cell.name)
         parsed = ngspice.parse(output, points, 2 ** len(cell.inputs), len(cell.outputs))
@@ -43,11 +40,15 @@ def characterise(cell: setup.Cell, corner: setup.Corner, grid: setup.Grid, netli
 def cells_command(args: argparse.Namespace) -> int:
     config = setup.read_config(args.config)
     corners = setup.corners(config, args.corner)
-    names = args.cells or sorted(FUNCTIONS)
-    unknown = [name for name in names if name not in FUNCTIONS]
+    names = args.cells or sorted(CELLS)
+    unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise setup.SetupError(f"unknown cell {', '.join(unknown)}")
+    untold = [name for name in names if name not in FUNCTIONS]
+    if untold:
+        raise setup.SetupError(f"no function is given for {', '.join(untold)} in scrl.cells.FUNCTIONS")
     options = spice.options(args.config)
+    headers = {corner.name: spice.models(corner.process) for corner in corners}
     jobs = [(name, corner) for corner in corners for name in names]
 
     def work(job: tuple[str, setup.Corner]) -> str:
@@ -55,7 +56,8 @@ def cells_command(args: argparse.Namespace) -> int:
         started = time.monotonic()
         try:
             cell = setup.cell(name, FUNCTIONS[name], args.cdl / f"{name}.cdl", args.lef / f"{name}.lef")
-            target = characterise(cell, corner, setup.GRID, args.netlists / f"{name}.spice", args.out, args.runs, options)
+            target = characterise(cell, corner, setup.GRID, args.netlists / f"{name}.spice", args.out, args.runs,
+                                  options, headers[corner.name])
         except (JobError, setup.SetupError, liberty.LibertyError) as error:
             return f"FAIL {error}"
         return f"wrote {target} in {time.monotonic() - started:.1f} s"

@@ -2,13 +2,13 @@
 
 from __future__ import annotations
 
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from scrl import lef, lefread
 from scrl.characterise import logic
+from scrl.files import read_text
 
 # Power and well ports, by name, as Liberty pg_pins
 PG_TYPES = {"PC_P": "primary_power", "PC_N": "primary_ground", "VNW": "nwell", "VSUB": "pwell"}
@@ -82,9 +82,10 @@ class Cell:
 
 def read_config(path: Path) -> dict:
     """A sign-off configuration with its included files, [[corner]] entries merged by name."""
+    text = read_text(path, "configuration", SetupError)
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
         raise SetupError(f"configuration {path} can't be read: {error}") from error
     corners: dict[str, dict] = {}
     included = data.get("include", [])
@@ -139,15 +140,3 @@ def cell(name: str, functions: dict[str, str], cdl: Path, lef_file: Path) -> Cel
         raise SetupError(f"{name}: LEF {lef_file} has no macro {name}")
     width, height = macros[name].size
     return Cell(name, tuple(ports), parsed, round(width * height, 6))
-
-
-def models(corner: Corner) -> str:
-    """The .lib line of the kit's combined models for the corner's process."""
-    root = os.environ.get("PDK_ROOT")
-    kit = os.environ.get("PDK", "sky130A")
-    if not root:
-        raise SetupError("PDK_ROOT is not set")
-    library = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise SetupError(f"the combined models {library} are missing")
-    return f'.lib "{library}" {corner.process}\n'

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from scrl.characterise.deck import Point
-from scrl.characterise.logic import Arc, vectors
+from scrl.characterise.logic import Arc, condition, vectors
 from scrl.characterise.ngspice import Output, RunError
 from scrl.characterise.setup import Cell, Corner, Grid
 
@@ -52,10 +52,9 @@ def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[
         for port, level in zip(cell.outputs, levels):
             expected = vdd if cell.functions[port](state) else 0.0
             if abs(level - expected) > LOGIC * vdd:
-                when = "&".join(name if value else f"!{name}" for name, value in vector)
-                raise RunError(f"{port} sits at {level:.3g} V with {when or 'no input'}, "
+                raise RunError(f"{port} sits at {level:.3g} V with {condition(vector) or 'no input'}, "
                                f"not at {expected:g} V as its function says")
-        result.leakage.append(("&".join(name if value else f"!{name}" for name, value in vector), power / PW))
+        result.leakage.append((condition(vector), power / PW))
 
     size = (len(grid.slews), len(grid.loads))
     empty = lambda: [[0.0] * size[1] for _ in range(size[0])]   # noqa: E731

@@ -70,6 +70,191 @@ MACRO scrl_inv_1
   END
 END scrl_inv_1
 
+MACRO scrl_nand2_1
+  CLASS CORE ;
+  FOREIGN scrl_nand2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.360 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unitscrl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.495 0.805 1.835 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.415 1.495 1.765 1.835 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 1.220 0.415 2.105 ;
+    END
+  END Y
+  PIN PC_P
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.625 3.360 2.925 ;
+    END
+  END PC_P
+  PIN PC_N
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.775 3.360 1.075 ;
+    END
+  END PC_N
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.770 3.360 4.370 ;
+    END
+  END VNW
+  PIN VSUB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.300 3.360 0.300 ;
+    END
+  END VSUB
+  OBS
+      LAYER li1 ;
+        RECT 1.025 0.415 2.755 0.585 ;
+        RECT 1.025 0.585 1.195 1.220 ;
+        RECT 2.585 0.585 2.755 3.115 ;
+        RECT 1.805 0.755 1.975 1.220 ;
+        RECT 0.245 0.890 0.415 1.220 ;
+        RECT 0.245 2.105 0.415 3.285 ;
+        RECT 1.025 2.105 1.195 3.115 ;
+        RECT 1.805 2.105 1.975 3.455 ;
+        RECT 0.245 3.285 1.805 3.455 ;
+      LAYER met1 ;
+        RECT 1.730 0.790 2.050 1.060 ;
+        RECT 0.950 2.640 1.270 2.910 ;
+  END
+END scrl_nand2_1
+
+MACRO scrl_aoi21_1
+  CLASS CORE ;
+  FOREIGN scrl_aoi21_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.800 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unitscrl ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.380 3.380 1.765 3.720 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.075 3.380 2.245 3.720 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.600 1.495 0.805 1.835 ;
+    END
+  END B1
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.990 1.500 1.285 1.830 ;
+    END
+  END Y
+  PIN PC_P
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.625 4.800 2.925 ;
+    END
+  END PC_P
+  PIN PC_N
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.775 4.800 1.075 ;
+    END
+  END PC_N
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.770 4.800 4.370 ;
+    END
+  END VNW
+  PIN VSUB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.300 4.800 0.300 ;
+    END
+  END VSUB
+  OBS
+      LAYER li1 ;
+        RECT 1.770 0.415 4.280 0.585 ;
+        RECT 1.770 0.585 1.940 1.220 ;
+        RECT 4.110 0.585 4.280 3.285 ;
+        RECT 0.210 0.755 0.380 1.220 ;
+        RECT 2.550 0.755 2.720 1.220 ;
+        RECT 0.990 0.890 1.160 1.500 ;
+        RECT 3.330 0.890 3.500 1.765 ;
+        RECT 1.285 1.765 1.940 1.830 ;
+        RECT 2.550 1.765 2.720 3.115 ;
+        RECT 2.720 1.765 3.500 1.935 ;
+        RECT 0.990 1.830 1.940 1.935 ;
+        RECT 1.770 1.935 1.940 3.115 ;
+        RECT 0.210 2.105 0.380 3.115 ;
+        RECT 0.990 2.105 1.160 3.115 ;
+        RECT 3.330 2.105 3.500 3.285 ;
+        RECT 3.330 3.285 4.280 3.455 ;
+      LAYER met1 ;
+        RECT 0.135 0.790 0.455 1.060 ;
+        RECT 2.475 0.790 2.795 1.060 ;
+        RECT 0.135 2.640 0.455 2.910 ;
+        RECT 0.915 2.640 2.795 2.910 ;
+  END
+END scrl_aoi21_1
+
 MACRO scrl_tap_1
   CLASS CORE WELLTAP ;
   FOREIGN scrl_tap_1 ;

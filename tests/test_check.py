@@ -11,7 +11,7 @@ from scrl.lefread import LefReadError, read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS = ["scrl_inv_1", "scrl_tap_1", "scrl_fill_1"]
+CELLS = ["scrl_inv_1", "scrl_nand2_1", "scrl_aoi21_1", "scrl_tap_1", "scrl_fill_1"]
 INV = "scrl_inv_1"
 
 
@@ -334,7 +334,7 @@ def test_command_line(work, capsys):
     out = capsys.readouterr().out
     assert "scrl_inv_1: devices: the nfet gate has L 0.495 um, under the 0.5 um minimum at (0.718, 1.055) um" \
         in out
-    assert "3 cells, 1 failures" in out
+    assert f"{len(CELLS)} cells, 1 failures" in out
 
 
 def test_command_line_missing_cell(work, capsys):

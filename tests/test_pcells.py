@@ -139,12 +139,13 @@ def test_via_stack_refusals(bottom, top, named):
 
 
 # ROW CELLS
-@pytest.mark.parametrize("name", ["scrl_inv_1", "scrl_tap_1", "scrl_fill_1"])
+@pytest.mark.parametrize("name", ["scrl_inv_1", "scrl_nand2_1", "scrl_aoi21_1", "scrl_tap_1", "scrl_fill_1"])
 def test_row_cell_boundary(name):
     row = template.get()
     cell = CELLS[name]()
     (boundary,) = boxes(cell, LAYER.PR_BOUNDARY)
     assert boundary.height() == dbu(row.height) == dbu(4.07)
     assert boundary.width() > 0 and boundary.width() % dbu(row.site_width) == 0
-    if name == "scrl_inv_1":
-        assert boundary.width() == dbu(1.44)
+    widths = {"scrl_inv_1": 1.44, "scrl_nand2_1": 3.36, "scrl_aoi21_1": 4.80}
+    if name in widths:
+        assert boundary.width() == dbu(widths[name])

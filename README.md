@@ -7,10 +7,12 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | cell | function | width (um) | area (um2) |
 |---|---|---|---|
 | scrl_inv_1 | Y = !A | 1.44 | 5.8608 |
+| scrl_nand2_1 | Y = !(A & B) | 3.36 | 13.6752 |
+| scrl_aoi21_1 | Y = !((A1 & A2) \| B1) | 4.80 | 19.536 |
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-The other cells, the routed block and the charge-recovery bench are not built yet. `signoff/pending` lists each of them.
+scrl_nand2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than the kit's thick-oxide nand2_1 and a21oi_1. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells, the routed block and the charge-recovery bench are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up
 
@@ -68,6 +70,9 @@ The library is judged by `signoff`, the machine's sign-off command, which the pr
 | first nfet finger drawn at L 0.495 um | `finger_under_min_length.patch` | drc (Magic's poly.13), and `scrl check` |
 | scrl_inv_1 asks the FET PCell for L 0.495 um | `inv_asks_short_length.patch` | the PCell's refusal, printed by `make invariants` |
 | pfet source of scrl_inv_1 tied to the VNW rail | `pc_p_on_edge_rail.patch` | lvs, and `scrl check` |
+| A1 and B1 swapped in the scrl_aoi21_1 generator | `aoi21_a1_b1_swapped.patch` | lvs |
+
+The other patches under `tests/faults/` remove the pass devices from a copy of a schematic for `tests/test_inner_node.py`, which shows the inner nodes stopping short without them.
 
 ## Layout
 

@@ -190,7 +190,7 @@ MACRO scrl_aoi21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.990 1.500 1.285 1.830 ;
+        RECT 0.990 1.495 1.285 1.835 ;
     END
   END Y
   PIN PC_P
@@ -236,12 +236,12 @@ MACRO scrl_aoi21_1
         RECT 4.110 0.585 4.280 3.285 ;
         RECT 0.210 0.755 0.380 1.220 ;
         RECT 2.550 0.755 2.720 1.220 ;
-        RECT 0.990 0.890 1.160 1.500 ;
+        RECT 0.990 0.890 1.160 1.495 ;
         RECT 3.330 0.890 3.500 1.765 ;
-        RECT 1.285 1.765 1.940 1.830 ;
+        RECT 1.285 1.765 1.940 1.835 ;
         RECT 2.550 1.765 2.720 3.115 ;
         RECT 2.720 1.765 3.500 1.935 ;
-        RECT 0.990 1.830 1.940 1.935 ;
+        RECT 0.990 1.835 1.940 1.935 ;
         RECT 1.770 1.935 1.940 3.115 ;
         RECT 0.210 2.105 0.380 3.115 ;
         RECT 0.990 2.105 1.160 3.115 ;

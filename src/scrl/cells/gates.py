@@ -39,6 +39,9 @@ class Rows:
         # Both diffusions start at the same x: half the diffusion spacing from the left edge, or where
         # the first gate is centred on first_gate.
         left = row.rules["diff_space"] / 2 if first_gate is None else first_gate - l / 2 - gates[0]
+        if left < row.rules["diff_space"] / 2 - 1e-9:
+            raise ValueError(f"a first gate at x = {first_gate} um brings the diffusion closer than half "
+                             "its spacing to the left edge")
         self.n_ref = c.add_ref(self.n_device)
         self.n_ref.dmove((left, n_bottom))
         self.p_ref = c.add_ref(self.p_device)
@@ -56,9 +59,6 @@ class Rows:
     def gate(self, index: int) -> float:
         """Centre x of gate column index, which lies right of strip column index."""
         return self.first_gate + index * self.pitch
-
-    def left(self) -> float:
-        return min(ref.dbbox(LAYER.DIFF).left for ref in (self.p_ref, self.n_ref))
 
     def right(self) -> float:
         return max(ref.dbbox(LAYER.DIFF).right for ref in (self.p_ref, self.n_ref))
@@ -101,12 +101,16 @@ def clock_stack(c: gf.Component, x: float, clock: str) -> None:
     c.add_ref(via_stack(bottom="li1", top="met2")).dmove((x, clock_y(clock)))
 
 
-def cell_width(rows: Rows) -> tuple[float, int]:
-    """Sites that keep half the diffusion spacing clear of each side edge."""
+def cell_width(rows: Rows) -> float:
+    """Whole sites that keep half the diffusion spacing clear of the right edge."""
     row = template.get()
     space = row.rules["diff_space"] / 2
-    count = int((rows.right() + space) / row.site_width - 1e-9) + 1
-    return sites(count), count
+    return sites(int((rows.right() + space) / row.site_width - 1e-9) + 1)
+
+
+def contact_pad():
+    """li1 pad of a poly contact centred on the origin."""
+    return via_stack(bottom="poly", top="li1").dbbox(LAYER.LI1)
 
 
 # NAND2
@@ -118,10 +122,7 @@ def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     c = gf.Component()
     first_gate = row.vertical_track(1)
     rows = Rows(c, wn, wp, l, n_fingers=2, p_fingers=3, first_gate=first_gate)
-    width, count = cell_width(rows)
-    frame(c, width)
-    if rows.left() < rules["diff_space"] / 2 - 1e-9:
-        raise ValueError(f"{name}: the diffusion comes closer than half its spacing to the left edge")
+    frame(c, cell_width(rows))
 
     li_space, li_half = rules["li_space"], rules["li_width"] / 2
     n_low, n_high = rows.n_strip
@@ -175,8 +176,7 @@ def aoi21(name: str, wn: float, wp: float, l: float) -> gf.Component:
     rules = row.rules
     c = gf.Component()
     rows = Rows(c, wn, wp, l, n_fingers=5, p_fingers=4)
-    width, count = cell_width(rows)
-    frame(c, width)
+    frame(c, cell_width(rows))
 
     li_space, li_width, li_half = rules["li_space"], rules["li_width"], rules["li_width"] / 2
     n_low, n_high = rows.n_strip
@@ -227,11 +227,10 @@ def aoi21(name: str, wn: float, wp: float, l: float) -> gf.Component:
     strip_column(c, column(1), n_low, jog_top)
     strip_column(c, column(2), jog_bottom, p_high)
     li_bar(c, column(1) - li_half, jog_bottom, column(2) + li_half, jog_top)
-    track = track_at_or_right(column(1))
-    pin_bottom = pin_y - li_half - 0.08
-    li_bar(c, column(1) - li_half, pin_bottom, track + rules["mcon_size"] / 2, pin_y + li_half + 0.08)
-    add_pin(c, "Y", "li1", column(1) - li_half, pin_bottom, track + rules["mcon_size"] / 2,
-            pin_y + li_half + 0.08)
+    pin = (column(1) - li_half, pin_y + contact_pad().bottom,
+           track_at_or_right(column(1)) + rules["mcon_size"] / 2, pin_y + contact_pad().top)
+    li_bar(c, *pin)
+    add_pin(c, "Y", "li1", *pin)
 
     # INNER NODE XP
     # The pfet strips of xp meet on met1 under the PC_P track; the pass nfet's strip joins them in the gap.

@@ -46,9 +46,14 @@ simulation.
        generator and written in the CDL alike. In the nand2 a pfet (W 0.42 um,
        L 0.5 um) from Y to the inner node, gated by the lower input, brings the
        cycle down to 30, 13 and 17 aJ.
-     - Bench run of each input vector of every multi-input cell, with the slope
-       of the worst vector held to ``triode_slope``. Not built yet (pending
-       rows ``plan:cell:scrl_nand2_1`` and ``plan:part:recovery_bench``).
+     - ``tests/test_inner_node.py`` holds the inner nodes of scrl_nand2_1 and
+       scrl_aoi21_1 within 0.1 V of their rail at a 100 ns ramp in the states
+       of section 6.6.4, and shows them stopping short with the pass devices
+       removed by a patch to a copy. The aoi21 needs three pass devices, and
+       the nand2's pfet is drawn at the pfet row's W of 1.22 um
+       (``doc/cells.md``). The bench run of each input vector, with the slope
+       of the worst vector held to ``triode_slope``, is not built yet (pending
+       row ``plan:part:recovery_bench``).
    * - R3. The default gmin of ngspice sets the slow-ramp energy and the
        leakage tables
      - The default 1e-12 S across each junction adds 32.7 pW to the

@@ -108,6 +108,13 @@ def cell_width(rows: Rows) -> float:
     return sites(int((rows.right() + space) / row.site_width - 1e-9) + 1)
 
 
+def below_nfets() -> float:
+    """Bottom of an li1 bar under the nfets, one li1 space below the li1 of a PC_N via stack."""
+    rules = template.get().rules
+    stack = via_stack(bottom="li1", top="met2").dbbox(LAYER.LI1)
+    return clock_y("PC_N") + stack.bottom - rules["li_space"] - rules["li_width"]
+
+
 def contact_pad():
     """li1 pad of a poly contact centred on the origin."""
     return via_stack(bottom="poly", top="li1").dbbox(LAYER.LI1)
@@ -155,8 +162,7 @@ def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
 
     # INNER NODE
     # xn runs under the nfets, clear of the PC_N stack, and up column 3 to the pass pfet.
-    stack_bottom = clock_y("PC_N") - via_stack(bottom="li1", top="met2").dbbox(LAYER.LI1).height() / 2
-    y_bottom = stack_bottom - li_space - rules["li_width"]
+    y_bottom = below_nfets()
     strip_column(c, rows.column(1), y_bottom, n_high)
     strip_column(c, rows.column(3), y_bottom, p_high)
     li_bar(c, rows.column(1) - li_half, y_bottom, rows.column(3) + li_half, y_bottom + rules["li_width"])
@@ -246,8 +252,7 @@ def aoi21(name: str, wn: float, wp: float, l: float) -> gf.Component:
 
     # INNER NODE XN
     # Under the nfets from column 2 to column 5, and over the pfets from column 4 down column 5.
-    stack_bottom = clock_y("PC_N") - via_stack(bottom="li1", top="met2").dbbox(LAYER.LI1).height() / 2
-    y_bottom = stack_bottom - li_space - li_width
+    y_bottom = below_nfets()
     strip_column(c, column(2), y_bottom, n_high)
     strip_column(c, column(5), y_bottom, n_high)
     li_bar(c, column(2) - li_half, y_bottom, column(5) + li_half, y_bottom + li_width)

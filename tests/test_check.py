@@ -5,13 +5,14 @@ import klayout.db as kdb
 import pytest
 
 from scrl import build, check
+from scrl.cells import CELLS as ROW_CELLS
 from scrl.check import CheckError, reachable
 from scrl.layers import LAYER
 from scrl.lefread import LefReadError, read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS = ["scrl_inv_1", "scrl_nand2_1", "scrl_aoi21_1", "scrl_tap_1", "scrl_fill_1"]
+CELLS = list(ROW_CELLS)
 INV = "scrl_inv_1"
 
 

@@ -139,7 +139,7 @@ def test_via_stack_refusals(bottom, top, named):
 
 
 # ROW CELLS
-@pytest.mark.parametrize("name", ["scrl_inv_1", "scrl_nand2_1", "scrl_aoi21_1", "scrl_tap_1", "scrl_fill_1"])
+@pytest.mark.parametrize("name", list(CELLS))
 def test_row_cell_boundary(name):
     row = template.get()
     cell = CELLS[name]()

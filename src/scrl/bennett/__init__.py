@@ -1,0 +1,1 @@
+"""Bennett rows: logic levels, placement constraints and the gate-level clock check."""

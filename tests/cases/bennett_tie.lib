@@ -1,0 +1,36 @@
+library ("bennett_tie") {
+    cell ("scrl_tie_1") {
+        area : 3.9072;
+        pin ("HI") {
+            direction : output;
+            function : "1";
+        }
+        pin ("LO") {
+            direction : output;
+            function : "0";
+        }
+    }
+    cell ("scrl_inv_1") {
+        area : 5.8608;
+        pin ("A") {
+            direction : input;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "!A";
+        }
+    }
+    cell ("scrl_nand2_1") {
+        area : 13.6752;
+        pin ("A") {
+            direction : input;
+        }
+        pin ("B") {
+            direction : input;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "!(A&B)";
+        }
+    }
+}

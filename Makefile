@@ -10,7 +10,11 @@ JOBS ?= $(shell nproc)
 # gdsfactory imports matplotlib, whose font cache would otherwise go to HOME
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing clean
+BLOCK ?= bbmca_pe
+BLOCK_DIR := build/block/$(BLOCK)
+include flow/config.mk
+
+.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing block gatesim clean
 
 all: views invariants
 
@@ -63,13 +67,57 @@ build/models/options.spice: $(CONFIG) $(VENV)/installed
 	mkdir -p $(@D)
 	$(PY) -m scrl.spice $(CONFIG) > $@ || { rm -f $@; exit 1; }
 
+# BLOCK
+# Synthesis, Bennett rows, placement and routing of tests/cases/$(BLOCK).v, one row per logic level
+export TOP := $(BLOCK)
+export BLOCK_DIR TECH_LEF CELL_LEFS UTILISATION MARGIN_SITES FILL_CELLS STRAP_WIDTH STRAP_PITCH STRAP_START
+export MIN_ROUTING_LAYER MAX_ROUTING_LAYER ROUTE_SEED
+export TEMPLATE_TCL := build/block/template.tcl
+export LIBERTY := $(BLOCK_LIBERTY)
+OPENROAD := openroad -exit -no_init -threads $(JOBS)
+
+build/block/template.tcl: template/row.toml src/scrl/flowvars.py src/scrl/template.py $(VENV)/installed
+	$(PY) -m scrl.flowvars --out $@
+
+$(BLOCK_DIR)/synth.json: tests/cases/$(BLOCK).v flow/synth.tcl $(BLOCK_LIBERTY)
+	mkdir -p $(@D)
+	RTL=$< OUT=$(@D) yosys -q -l $(@D)/synth.log -c flow/synth.tcl
+
+$(BLOCK_DIR)/rows.tcl: $(BLOCK_DIR)/synth.json $(filter-out %/gatesim.py,$(wildcard src/scrl/bennett/*.py)) $(VENV)/installed
+	$(PY) -m scrl.bennett rows --netlist $< --top $(BLOCK) --liberty $(BLOCK_LIBERTY) --out $(@D)
+
+$(BLOCK_DIR)/6_final.odb: $(BLOCK_DIR)/rows.tcl build/block/template.tcl $(wildcard flow/*.tcl) flow/config.mk $(CELL_LEFS)
+	$(OPENROAD) -log $(@D)/floorplan.log flow/floorplan.tcl
+	$(OPENROAD) -log $(@D)/place.log flow/place.tcl
+	$(PY) -m scrl.bennett check --rows $(@D)/rows.json --def $(@D)/3_place.def
+	$(OPENROAD) -log $(@D)/power.log flow/power.tcl
+	$(OPENROAD) -log $(@D)/route.log flow/route.tcl
+
+# KLayout reads the LEF named in its technology file relative to the DEF's folder
+$(BLOCK_DIR)/klayout.lyt: $(KLAYOUT_TECH) $(CELL_LEFS)
+	mkdir -p $(@D)
+	$(PY) $(FLOW_HOME)/util/generate_klayout_tech.py --template $< --output $@ \
+	  --lef-files $(TECH_LEF) $(CELL_LEFS) --reference-dir $(@D)
+
+block: cells $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/klayout.lyt
+	klayout -zz -rd design_name=$(BLOCK) -rd in_def=$(BLOCK_DIR)/6_final.def -rd in_files=build/gds/scrl.gds \
+	  -rd seal_file= -rd tech_file=$(BLOCK_DIR)/klayout.lyt -rd layer_map= -rd out_file=$(BLOCK_DIR)/6_final.gds \
+	  -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK_DIR)/gds.log 2>&1 || { cat $(BLOCK_DIR)/gds.log; exit 1; }
+	$(PY) -m scrl.routedtracks --gds $(BLOCK_DIR)/6_final.gds --top $(BLOCK)
+
+# The Bennett clock sequence on the routed netlist, with the cells' Verilog models
+gatesim: $(BLOCK_DIR)/6_final.odb
+	$(PY) -m scrl.bennett gatesim --netlist $(BLOCK_DIR)/6_final_powered.v --rtl tests/cases/$(BLOCK).v \
+	  --top $(BLOCK) --models cells --out $(BLOCK_DIR)/gatesim
+
 # CHECKS
 test: venv
 	$(PY) -m pytest -q
 
 check: venv
-	rm -rf build/gds build/lef build/extracted build/lib build/verilog
+	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/block
 	$(MAKE) test invariants verilog
+	$(MAKE) block gatesim
 	$(SIGNOFF) run $(CONFIG)
 
 # SIZING

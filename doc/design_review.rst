@@ -108,10 +108,11 @@ simulation.
      - One hvntm band at a fixed height, drawn from edge to edge in every row
        cell, tap and fill included, as one of the template's implant bands.
      - Fix in place (full-width nsdm, psdm and hvntm bands in each row cell,
-       tap and fill included). Signoff's abutment check on the first three
-       cells covers a cell pair. DRC of a routed block holding a row of
-       inverter, one-site fill and inverter is not built yet (pending row
-       ``scrl:routed``).
+       tap and fill included). Signoff's abutment check covers every cell
+       pair. In the routed block two inverters of one level are fixed one site
+       apart, ``flow/power.tcl`` fails unless exactly one ``scrl_fill_1`` lies
+       between them after fill, and signoff's routed check runs DRC on the
+       block (``make block``, ``doc/block.md``).
    * - R7. Upper-layer tracks at the site pitch break the met3 and met4 rules
      - met4 needs 0.30 um width and 0.30 um spacing (a 0.60 um pitch), and
        0.615 um from a via3 landing. Tracks every 0.48 um put neighbours
@@ -121,10 +122,12 @@ simulation.
      - Medium
      - Per-layer pitches in the template, with met3 at 0.74 um and met4 at
        0.96 um.
-     - Pitch part covered by ``tests/test_template.py``, in which the template
-       loader refuses any track pitch below width plus spacing from the kit's
-       technology LEF. Zero DRC errors on the routed block is not built yet
-       (pending row ``scrl:routed``).
+     - ``tests/test_template.py``, in which the template loader refuses any
+       track pitch below width plus spacing from the kit's technology LEF.
+       The block flow takes its tracks from the template, ``make block`` runs
+       ``python -m scrl.routedtracks``, which fails when a met3 or met4 signal
+       wire of the routed GDS lies off its layer's template tracks, and
+       signoff's routed check runs DRC on the block.
    * - R8. A check of clock shapes cannot see PC_P moved onto the edge rail
      - The planted patch ties the pfet sources to VNW and leaves the met2 PC_P
        track where it was. That track still touches no rail, so a shape check
@@ -152,8 +155,8 @@ simulation.
      - Medium
      - Each output follows its driver's row. It must be X while that row is
        relaxed and equal to the RTL while the row is energized.
-     - Icarus run of ``tests/cases/bbmca_pe.v`` passing with the per-output
-       rule. Not built yet (pending row ``plan:part:gate_level_bennett``).
+     - ``make gatesim`` on the routed ``bbmca_pe`` block, in which each
+       output is held to its driver's row, and ``tests/test_gatesim.py``.
    * - R10. The gate-level Bennett check passes a wrong clock order
      - A row that splits while its input sits at null draws 25 uA from PC_P to
        PC_N in an inverter at tt 27 C, with its output at 0.40 V. The Verilog
@@ -161,9 +164,10 @@ simulation.
      - Medium
      - A monitor on each row fails when any input of the row is X or changes
        between the start of the row's split and the end of its merge.
-     - Two patches that must each fail the simulation, one relaxing the rows
-       out of order and one moving a gate a row below its level. Not built yet
-       (pending row ``plan:part:gate_level_bennett``).
+     - The ``[[fault]]`` entries ``bennett_relax_in_level_order`` (the
+       testbench relaxes the rows in level order) and ``gate_one_row_low`` (the
+       row tool puts a gate in its driver's row, and the block is placed and
+       routed again), each of which must make ``make gatesim`` fail.
    * - R11. Issues sized past three hours
      - The first stage budgets gave 54 min for one ``make check`` on two
        cores. Seven new cells and the block in one issue left about 9 min of

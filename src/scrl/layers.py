@@ -34,6 +34,8 @@ class LAYER(LayerMap):
     MET2: Layer = (69, 20)
     MET2_LABEL: Layer = (69, 5)
     MET2_PIN: Layer = (69, 16)
+    MET3: Layer = (70, 20)
+    MET4: Layer = (71, 20)
     PR_BOUNDARY: Layer = (235, 4)
 
 

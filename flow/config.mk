@@ -1,0 +1,15 @@
+# Settings of the block flow, read by the Makefile
+TECH_LEF = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+KLAYOUT_TECH = $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
+CELL_LEFS = lef/unitscrl.lef lef/scrl.lef
+BLOCK_LIBERTY = lib/$(TYPICAL).lib
+
+UTILISATION = 0.5
+MARGIN_SITES = 10
+FILL_CELLS = scrl_fill_1
+STRAP_WIDTH = 1.6
+STRAP_PITCH = 28.8
+STRAP_START = 7.0
+MIN_ROUTING_LAYER = met1
+MAX_ROUTING_LAYER = met4
+ROUTE_SEED = 1

@@ -1,0 +1,37 @@
+// Processing element of the billiard-ball model cellular automaton, one 2x2 block update.
+module bbmca_pe (
+    input  wire a,
+    input  wire b,
+    input  wire c,
+    input  wire d,
+    output wire s,
+    output wire a_next,
+    output wire b_next,
+    output wire c_next,
+    output wire d_next,
+    output wire a_pass,
+    output wire b_pass,
+    output wire c_pass,
+    output wire d_pass
+);
+
+  // UPDATE
+  assign s = (a | c) & (b | d);
+  assign a_next = (s & a) | (~s & ~a & (c | (b & d)));
+  assign b_next = (s & b) | (~s & ~b & (d | (a & c)));
+  assign c_next = (s & c) | (~s & ~c & (a | (b & d)));
+  assign d_next = (s & d) | (~s & ~d & (b | (a & c)));
+
+  // PASS-THROUGH
+  // Library inverters are instantiated here, because synthesis would fold each pair into a wire.
+  wire a_n, b_n, c_n, d_n;
+  scrl_inv_1 pass_a_n (.A(a), .Y(a_n));
+  scrl_inv_1 pass_b_n (.A(b), .Y(b_n));
+  scrl_inv_1 pass_c_n (.A(c), .Y(c_n));
+  scrl_inv_1 pass_d_n (.A(d), .Y(d_n));
+  scrl_inv_1 pass_a (.A(a_n), .Y(a_pass));
+  scrl_inv_1 pass_b (.A(b_n), .Y(b_pass));
+  scrl_inv_1 pass_c (.A(c_n), .Y(c_pass));
+  scrl_inv_1 pass_d (.A(d_n), .Y(d_pass));
+
+endmodule

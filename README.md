@@ -12,11 +12,11 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-scrl_nand2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than the kit's thick-oxide nand2_1 and a21oi_1. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells, the routed block and the charge-recovery bench are not built yet. `signoff/pending` lists each of them.
+scrl_nand2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than the kit's thick-oxide nand2_1 and a21oi_1. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells and the charge-recovery bench are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up
 
-The machine needs the sky130A PDK under `PDK_ROOT`, `FLOW_HOME` pointing at OpenROAD-flow-scripts (for the kit's technology LEF), Python 3.11 or newer, ngspice, Magic, Netgen, KLayout and the sign-off command `signoff`. The Python packages are pinned in `pyproject.toml` and `constraints.txt` and go into `.venv`.
+The machine needs the sky130A PDK under `PDK_ROOT`, `FLOW_HOME` pointing at OpenROAD-flow-scripts (for the kit's technology LEF, KLayout technology file and `def2stream.py`), Python 3.11 or newer, ngspice, Magic, Netgen, KLayout, Yosys, OpenROAD, Icarus Verilog and the sign-off command `signoff`. The Python packages are pinned in `pyproject.toml` and `constraints.txt` and go into `.venv`.
 
 We use gdsfactory 9.45.0, the newest release that PyPI serves here.
 
@@ -24,10 +24,10 @@ Two commands cover a fresh clone:
 
 ```
 make          # sets up .venv and builds the layouts and LEF views
-make check    # tests, a rebuild of every view from source, and signoff run signoff/scrl.toml
+make check    # tests, a rebuild of every view from source, the routed block, and signoff run signoff/scrl.toml
 ```
 
-`make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, extracts each cell with `signoff extract`, characterises it at tt and ss, copies the LEF, Liberty and Verilog views to `lef/`, `lib/` and `cells/`, and runs `scrl check` on every cell. `make sizing` prints the rise and fall delay of scrl_inv_1 into 10 fF at tt 27 C. `JOBS` sets the number of ngspice processes (default: the number of cores).
+`make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, extracts each cell with `signoff extract`, characterises it at tt and ss, copies the LEF, Liberty and Verilog views to `lef/`, `lib/` and `cells/`, and runs `scrl check` on every cell. `make sizing` prints the rise and fall delay of scrl_inv_1 into 10 fF at tt 27 C. `JOBS` sets the number of ngspice processes and OpenROAD threads (default: the number of cores).
 
 ## Liberty
 
@@ -60,6 +60,30 @@ The `specify` block of each Verilog model is written by `python -m scrl.specify`
 
 The hvntm rule is checked here because neither DRC deck checks it. The other rules overlap signoff's drc, lvs and lef checks in part, and are kept because the template states them as invariants of every cell.
 
+## Bennett rows and the block
+
+A block is placed with one row per logic level, and each row has its own clock pair, PC_P_k and PC_N_k, so the rows are energized in level order and relaxed in reverse order. `make block` takes `tests/cases/$(BLOCK).v` (default `bbmca_pe`, the BBMCA processing element of "Reversibility for Efficient Computing", section 6.7.3) from RTL to a routed GDS in `build/block/$(BLOCK)/`. `doc/block.md` describes the routed block.
+
+| step | tool | script | output |
+|---|---|---|---|
+| synthesis against the tt Liberty | Yosys | `flow/synth.tcl` | `synth.json`, `synth.v` |
+| levels, rows and their order | `python -m scrl.bennett rows` | `src/scrl/bennett/` | `rows.json`, `rows.tcl` |
+| floorplan, tracks, taps and end caps, clock pins, signal pins | OpenROAD | `flow/floorplan.tcl` | `2_floorplan.odb` |
+| placement in the rows | OpenROAD | `flow/place.tcl` | `3_place.odb`, `3_place.def` |
+| placed-row check | `python -m scrl.bennett check` | | |
+| fill, clock nets, well bias grid | OpenROAD | `flow/power.tcl` | `4_power.odb` |
+| routing on met1 to met4 | OpenROAD | `flow/route.tcl` | `6_final.odb`, `6_final.def`, `6_final_powered.v`, `report.txt` |
+| GDS merged from the cells' layouts | KLayout, the flow's `def2stream.py` | | `6_final.gds` |
+| met3 and met4 wires on the template's tracks | `python -m scrl.routedtracks` | | |
+
+Synthesis maps with an ABC script built on `map`, because the default `abc -liberty` script crashes in ABC's `&nf` mapper on a library without a buffer. The row tool gives primary inputs level 0 and each gate one more than its deepest driver, and a cell with no inputs level 1. It refuses a combinational loop, an unknown cell, a constant on an input, an undriven input and a net with two drivers. It orders the gates of each row by the mean place of their drivers below and their loads above.
+
+OpenROAD's global placer diverged on one-row regions in our trials (GPL-0305 at some densities and not at others), so the flow does not use it. Each level's gates are spread along their row in the row tool's order, OpenROAD's detailed placement legalises them inside a region over the row, and `improve_placement` swaps neighbours to shorten the wires. Two inverters of one level are fixed one site apart, and the flow fails unless exactly one `scrl_fill_1` lies between them after fill.
+
+The clock tracks of abutted cells, taps and fills form one PC_P and one PC_N line per row. Each pair is a pair of special nets with its own pins on met2 at the left edge of the die. VNW and VSUB are joined by met1 followpins and met4 straps with pins on met4. Signal pins are on met3 and met4, because the clock tracks cut met2 in every row.
+
+`make gatesim` simulates the routed, powered netlist in Icarus with the cells' Verilog models and a Bennett clock sequence, over every input vector, against the RTL. Each output must be X while its driver's row is relaxed and equal the RTL while that row is energized, and a monitor on each row fails when an input of the row is X or changes between the start of its split and the end of its merge. The row of each gate is read from the clock nets of the routed netlist.
+
 ## Sign-off
 
 The library is judged by `signoff`, the machine's sign-off command, which the project needs installed. It is configured in `signoff/scrl.toml`, which also lists the planted faults (patches under `tests/faults/`) that signoff applies to a copy of the project and that must each fail a check. The specification's corners and limits are in `signoff/scrl.limits.toml`, which is locked, and open items are in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and that is the expected verdict until the list is empty.
@@ -71,6 +95,8 @@ The library is judged by `signoff`, the machine's sign-off command, which the pr
 | scrl_inv_1 asks the FET PCell for L 0.495 um | `inv_asks_short_length.patch` | the PCell's refusal, printed by `make invariants` |
 | pfet source of scrl_inv_1 tied to the VNW rail | `pc_p_on_edge_rail.patch` | lvs, and `scrl check` |
 | A1 and B1 swapped in the scrl_aoi21_1 generator | `aoi21_a1_b1_swapped.patch` | lvs |
+| the row tool puts one gate a row below its level | `gate_one_row_low.patch` | `make gatesim` |
+| the gate-level simulation relaxes the rows in level order | `bennett_relax_in_level_order.patch` | `make gatesim` |
 
 The other patches under `tests/faults/` remove the pass devices from a copy of a schematic for `tests/test_inner_node.py`, which shows the inner nodes stopping short without them.
 
@@ -79,10 +105,11 @@ The other patches under `tests/faults/` remove the pass devices from a copy of a
 | path | contents |
 |---|---|
 | `template/row.toml` | the row template: height, site, tracks, rails, clock tracks, bands and the kit rules the generators use |
-| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, the characteriser (`characterise/`) and the specify writer |
+| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`) and the flow's template numbers and track check |
 | `cells/` | CDL schematics and Verilog models, written from each cell's function; the specify blocks are generated |
 | `lef/`, `lib/` | generated LEF and Liberty, committed |
 | `benches/` | ngspice decks |
+| `flow/` | Yosys and OpenROAD scripts of the block flow and their settings (`config.mk`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | pytest; `tests/cases/` our own test inputs, `tests/faults/` planted patches |
+| `tests/` | pytest; `tests/cases/` our own test inputs and blocks, `tests/faults/` planted patches |
 | `doc/` | cell notes, design review and CI budget |

@@ -14,6 +14,9 @@ BLOCK ?= bbmca_pe
 BLOCK_DIR := build/block/$(BLOCK)
 include flow/config.mk
 
+# A step that fails leaves no output behind, so make runs it again.
+.DELETE_ON_ERROR:
+
 .PHONY: all venv cells lef extract liberty verilog views invariants test check sizing block gatesim clean
 
 all: views invariants
@@ -70,7 +73,7 @@ build/models/options.spice: $(CONFIG) $(VENV)/installed
 # BLOCK
 # Synthesis, Bennett rows, placement and routing of tests/cases/$(BLOCK).v, one row per logic level
 export TOP := $(BLOCK)
-export BLOCK_DIR TECH_LEF CELL_LEFS UTILISATION MARGIN_SITES FILL_CELLS STRAP_WIDTH STRAP_PITCH STRAP_START
+export BLOCK_DIR TECH_LEF CELL_LEFS UTILISATION MARGIN_SITES FILL_CELLS INV_FILL_INV STRAP_WIDTH STRAP_PITCH STRAP_START
 export MIN_ROUTING_LAYER MAX_ROUTING_LAYER ROUTE_SEED
 export TEMPLATE_TCL := build/block/template.tcl
 export LIBERTY := $(BLOCK_LIBERTY)
@@ -86,11 +89,19 @@ $(BLOCK_DIR)/synth.json: tests/cases/$(BLOCK).v flow/synth.tcl $(BLOCK_LIBERTY)
 $(BLOCK_DIR)/rows.tcl: $(BLOCK_DIR)/synth.json $(filter-out %/gatesim.py,$(wildcard src/scrl/bennett/*.py)) $(VENV)/installed
 	$(PY) -m scrl.bennett rows --netlist $< --top $(BLOCK) --liberty $(BLOCK_LIBERTY) --out $(@D)
 
-$(BLOCK_DIR)/6_final.odb: $(BLOCK_DIR)/rows.tcl build/block/template.tcl $(wildcard flow/*.tcl) flow/config.mk $(CELL_LEFS)
+FLOW_INPUTS := build/block/template.tcl flow/common.tcl flow/config.mk $(CELL_LEFS)
+
+$(BLOCK_DIR)/2_floorplan.odb: $(BLOCK_DIR)/rows.tcl flow/floorplan.tcl $(FLOW_INPUTS)
 	$(OPENROAD) -log $(@D)/floorplan.log flow/floorplan.tcl
+
+$(BLOCK_DIR)/3_place.odb: $(BLOCK_DIR)/2_floorplan.odb flow/place.tcl $(FLOW_INPUTS)
 	$(OPENROAD) -log $(@D)/place.log flow/place.tcl
 	$(PY) -m scrl.bennett check --rows $(@D)/rows.json --def $(@D)/3_place.def
+
+$(BLOCK_DIR)/4_power.odb: $(BLOCK_DIR)/3_place.odb flow/power.tcl $(FLOW_INPUTS)
 	$(OPENROAD) -log $(@D)/power.log flow/power.tcl
+
+$(BLOCK_DIR)/6_final.odb: $(BLOCK_DIR)/4_power.odb flow/route.tcl $(FLOW_INPUTS)
 	$(OPENROAD) -log $(@D)/route.log flow/route.tcl
 
 # KLayout reads the LEF named in its technology file relative to the DEF's folder
@@ -100,7 +111,7 @@ $(BLOCK_DIR)/klayout.lyt: $(KLAYOUT_TECH) $(CELL_LEFS)
 	  --lef-files $(TECH_LEF) $(CELL_LEFS) --reference-dir $(@D)
 
 block: cells $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/klayout.lyt
-	klayout -zz -rd design_name=$(BLOCK) -rd in_def=$(BLOCK_DIR)/6_final.def -rd in_files=build/gds/scrl.gds \
+	KLAYOUT_HOME=$(BLOCK_DIR)/klayout klayout -zz -rd design_name=$(BLOCK) -rd in_def=$(BLOCK_DIR)/6_final.def -rd in_files=build/gds/scrl.gds \
 	  -rd seal_file= -rd tech_file=$(BLOCK_DIR)/klayout.lyt -rd layer_map= -rd out_file=$(BLOCK_DIR)/6_final.gds \
 	  -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK_DIR)/gds.log 2>&1 || { cat $(BLOCK_DIR)/gds.log; exit 1; }
 	$(PY) -m scrl.routedtracks --gds $(BLOCK_DIR)/6_final.gds --top $(BLOCK)

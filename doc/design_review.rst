@@ -10,7 +10,9 @@ each finding below with its fix and the test or run that must show it.
 Where a test is not built yet, the last column names the row of
 ``signoff/pending`` that holds it. R12 was found after the first round. R13 is
 the first case of a second round and was worked from the rules alone, without a
-simulation.
+simulation. R14 was found while synthesising the first blocks. R15 to R20 come
+from a review of the block flow as built, by a reader who had the requirements
+and the flow's description and ran the flow on blocks of their own.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +222,76 @@ simulation.
        minimum was found. ``cycle_drift_pct`` is computed before refusal, over
        every point of the slope window and the points around the minimum.
      - Not built yet (pending row ``plan:part:recovery_bench``).
+   * - R14. The default ABC mapping crashes on a library without a buffer
+     - Synthesising small blocks against the tt Liberty of the five central
+       cells, ``abc -liberty`` stops with a segmentation fault in ABC's ``&nf``
+       mapper on a block of six NAND gates, because every SCRL cell inverts and
+       the library has no buffer. The row tool would then have no netlist.
+     - Medium
+     - ``flow/synth.tcl`` maps with an ABC script built on ``map``
+       (``+strash;dch;map,-a;topo``).
+     - The synthesis step of ``make block``, which maps ``bbmca_pe`` in every
+       CI run.
+   * - R15 (review of the block flow). The global placer diverges on one-row
+       regions
+     - With a region and group per level over its own row, OpenROAD's
+       ``global_placement`` on ``bbmca_pe`` stopped with GPL-0305 or GPL-0307 at
+       densities 0.6 and 0.7 and at several bin grids, and finished at others.
+       Placing freely first and moving the gates into their rows diverged the
+       same way.
+     - High
+     - The row tool orders each level's gates by the barycentre of their
+       drivers and loads, the flow spreads them along their row in that order,
+       and OpenROAD's ``detailed_placement`` and ``improve_placement`` legalise
+       and shorten the wires inside each row's region.
+     - ``make block`` in every CI run, with ``python -m scrl.bennett check`` on
+       the placed DEF. Runs with 1 and 2 threads gave the same DEF.
+   * - R16. The inverter, fill, inverter row is forced on every block
+     - A block of one ``scrl_nand2_1`` and one ``scrl_aoi21_1`` stopped in
+       ``flow/place.tcl``, because no level holds two inverters.
+     - Medium
+     - ``INV_FILL_INV=0`` leaves the row out, and the error names that setting.
+       The proof block keeps the default of 1.
+     - ``tests/test_flow.py`` runs ``tests/cases/nand_and_aoi.v`` to its well
+       bias grid with ``INV_FILL_INV=0``, and expects the refusal without it.
+   * - R17. A narrow block has no room for its met4 straps
+     - Two inverters (core 10.08 um) and six inverters on one level (core
+       21.6 um) stopped in pdngen with PDN-0185.
+     - Medium
+     - The floorplan makes the core at least as wide as the two straps need.
+     - The same test of ``tests/cases/nand_and_aoi.v``, whose core would
+       otherwise be 20.64 um wide. Two- and six-inverter blocks routed in a
+       manual run.
+   * - R18. The met4 straps are off the met4 tracks, and wide blocks leave
+       wires off the tracks
+     - pdngen measures a strap's offset to its centre, and the flow took half
+       the strap's width off a second time, so the straps of ``bbmca_pe`` lay
+       at x = 11.92 um and on. A generated block of 200 gates in five levels
+       routed with no violation and passed signoff's routed check, yet
+       ``python -m scrl.routedtracks`` found 4 of 943 met3 and met4 wires off
+       the template's tracks, and one of 153 gates on three unbalanced levels
+       found 6 of 956.
+     - Medium
+     - The straps are now centred on met4 tracks (x = 12.72 um and on, every
+       14.4 um). After that fix the 200-gate block still has 1 of 952 wires
+       off its tracks, a met4 wire 1.68 um right of a strap's centre. No fix
+       yet.
+     - ``make block`` checks the tracks of ``bbmca_pe`` in every CI run. The
+       200-gate block is ``tests/cases/wide_block.v`` (``make block
+       BLOCK=wide_block``, about 7 minutes on two cores), kept as a listed
+       miss in ``doc/block.md`` and not run in CI.
+   * - R19. Outputs that no gate drives pass the row tool
+     - An output tied to 1'b1 passed synthesis and the row tool and stopped
+       only in the detailed router (DRT-0305). An output wired to an input
+       passed the whole flow and belonged to no row.
+     - Low
+     - The row tool refuses both, naming the output.
+     - ``tests/test_bennett.py`` with ``tests/cases/bennett_constant_output.v``
+       and ``tests/cases/bennett_feedthrough.v``.
+   * - R20. Instance names from a generate loop are refused
+     - A generate loop of ``scrl_inv_1`` gave the instance name ``inv[0].u``,
+       which the row tool refuses to write into ``rows.tcl``.
+     - Low
+     - Synthesis renames escaped names to plain words (``rename -unescape``).
+     - ``tests/test_flow.py`` synthesises ``tests/cases/generate_inverters.v``
+       and writes its rows.

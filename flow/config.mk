@@ -7,6 +7,7 @@ BLOCK_LIBERTY = lib/$(TYPICAL).lib
 UTILISATION = 0.5
 MARGIN_SITES = 10
 FILL_CELLS = scrl_fill_1
+INV_FILL_INV = 1         # two inverters of one level fixed one site apart (design review R6)
 STRAP_WIDTH = 1.6
 STRAP_PITCH = 28.8
 STRAP_START = 7.0

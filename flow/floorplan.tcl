@@ -19,6 +19,9 @@ for {set k 1} {$k <= $bennett_levels} {incr k} {
 set tap_width [expr {[[[ord::get_db] findMaster $scrl_tap_cell] getWidth] / double($dbu)}]
 set core_width [expr {$fullest / $::env(UTILISATION)}]
 set core_width [expr {$core_width + $tap_width * (2 + ceil($core_width / $scrl_tap_pitch))}]
+# A narrow block still needs room for a met4 strap of each bias net.
+set straps [expr {$::env(STRAP_START) + $scrl_met4_pitch + $::env(STRAP_PITCH) / 2 + $::env(STRAP_WIDTH)}]
+set core_width [expr {max($core_width, $straps)}]
 set core_width [expr {ceil($core_width / $scrl_site_width) * $scrl_site_width}]
 
 # FLOORPLAN

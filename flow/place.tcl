@@ -8,50 +8,60 @@ set block [ord::get_db_block]
 # INVERTER, FILL, INVERTER
 # Two inverters of one level are fixed one site apart, so the block holds a one-site fill between
 # logic cells. That is the row where a fill without the hvntm band would break its spacing.
-if {[llength $bennett_inv_fill_inv] != 2} {
-  error "scrl: no level holds two scrl_inv_1 for the inverter, fill, inverter row"
-}
-set first [$block findInst [lindex $bennett_inv_fill_inv 0]]
-set second [$block findInst [lindex $bennett_inv_fill_inv 1]]
-set level 0
-foreach k [array names bennett_level] {
-  if {[lsearch -exact $bennett_level($k) [$first getName]] >= 0 && [lsearch -exact $bennett_level($k) [$second getName]] >= 0} {
-    set level $k
+proc scrl_place_inv_fill_inv {} {
+  global bennett_inv_fill_inv bennett_level block scrl_site_width
+  if {[llength $bennett_inv_fill_inv] != 2} {
+    error "scrl: no level holds two scrl_inv_1 for the inverter, fill, inverter row (INV_FILL_INV=0 leaves the row out)"
   }
-}
-if {$level == 0} {
-  error "scrl: [$first getName] and [$second getName] are not on one level"
-}
-set row [lindex [scrl_rows] [expr {$level - 1}]]
-set bbox [$row getBBox]
-set site [scrl_um $scrl_site_width]
-set span [expr {[[$first getMaster] getWidth] + $site + [[$second getMaster] getWidth]}]
-set taken {}
-foreach inst [$block getInsts] {
-  if {[$inst isPlaced] && [lindex [$inst getLocation] 1] == [$bbox yMin]} {
-    lappend taken [list [lindex [$inst getLocation] 0] [expr {[lindex [$inst getLocation] 0] + [[$inst getMaster] getWidth]}]]
+  set first [$block findInst [lindex $bennett_inv_fill_inv 0]]
+  set second [$block findInst [lindex $bennett_inv_fill_inv 1]]
+  set level 0
+  foreach k [array names bennett_level] {
+    if {[lsearch -exact $bennett_level($k) [$first getName]] >= 0 && [lsearch -exact $bennett_level($k) [$second getName]] >= 0} {
+      set level $k
+    }
   }
-}
-set x [$bbox xMin]
-foreach interval [lsort -integer -index 0 $taken] {
-  if {[lindex $interval 0] >= $x + $span} {
-    break
+  if {$level == 0} {
+    error "scrl: [$first getName] and [$second getName] are not on one level"
   }
-  set x [expr {max($x, [lindex $interval 1])}]
+  set row [lindex [scrl_rows] [expr {$level - 1}]]
+  set bbox [$row getBBox]
+  set site [scrl_um $scrl_site_width]
+  set span [expr {[[$first getMaster] getWidth] + $site + [[$second getMaster] getWidth]}]
+  set taken {}
+  foreach inst [$block getInsts] {
+    if {[$inst isPlaced] && [lindex [$inst getLocation] 1] == [$bbox yMin]} {
+      lappend taken [list [lindex [$inst getLocation] 0] [expr {[lindex [$inst getLocation] 0] + [[$inst getMaster] getWidth]}]]
+    }
+  }
+  set x [$bbox xMin]
+  foreach interval [lsort -integer -index 0 $taken] {
+    if {[lindex $interval 0] >= $x + $span} {
+      break
+    }
+    set x [expr {max($x, [lindex $interval 1])}]
+  }
+  if {$x + $span > [$bbox xMax]} {
+    error "scrl: no room for the inverter, fill, inverter row"
+  }
+  $first setOrient [$row getOrient]
+  $first setLocation $x [$bbox yMin]
+  $first setPlacementStatus FIRM
+  $second setOrient [$row getOrient]
+  $second setLocation [expr {$x + [[$first getMaster] getWidth] + $site}] [$bbox yMin]
+  $second setPlacementStatus FIRM
 }
-if {$x + $span > [$bbox xMax]} {
-  error "scrl: no room for the inverter, fill, inverter row"
+
+if {$::env(INV_FILL_INV)} {
+  scrl_place_inv_fill_inv
+} else {
+  puts "scrl: INV_FILL_INV is 0, so no inverter, fill, inverter row is placed"
 }
-$first setOrient [$row getOrient]
-$first setLocation $x [$bbox yMin]
-$first setPlacementStatus FIRM
-$second setOrient [$row getOrient]
-$second setLocation [expr {$x + [[$first getMaster] getWidth] + $site}] [$bbox yMin]
-$second setPlacementStatus FIRM
 
 # PLACEMENT
 # Each level's gates are spread along its row in the row tool's order. Legalisation keeps them in
 # their regions, and the detailed placer then swaps neighbours to shorten the wires.
+set site [scrl_um $scrl_site_width]
 bennett_constrain
 set index 0
 foreach row [scrl_rows] {

@@ -18,6 +18,8 @@ opt_clean -purge
 check -assert -mapped
 
 # NAMES
+# Escaped names, such as those of a generate loop, become plain words that rows.tcl and OpenROAD take as they are.
+yosys rename -unescape
 yosys rename -enumerate -pattern g% t:scrl_*
 yosys rename -enumerate -pattern n% w:\$*
 

@@ -100,6 +100,8 @@ def test_tie_cell_with_no_inputs_is_level_one(tmp_path):
     ("bennett_constant", ["instance tied", "input B", "constant 1"]),
     ("bennett_undriven", ["instance floating_in", "nothing drives input A", "net floating"]),
     ("bennett_two_drivers", ["two drivers", "first pin Y", "second pin Y"]),
+    ("bennett_constant_output", ["output one", "constant 1", "no tie cell"]),
+    ("bennett_feedthrough", ["output f", "straight by an input", "no row"]),
 ])
 def test_bad_netlist_is_refused(tmp_path, case, words):
     with pytest.raises(BennettError) as error:

@@ -1,9 +1,13 @@
+import os
+import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from scrl import flowvars, routedtracks, template
+from scrl.bennett.netlist import read_netlist, read_pins
+from scrl.bennett.rows import rows_tcl
 from scrl.routedtracks import RoutedTracksError
 from scrl.template import TemplateError
 
@@ -148,3 +152,36 @@ def test_command_exit_codes(tmp_path, capsys):
     printed = capsys.readouterr()
     assert "1 of 1 met3 and met4 wires are off" in printed.out
     assert "can't be read" in printed.err
+
+
+# SYNTHESIS
+def test_synthesis_gives_generate_loop_instances_plain_names(tmp_path):
+    environment = {**os.environ, "TOP": "generate_inverters", "RTL": str(ROOT / "tests/cases/generate_inverters.v"),
+                   "LIBERTY": str(ROOT / "lib/scrl__tt_027C_3v30.lib"), "OUT": str(tmp_path), "TMPDIR": "/tmp"}
+    subprocess.run(["yosys", "-q", "-c", str(ROOT / "flow/synth.tcl")], env=environment, check=True,
+                   capture_output=True)
+    netlist = read_netlist(tmp_path / "synth.json", "generate_inverters",
+                           read_pins(ROOT / "lib/scrl__tt_027C_3v30.lib"))
+    assert sorted(netlist.gates) == ["inv_0__u", "inv_1__u"]
+    assert "inv_0__u" in rows_tcl(netlist, "synth.json")
+
+
+# FLOW STEPS
+def flow(tmp_path: Path, target: str, *settings: str) -> subprocess.CompletedProcess:
+    block = tmp_path / "nand_and_aoi"
+    return subprocess.run(["make", "-C", str(ROOT), "BLOCK=nand_and_aoi", f"BLOCK_DIR={block}", "JOBS=1", *settings,
+                           str(block / target)], capture_output=True, text=True)
+
+
+def test_a_narrow_block_without_an_inverter_pair_gets_its_well_bias_grid(tmp_path):
+    result = flow(tmp_path, "4_power.odb", "INV_FILL_INV=0")
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "no inverter, fill, inverter row is placed" in result.stdout
+    assert "scrl.bennett check: pass, 2 gates" in result.stdout
+
+
+def test_a_block_without_an_inverter_pair_is_refused_by_default(tmp_path):
+    result = flow(tmp_path, "3_place.odb")
+    assert result.returncode != 0
+    assert "INV_FILL_INV=0 leaves the row out" in result.stdout + result.stderr
+    assert not (tmp_path / "nand_and_aoi" / "3_place.odb").exists()

@@ -88,8 +88,9 @@ def main(argv: list[str] | None = None) -> int:
     if faults:
         print(f"routed tracks: {len(faults)} of {count} met3 and met4 wires are off the template's tracks")
         return 1
+    jog_words = "1 jog" if jogs == 1 else f"{jogs} jogs"
     print(f"routed tracks: {count} met3 and met4 wires of {args.top} lie on the template's tracks "
-          f"({jogs} jogs across the layers' directions are not held to a pitch)")
+          f"({jog_words} across the layers' directions not held to a pitch)")
     return 0
 
 

@@ -189,6 +189,19 @@ def read_netlist(path: Path, top: str, pins: dict[str, dict[str, str | None]]) -
                                    f"and {gate.name} pin {pin}")
             drivers[bit] = (gate.name, pin)
 
+    # OUTPUTS
+    # Every output bit must come from a gate, or it belongs to no row and is never clocked.
+    for port, body in module.get("ports", {}).items():
+        if body["direction"] != "output":
+            continue
+        for bit in _bits(body.get("bits"), f"port {port}"):
+            if isinstance(bit, str):
+                raise BennettError(f"output {port} is tied to the constant {bit}, and the library has no tie cell")
+            if bit in inputs:
+                raise BennettError(f"output {port} is driven straight by an input, so it belongs to no row")
+            if bit not in drivers:
+                raise BennettError(f"output {port} is driven by no gate")
+
     # GRAPH
     graph = nx.DiGraph()
     graph.add_nodes_from(gates)

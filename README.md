@@ -76,13 +76,13 @@ A block is placed with one row per logic level, and each row has its own clock p
 | GDS merged from the cells' layouts | KLayout, the flow's `def2stream.py` | | `6_final.gds` |
 | met3 and met4 wires on the template's tracks | `python -m scrl.routedtracks` | | |
 
-Synthesis maps with an ABC script built on `map`, because the default `abc -liberty` script crashes in ABC's `&nf` mapper on a library without a buffer. The row tool gives primary inputs level 0 and each gate one more than its deepest driver, and a cell with no inputs level 1. It refuses a combinational loop, an unknown cell, a constant on an input, an undriven input and a net with two drivers. It orders the gates of each row by the mean place of their drivers below and their loads above.
+Synthesis maps with an ABC script built on `map`, because the default `abc -liberty` script crashes in ABC's `&nf` mapper on a library without a buffer. The row tool gives primary inputs level 0 and each gate one more than its deepest driver, and a cell with no inputs level 1. It refuses a combinational loop, an unknown cell, a constant on an input or an output, an undriven input, an output wired straight to an input and a net with two drivers. It orders the gates of each row by the mean place of their drivers below and their loads above.
 
-OpenROAD's global placer diverged on one-row regions in our trials (GPL-0305 at some densities and not at others), so the flow does not use it. Each level's gates are spread along their row in the row tool's order, OpenROAD's detailed placement legalises them inside a region over the row, and `improve_placement` swaps neighbours to shorten the wires. Two inverters of one level are fixed one site apart, and the flow fails unless exactly one `scrl_fill_1` lies between them after fill.
+OpenROAD's global placer diverged on one-row regions in our trials (GPL-0305 at some densities and not at others), so the flow does not use it. Each level's gates are spread along their row in the row tool's order, OpenROAD's detailed placement legalises them inside a region over the row, and `improve_placement` swaps neighbours to shorten the wires. Two inverters of one level are fixed one site apart, and the flow fails unless exactly one `scrl_fill_1` lies between them after fill. A block without two inverters on one level is built with `make block BLOCK=name INV_FILL_INV=0`, which leaves this row out.
 
 The clock tracks of abutted cells, taps and fills form one PC_P and one PC_N line per row. Each pair is a pair of special nets with its own pins on met2 at the left edge of the die. VNW and VSUB are joined by met1 followpins and met4 straps with pins on met4. Signal pins are on met3 and met4, because the clock tracks cut met2 in every row.
 
-`make gatesim` simulates the routed, powered netlist in Icarus with the cells' Verilog models and a Bennett clock sequence, over every input vector, against the RTL. Each output must be X while its driver's row is relaxed and equal the RTL while that row is energized, and a monitor on each row fails when an input of the row is X or changes between the start of its split and the end of its merge. The row of each gate is read from the clock nets of the routed netlist.
+`make gatesim` simulates the routed, powered netlist in Icarus with the cells' Verilog models and a Bennett clock sequence, over every input vector, against the RTL. Each output must be X while its driver's row is relaxed and equal the RTL while that row is energized, and a monitor on each row fails when an input of the row is X or changes between the start of its split and the end of its merge. The row of each gate is read from the clock nets of the routed netlist. A block of more than 16 input bits is refused, because every input vector is simulated.
 
 ## Sign-off
 

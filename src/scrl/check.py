@@ -11,6 +11,7 @@ import klayout.db as kdb
 
 from scrl import template
 from scrl.cells import CELLS
+from scrl.files import read_layout
 from scrl.layers import LAYER, PIN_LAYERS
 from scrl.lef import labels, pin_shapes
 from scrl.lefread import LefReadError, read_lef
@@ -42,14 +43,7 @@ class Device:
 class Cell:
     def __init__(self, gds: Path, name: str):
         self.name = name
-        self.layout = kdb.Layout()
-        try:
-            self.layout.read(str(gds))
-        except RuntimeError as error:
-            raise CheckError(f"{name}: layout {gds} can't be read: {error}") from error
-        self.cell = self.layout.cell(name)
-        if self.cell is None:
-            raise CheckError(f"{name}: layout {gds} has no cell {name}")
+        self.layout, self.cell = read_layout(gds, name, f"{name}: layout", CheckError)
         self.dbu = self.layout.dbu
 
     def index(self, layer: tuple[int, int]) -> int:

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from scrl import template
-from scrl.files import read_text
+from scrl.files import read_layout, read_text
 from scrl.layers import LAYER, PIN_LAYERS
 
 # Pin kinds of a CDL *.PININFO line
@@ -96,14 +96,7 @@ def _boxes(region: kdb.Region) -> list[kdb.Box]:
 
 
 def read_cell(gds: Path, cell_name: str, cdl: Path) -> tuple[float, list[Pin], dict[str, list[kdb.Box]], float, float]:
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{cell_name}: layout {gds} can't be read: {error}") from error
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError(f"{cell_name}: layout {gds} has no cell {cell_name}")
+    layout, cell = read_layout(gds, cell_name, f"{cell_name}: layout", LefError)
     dbu = layout.dbu
     boundary = _region(cell, layout, LAYER.PR_BOUNDARY).bbox()
     if boundary.empty():

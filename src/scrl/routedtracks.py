@@ -6,9 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
-
 from scrl import template
+from scrl.files import read_layout
 from scrl.layers import LAYER
 from scrl.template import TemplateError
 
@@ -32,14 +31,7 @@ def check(gds: Path, top: str, supplies: list[str], row: template.Template) -> t
     across the direction are counted but not held to a pitch, as the router places them between
     tracks of the layer above or below.
     """
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise RoutedTracksError(f"routed layout {gds} can't be read: {error}") from error
-    cell = layout.cell(top)
-    if cell is None:
-        raise RoutedTracksError(f"routed layout {gds} has no cell {top}")
+    layout, cell = read_layout(gds, top, "routed layout", RoutedTracksError)
     dbu = layout.dbu
     faults, count, jogs = [], 0, 0
     for name, layer in UPPER.items():

@@ -50,7 +50,7 @@ The block's timing, antennas and density are not checked, as signoff notes.
 |---|---|---|
 | `nand_and_aoi` | 2 on one level, no two inverters | runs to its well bias grid in `tests/test_flow.py` with `INV_FILL_INV=0`, in a core widened to 24.0 um for the straps |
 | `wide_block` | 200 in five levels of 40 | routes with no violation, then `python -m scrl.routedtracks` finds 1 of 952 wires off the tracks (a met4 wire of n1_28 at x = 129.600 um). Listed miss, not run in CI |
-| `unbalanced_block` | 153 in levels of 150, 2 and 1 | RESULT |
+| `unbalanced_block` | 153 in levels of 150, 2 and 1 | routes with no violation in a core 977 um wide, then `python -m scrl.routedtracks` finds 9 of 928 wires off the tracks (seven met3 wires at y = 5.550 and 5.735 um among them). Listed miss, not run in CI |
 
 `wide_block` and `unbalanced_block` are written by `tests/cases/random_block.py` (`python3 random_block.py wide_block 40 40 40 40 40 --seed 1` and `python3 random_block.py unbalanced_block 150 2 1 --seed 2 --unbalanced`). The gate-level simulation refuses both, because they have 24 input bits and it runs every input vector up to 16.
 

@@ -2,7 +2,7 @@
 
 The proof block is the processing element of the billiard-ball model cellular automaton ("Reversibility for Efficient Computing", section 6.7.3), written in `tests/cases/bbmca_pe.v`. It computes S = (A + C)(B + D) and the four updates A' = S A + !S !A (C + B D) and their rotations, and passes A to D through two inverters each, so the pass-through outputs come from a real stage. The inverters of the pass-through stage are instantiated in the RTL, because synthesis folds a pair of inverters into a wire.
 
-`make block` maps it onto scrl_inv_1, scrl_nand2_1 and scrl_aoi21_1 against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from `make block` on the sources of commit COMMIT (`build/block/bbmca_pe/report.txt` and `synth.stat` of that run).
+`make block` maps it onto scrl_inv_1, scrl_nand2_1 and scrl_aoi21_1 against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from the CI run at commit 879a49c on a fresh clone (`build/block/bbmca_pe/report.txt`, `synth.stat` and signoff's `report.json` of that run).
 
 ## Size
 
@@ -37,14 +37,14 @@ The levels are unbalanced, so the upper rows are mostly fill. The core is as wid
 
 - `python -m scrl.bennett check` finds all 39 gates in the rows of their levels after placement.
 - `python -m scrl.routedtracks` finds all 127 met3 and met4 signal wires on the template's tracks. 32 short jogs across the layers' directions are counted and not held to a pitch. The met4 straps of VNW and VSUB are centred on met4 tracks, at x = 12.72 um and every 14.4 um after.
-- signoff's routed check: the block uses all five row cells as now drawn, Magic and KLayout find no DRC violation, and LVS matches 167 devices.
+- signoff's routed check: the block uses all five row cells as now drawn (496 instances with taps and fills), Magic and KLayout find no DRC violation, and LVS matches 167 devices.
 - `make gatesim` passes 16 input vectors over 7 rows with 1520 checks.
 
 The block's timing, antennas and density are not checked, as signoff notes.
 
 ## Other blocks
 
-`make block BLOCK=name` runs any block of `tests/cases/`. These runs used two OpenROAD threads.
+`make block BLOCK=name` runs any block of `tests/cases/`. These runs used two OpenROAD threads at commit 9715603.
 
 | block | gates and levels | result |
 |---|---|---|

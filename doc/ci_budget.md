@@ -4,17 +4,33 @@ CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We m
 
 ## Measured
 
-The figures below come from one CI run at commit 8f7e619 (scrl_inv_1, scrl_nand2_1, scrl_aoi21_1, scrl_tap_1 and scrl_fill_1 with their Liberty at tt and ss, `scrl check`, the inner-node test and seven planted faults), on a fresh clone with an empty HOME and `CI=true`, under `taskset -c 0,1`. The whole run took 432.5 s. The stage rows come from the same run's log.
+The figures below come from one CI run at commit 879a49c (the five central cells with their Liberty at tt and ss, `scrl check`, the routed `bbmca_pe` block, its gate-level simulation and nine planted faults), on a fresh clone with an empty HOME and `CI=true`, under `taskset -c 0,1`. The whole run took 18 min 51 s. The stage rows come from the file times of the same run.
 
 | stage | command | wall time |
 |---|---|---|
-| set-up of `.venv` (pip install of the pinned packages) | part of `.ci/run` | about 75 s |
-| pytest | `make test` | 24.1 s |
-| characterisation at tt and ss, two ngspice processes at once | part of `make liberty` | about 182 s |
-| sign-off, whole | `signoff run signoff/scrl.toml` | about 150 s by the checks' own times, of which faults took 77 s, arcs 17 s and logic 14 s |
-| total | `taskset -c 0,1 bash .ci/run` | 432.5 s |
+| set-up of `.venv` (pip install of the pinned packages) | part of `.ci/run` | 142 s |
+| pytest | `make test` | 70.4 s |
+| layout, LEF and extraction | part of `make verilog` | about 22 s |
+| characterisation at tt and ss, two ngspice processes at once | part of `make liberty` | about 320 s |
+| block flow, from the cells' GDS to the merged block GDS | `make block` | 246 s, of which routing took 225 s |
+| gate-level Bennett simulation | `make gatesim` | 11 s |
+| sign-off, whole | `signoff run signoff/scrl.toml` | 320 s, of which faults took 296 s |
+| total | `taskset -c 0,1 bash .ci/run` | 1131 s |
 
-Characterisation time per cell and corner, with two ngspice processes at once:
+The faults check places and routes the block again for `gate_one_row_low`, because that patch changes the row tool. That is most of the rise of the faults check from 77 s at commit 8f7e619.
+
+## Block flow
+
+The block flow is a benchmark, not a timed test. `taskset -c 0,1 make block` from an empty `build/block/bbmca_pe` took 4 min 38 s at commit 879a49c, and the detailed router took about 4 minutes of it. At commit 22e9749, with the met4 straps off the met4 tracks, the same command took 1 min 46 s. The router then spent about 36 s in its stubborn-tile passes, against about 3 min since the straps moved. It ends with no violation in both cases. Routing the same database on two other cores took 4 min 12 s, and lowering the global router's met2 capacity to half took 4 min 15 s, so the time is the detailed router's and repeats.
+
+Other blocks, with two OpenROAD threads and another flow running beside them at commit 9715603:
+
+| block | gates | `make block` |
+|---|---|---|
+| `wide_block` | 200 | 8 min 22 s |
+| `unbalanced_block` | 153 | 14 min 35 s |
+
+Characterisation time per cell and corner at commit 8f7e619, with two ngspice processes at once:
 
 | cell | timing groups | tt 27 C | ss 125 C |
 |---|---|---|---|
@@ -24,10 +40,8 @@ Characterisation time per cell and corner, with two ngspice processes at once:
 | scrl_tap_1 (leakage only) | 0 | 5.2 s | 6.1 s |
 | scrl_fill_1 (leakage only) | 0 | 7.4 s | 5.6 s |
 
-The ten runs add up to 364.9 s, so the stage row above is that sum over two cores. The two aoi21 runs take most of it. About 9 s of each run is ngspice loading the kit's combined models. At commit 42f96fb the same inverter runs took 20.5 s each on the same cores, so these times move by a third or so between runs.
-
-The set-up figure is the total less the other stages, with layout, LEF, `scrl check` and extraction (about 15 s) in it. It depends on the package registry's speed.
+The two aoi21 runs take most of it. About 9 s of each run is ngspice loading the kit's combined models. These times move by a third or so between runs.
 
 ## Not measured yet
 
-The block flow and the charge-recovery bench are not built yet, so they have no figures here. The plan's budgets for them are 5 and 20 minutes on two cores.
+The charge-recovery bench is not built yet, so it has no figure here. The plan's budget for it is within the 20 minutes of sign-off on two cores.

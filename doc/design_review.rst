@@ -260,8 +260,8 @@ and the flow's description and ran the flow on blocks of their own.
      - Medium
      - The floorplan makes the core at least as wide as the two straps need.
      - The same test of ``tests/cases/nand_and_aoi.v``, whose core would
-       otherwise be 20.64 um wide. Two- and six-inverter blocks routed in a
-       manual run.
+       otherwise be 20.64 um wide. Two- and six-inverter blocks routed in
+       runs outside CI.
    * - R18. The met4 straps are off the met4 tracks, and wide blocks leave
        wires off the tracks
      - pdngen measures a strap's offset to its centre, and the flow took half

@@ -20,14 +20,20 @@ proc scrl_rows {} {
   return [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} $rows]
 }
 
-proc scrl_row_of {inst} {
-  set y [lindex [$inst getLocation] 1]
+# Row number of each row's lower edge, counted from 1 at the bottom
+proc scrl_row_numbers {} {
+  set numbers [dict create]
   set index 0
   foreach row [scrl_rows] {
-    incr index
-    if {[[$row getBBox] yMin] == $y} {
-      return $index
-    }
+    dict set numbers [[$row getBBox] yMin] [incr index]
   }
-  error "scrl: instance [$inst getName] at y $y lies on no row"
+  return $numbers
+}
+
+proc scrl_row_of {inst numbers} {
+  set y [lindex [$inst getLocation] 1]
+  if {![dict exists $numbers $y]} {
+    error "scrl: instance [$inst getName] at y $y lies on no row"
+  }
+  return [dict get $numbers $y]
 }

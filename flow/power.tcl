@@ -29,8 +29,9 @@ if {$::env(INV_FILL_INV)} {
 
 # CLOCK PAIRS
 # Every cell, fill and tap of row k takes PC_P_k and PC_N_k.
+set numbers [scrl_row_numbers]
 foreach inst [$block getInsts] {
-  set index [scrl_row_of $inst]
+  set index [scrl_row_of $inst $numbers]
   foreach pin {PC_P PC_N} {
     set term [$inst findITerm $pin]
     if {$term eq "NULL"} {

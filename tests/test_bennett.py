@@ -206,7 +206,7 @@ def test_rows_tcl_without_a_pair(levels_netlist):
 
 # ORDER ALONG THE ROWS
 def test_row_order_puts_each_gate_above_its_drivers(pairs_netlist):
-    # Worked by hand from the rule: level 1 starts as g1, g7 by name. Going down, g2 and g11 sit over
+    # Worked from the rule, step by step: level 1 starts as g1, g7 by name. Going down, g2 and g11 sit over
     # g1 (ties kept in name order) and g10 over g7; g5 sits over g2 and g0 over g10. Going up, g11 has
     # no load and keeps its place, and nothing moves again.
     assert row_order(pairs_netlist) == {1: ["g1", "g7"], 2: ["g2", "g11", "g10"], 3: ["g5", "g0"]}

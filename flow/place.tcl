@@ -62,7 +62,7 @@ if {$::env(INV_FILL_INV)} {
 # Each level's gates are spread along its row in the row tool's order. Legalisation keeps them in
 # their regions, and the detailed placer then swaps neighbours to shorten the wires.
 set site [scrl_um $scrl_site_width]
-bennett_constrain
+bennett_constrain [scrl_rows]
 set index 0
 foreach row [scrl_rows] {
   incr index

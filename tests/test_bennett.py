@@ -192,7 +192,7 @@ def test_rows_tcl_lists_each_level_and_guards_the_row_count(pairs_netlist):
     assert "set bennett_level(2) {{g2} {g11} {g10}}" in lines
     assert "set bennett_level(3) {{g5} {g0}}" in lines
     assert "set bennett_inv_fill_inv {{g2} {g10}}" in lines
-    assert "proc bennett_constrain {} {" in lines
+    assert "proc bennett_constrain {rows} {" in lines
     assert "        set region [odb::dbRegion_create $block bennett_level_$k]" in lines
     assert "            $group addInst $inst" in lines
     assert script.count("{") == script.count("}")

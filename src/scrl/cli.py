@@ -9,12 +9,17 @@ from scrl import check
 COMMANDS = {"check": check.main}
 
 
-def main(argv: list[str] | None = None) -> int:
+def dispatch(program: str, commands: dict, argv: list[str] | None = None) -> int:
+    """Run the subcommand named by the first argument."""
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in COMMANDS:
-        print(f"usage: scrl {{{','.join(COMMANDS)}}} ...", file=sys.stderr)
+    if not argv or argv[0] not in commands:
+        print(f"usage: {program} {{{','.join(commands)}}} ...", file=sys.stderr)
         return 2
-    return COMMANDS[argv[0]](argv[1:])
+    return commands[argv[0]](argv[1:])
+
+
+def main(argv: list[str] | None = None) -> int:
+    return dispatch("scrl", COMMANDS, argv)
 
 
 if __name__ == "__main__":

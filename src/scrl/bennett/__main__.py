@@ -9,6 +9,7 @@ from pathlib import Path
 from scrl.bennett.netlist import BennettError, read_netlist, read_pins
 from scrl.bennett.placed import check_placement, read_def, read_rows
 from scrl.bennett.rows import clock_nets, inv_fill_inv, write_rows
+from scrl.cli import dispatch
 
 
 def rows_main(argv: list[str]) -> int:
@@ -73,11 +74,7 @@ COMMANDS = {"rows": rows_main, "check": check_main, "gatesim": gatesim_main}
 
 
 def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in COMMANDS:
-        print(f"usage: python -m scrl.bennett {{{','.join(COMMANDS)}}} ...", file=sys.stderr)
-        return 2
-    return COMMANDS[argv[0]](argv[1:])
+    return dispatch("python -m scrl.bennett", COMMANDS, argv)
 
 
 if __name__ == "__main__":

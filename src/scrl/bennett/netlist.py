@@ -158,15 +158,18 @@ def read_netlist(path: Path, top: str, pins: dict[str, dict[str, str | None]]) -
     module = _load_module(path, top)
     net = _net_names(module)
 
-    # PRIMARY INPUTS
+    # PORTS
     inputs: set[int] = set()
+    outputs: dict[str, list[int | str]] = {}
     for port, body in module.get("ports", {}).items():
         if not isinstance(body, dict) or body.get("direction") not in ("input", "output", "inout"):
             raise BennettError(f"netlist {path}: port {port} of {top} has no direction")
         if body["direction"] == "inout":
             raise BennettError(f"netlist {path}: port {port} of {top} is inout, so it has no logic level")
         bits = _bits(body.get("bits"), f"port {port}")
-        if body["direction"] == "input":
+        if body["direction"] == "output":
+            outputs[port] = bits
+        else:
             for bit in bits:
                 if isinstance(bit, int) and bit in inputs:
                     raise BennettError(f"netlist {path}: net {net(bit)} is driven by two input port bits")
@@ -191,10 +194,8 @@ def read_netlist(path: Path, top: str, pins: dict[str, dict[str, str | None]]) -
 
     # OUTPUTS
     # Every output bit must come from a gate, or it belongs to no row and is never clocked.
-    for port, body in module.get("ports", {}).items():
-        if body["direction"] != "output":
-            continue
-        for bit in _bits(body.get("bits"), f"port {port}"):
+    for port, bits in outputs.items():
+        for bit in bits:
             if isinstance(bit, str):
                 raise BennettError(f"output {port} is tied to the constant {bit}, and the library has no tie cell")
             if bit in inputs:

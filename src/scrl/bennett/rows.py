@@ -91,8 +91,8 @@ def rows_tcl(netlist: Netlist, source: str) -> str:
     order = row_order(netlist)
     pair = inv_fill_inv(netlist)
     lines = [
-        f"# Written by scrl.bennett from {source}. Source it after link_design, and call",
-        "# bennett_constrain after initialize_floorplan has made one row per level.",
+        f"# Written by scrl.bennett from {source}. Source it after link_design, and call bennett_constrain",
+        "# with the floorplan's rows from the bottom up, once there is one row per level.",
         "",
         "# LEVELS",
         "# Each level's gates in their order along the row, from left to right",
@@ -105,11 +105,9 @@ def rows_tcl(netlist: Netlist, source: str) -> str:
         "",
         "# REGIONS",
         "# Each level's instances form a group in a region over its own row, which dpl keeps them in.",
-        "proc bennett_constrain {} {",
+        "proc bennett_constrain {rows} {",
         "    global bennett_levels bennett_level",
         "    set block [ord::get_db_block]",
-        "    set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} "
-        "[$block getRows]]",
         "    if {[llength $rows] != $bennett_levels} {",
         f"        error \"rows.tcl: {netlist.top} has $bennett_levels logic levels, so it needs $bennett_levels rows, "
         "but the floorplan has [llength $rows]\"",

@@ -17,7 +17,7 @@ include flow/config.mk
 # A step that fails leaves no output behind, so make runs it again.
 .DELETE_ON_ERROR:
 
-.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing block gatesim clean
+.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing block gatesim datasheet clean
 
 all: views invariants
 
@@ -120,6 +120,23 @@ block: cells $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/klayout.lyt
 gatesim: $(BLOCK_DIR)/6_final.odb
 	$(PY) -m scrl.bennett gatesim --netlist $(BLOCK_DIR)/6_final_powered.v --rtl tests/cases/$(BLOCK).v \
 	  --top $(BLOCK) --models cells --out $(BLOCK_DIR)/gatesim
+
+# DATASHEET
+# The charge-recovery benches at five ramps a decade, and the static bench, at each CI corner.
+# signoff sim exits non-zero when a figure misses its limit, and the datasheet shows such figures,
+# so only a bench without output stops the datasheet.
+RECOVERY_BENCHES := recovery recovery_nand2 recovery_aoi21
+datasheet: venv
+	rm -rf build/datasheet
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $(RECOVERY_BENCHES) --corner $$corner --at perdecade=5 -j $(JOBS) --out build/datasheet/$$corner \
+	    || echo "datasheet: signoff sim of the recovery benches at $$corner reported a failure"; \
+	  $(SIGNOFF) sim $(CONFIG) static --corner $$corner --out build/datasheet/$${corner}_static \
+	    || echo "datasheet: signoff sim of the static bench at $$corner reported a failure"; \
+	done
+	$(PY) -m scrl.datasheet --runs $(foreach corner,$(CORNERS),build/datasheet/$(corner) build/datasheet/$(corner)_static) \
+	  --out doc/datasheet.md --plot doc/datasheet_energy.svg \
+	  --run-name "make datasheet at commit $$(git describe --always --dirty) (signoff sim --at perdecade=5)"
 
 # CHECKS
 test: venv

@@ -12,7 +12,8 @@ Where a test is not built yet, the last column names the row of
 the first case of a second round and was worked from the rules alone, without a
 simulation. R14 was found while synthesising the first blocks. R15 to R20 come
 from a review of the block flow as built, by a reader who had the requirements
-and the flow's description and ran the flow on blocks of their own.
+and the flow's description and ran the flow on blocks of their own. R21 to R25
+were found while building and running the charge-recovery benches.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +54,11 @@ and the flow's description and ran the flow on blocks of their own.
        of section 6.6.4, and shows them stopping short with the pass devices
        removed by a patch to a copy. The aoi21 needs three pass devices, and
        the nand2's pfet is drawn at the pfet row's W of 1.22 um
-       (``doc/cells.md``). The bench run of each input vector, with the slope
-       of the worst vector held to ``triode_slope``, is not built yet (pending
-       row ``plan:part:recovery_bench``).
+       (``doc/cells.md``). The benches ``recovery_nand2`` and
+       ``recovery_aoi21`` run every input vector at three ramps and hold the
+       slope of the worst vector of each level to the bound of
+       ``triode_slope`` (rows ``triode_slope_nand2`` and
+       ``triode_slope_aoi21``). Both miss it at tt 27 C, see R25.
    * - R3. The default gmin of ngspice sets the slow-ramp energy and the
        leakage tables
      - The default 1e-12 S across each junction adds 32.7 pW to the
@@ -69,10 +72,10 @@ and the flow's description and ran the flow on blocks of their own.
      - gmin and the tolerances are set once, in ``[spice]`` of
        ``signoff/scrl.toml``, and the characteriser and the benches read them
        from there.
-     - Fix in place. Spec row ``gmin_independence`` (minimum cycle energy
-       shifts by under 5 % when gmin drops a thousandfold), also run at
-       ss -40 C in ``make corners``, is not built yet (pending row
-       ``scrl:spec``). The characteriser reads ``[spice]`` through
+     - Fix in place. Spec row ``gmin_independence``: the minimum cycle energy
+       of scrl_inv_1 moves by 2.0 % at tt 27 C and 0.06 % at ss 125 C when
+       gmin drops to 1e-18 S. The run at ss -40 C belongs to ``make corners``
+       (pending row ``plan:part:corners``). The characteriser reads ``[spice]`` through
        ``scrl.spice``, and in signoff's arcs check the Liberty leakage of
        scrl_inv_1 lies within 0.2 % of signoff's own runs at tt 27 C and
        ss 125 C.
@@ -87,9 +90,11 @@ and the flow's description and ran the flow on blocks of their own.
      - Three identical cycles per sweep point, with the last one integrated.
        A point is refused unless every node returns within 0.1 mV and the last
        two cycles agree within 1 %.
-     - Spec row ``cycle_closure``, and a pytest that runs one point with a
-       single cycle and expects it to be refused. Not built yet (pending rows
-       ``scrl:spec`` and ``plan:part:recovery_bench``).
+     - Spec row ``cycle_closure``, and
+       ``tests/test_recovery.py::test_one_cycle_from_the_operating_point_is_refused``,
+       which runs one cycle from the relaxed operating point in ngspice and
+       sees it refused while the third cycle of the same run closes. The
+       floating nodes also needed forced starts and a search, see R22.
    * - R5. Linear clock ramps stop ngspice at the tolerances the bench needs
      - At reltol 1e-6 the run stops with "timestep too small" where the hold
        ends and the merge starts, at ss 125 C (t_r 1 ns and 10 ns) and at
@@ -98,9 +103,12 @@ and the flow's description and ran the flow on blocks of their own.
      - High
      - Linear ramps with rounded ends, and the triode estimate computed for
        the same waveform.
-     - Sweep running to completion at tt 27 C and ss 125 C with reltol 1e-6
-       and 1e-7, the two agreeing within the printed noise floor. Not built yet
-       (pending row ``plan:part:recovery_bench``).
+     - Ramps with parabolic ends in ``benches/recovery_sweep.inc`` and in
+       ``scrl.triode``. The sweeps run clean at tt 27 C and ss 125 C, with
+       the per-ramp settings of R23. A run of the whole sweep at two
+       tolerances, compared within the noise floor, was not made: at 1 us the
+       energy of the inverter moved from 2.8 aJ at 1e-6 to 2.0 aJ at 1e-7
+       (R23), so 1e-7 is used above 1 ns.
    * - R6. A one-site fill or tap breaks the hvntm spacing
      - A one-finger inverter in 1.44 um keeps exactly the 0.185 um hvntm
        enclosure on each side, so its hvntm reaches both cell edges. A 0.48 um
@@ -202,9 +210,10 @@ and the flow's description and ran the flow on blocks of their own.
        runs at three ramps and only the worst is swept. ``set num_threads=1``
        is used, with per-ramp settings that run clean at each corner on the
        extracted netlists.
-     - Recovery bench at one corner finishing within 10 minutes on one core,
-       recorded in ``doc/ci_budget.md``. Not built yet (pending row
-       ``plan:part:recovery_bench``).
+     - The inverter's bench took 71 s at tt 27 C and 112 s at ss 125 C on one
+       core, recorded in ``doc/ci_budget.md``. Each multi-input cell has a
+       deck of its own (R21), and these take longer, mostly in the search of
+       R22 at ss 125 C.
    * - R13 (second review, case 1). Refusing unclosed points makes the closure
        row always pass and can hide the true energy minimum
      - Points whose last two cycles differ by over 1 % are refused and never
@@ -216,12 +225,17 @@ and the flow's description and ran the flow on blocks of their own.
        is still falling there, and the slope window, which ends at a tenth of
        that ramp, shrinks with it.
      - High
-     - To be built in the bench. A minimum is accepted only when closed points
-       on both sides of it have higher energy. Otherwise more cycles are run,
-       and if that does not settle it the bench fails and reports that no
-       minimum was found. ``cycle_drift_pct`` is computed before refusal, over
-       every point of the slope window and the points around the minimum.
-     - Not built yet (pending row ``plan:part:recovery_bench``).
+     - A minimum is accepted only when closed points on both sides of it have
+       higher energy. Otherwise six cycles are run at those points, and if that
+       does not settle it the bench fails and reports that no minimum was
+       found. ``cycle_drift_pct`` is computed before refusal, over every point
+       of the slope window and the points around the minimum.
+     - ``benches/recovery_sweep.inc`` (phases 2 to 4) and
+       ``scrl.recovery.find_minimum``, whose tests in
+       ``tests/test_recovery.py`` refuse a lower unclosed point, a minimum at
+       the end of the sweep and a sweep with no closed point. The second part
+       of the planned test, a run with more cycles giving the same minimum as
+       the refusal rule, was not made.
    * - R14. The default ABC mapping crashes on a library without a buffer
      - Synthesising small blocks against the tt Liberty of the five central
        cells, ``abc -liberty`` stops with a segmentation fault in ABC's ``&nf``
@@ -295,3 +309,81 @@ and the flow's description and ran the flow on blocks of their own.
      - Synthesis renames escaped names to plain words (``rename -unescape``).
      - ``tests/test_flow.py`` synthesises ``tests/cases/generate_inverters.v``
        and writes its rows.
+   * - R21 (building the bench). A deck cannot select its parts with
+       ``.if``
+     - With the kit's models read in, any ``.if`` in the deck, even
+       ``.if (1)`` around one resistor, ends ngspice with a fatal error and 89
+       undefined parameters of the kit's capacitor and resistor files.
+       Keeping every cell's test circuit in one deck made each transient 12
+       times slower and the operating point fail.
+     - Medium
+     - One deck per cell (``recovery``, ``recovery_nand2``,
+       ``recovery_aoi21``) around a shared control section,
+       ``benches/recovery_sweep.inc``, and the chains and rings in a bench of
+       their own (``static``). The multi-input screen uses 1 us in place of
+       the inverter's minimum-energy ramp, which a separate deck cannot read.
+       The locked spec rows judge the inverter's bench, and rows of our own in
+       ``signoff/scrl.toml`` hold the other two to the same bounds.
+     - Every bench in signoff's spec check.
+   * - R22. The relaxed nodes float, so neither the operating point nor three
+       cycles settle them
+     - The load-of-load's output has only attoampere leakage to its clocks.
+       At tt 27 C the operating point took gmin and source stepping and then
+       gave nanoampere branch currents, and at abstol 1e-19 it failed. At
+       ss 125 C the node drifted by 0.2 to 45 mV per cycle from 30 ns to
+       30 us ramps, with a time constant of microseconds, so most points
+       there were refused.
+     - High
+     - The nodes of the relaxed cells are forced at time zero with ``.ic``,
+       to null or to where the last closed point of the same level left them.
+       When a point does not close, the bench searches for the start of each
+       drifting node that gives no drift over the last cycle (widening steps,
+       then regula falsi with the Illinois rule, eight attempts at most). For
+       the same reason the load-of-load of the multi-input cells is an
+       inverter.
+     - The inverter's sweep closes every point at tt 27 C, and at ss 125 C it
+       finds and brackets the minimum (``doc/datasheet.md``). Refused points
+       are counted in the figure ``refused_points``.
+   * - R23. The bench's tolerances stop or bias the sweep
+     - At reltol 1e-5, E0 of scrl_inv_1 at 1 us read 8.4 aJ against 2.0 aJ
+       at 1e-7. At 1e-7 the nand2 and aoi21 benches stopped with "timestep
+       too small" at 1 to 32 ps ramps, the inverter at ss 125 C at 32 ps with
+       trtol 7, and each of them on an input source's branch current with
+       ideal sources on the gates.
+     - High
+     - reltol 1e-7 from 1 ns up and 1e-6 below, trtol 1, and 100 ohm in
+       series with each input source. The static cycle keeps trtol 7, which
+       stopped at the input edge with 1. Each point prints its settings.
+     - The CI runs of the benches at tt 27 C and ss 125 C, which signoff voids
+       on any ngspice error.
+   * - R24. The cross-check sum counts capacitor current as loss
+     - The charge PC_P passes into the pfet's source junction and overlap
+       capacitance is weighted by the whole device voltage, which puts the
+       sum 22 % above the source integral for E1 at 10 ns. For E0 the sum
+       misses the loss in the relaxed load and is 18 % low. With E1 about
+       twice E0 the ratio of the gap to ``|E1 - E0|`` is 0.45 at tt 27 C and
+       0.51 at ss 125 C, against the 0.5 bound. Subtracting the clock current
+       of the other level's run fixed E1 but put E0 20 % low.
+     - Medium
+     - No fix. The comparison ramp stays at 10 ns, where the ratio is lowest
+       at both corners, and the miss at ss 125 C is on ``signoff/pending``.
+       The swap of E1 and E0 still gives a ratio near 1.
+     - ``tests/test_recovery.py`` applies
+       ``tests/faults/recovery_e1_e0_swapped.patch`` to a copy of
+       ``scrl.recovery`` and sees the ratio rise past 0.5, and checks the sum
+       against I^2 R T of a resistor.
+   * - R25. The relaxed load loses a fixed few attojoules a cycle
+     - While the driver's output is near null the load's devices are off and
+       its output follows the driver through the gate-drain capacitance, and
+       it snaps back when a load device turns on. This costs the inverter
+       about 3 aJ a cycle at every ramp from 100 ns to 10 us at tt 27 C, so
+       the simulated log-log slope falls from -0.93 at 10 to 30 ns to -0.84
+       at 30 to 100 ns while the triode estimate stays at -1.00.
+       ``slope_error`` is 0.16 for the inverter at tt 27 C, and 0.28 and 0.31
+       for the worst vectors of nand2 and aoi21, against 0.15.
+     - Medium
+     - No fix: the loss belongs to the circuit, and the estimate of
+       "Reversibility for Efficient Computing", section 6.6.2, leaves it out.
+       The misses are on ``signoff/pending``.
+     - The spec rows ``triode_slope``, ``triode_slope_nand2`` and
+       ``triode_slope_aoi21``.

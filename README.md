@@ -12,7 +12,7 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-scrl_nand2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than the kit's thick-oxide nand2_1 and a21oi_1. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells and the charge-recovery bench are not built yet. `signoff/pending` lists each of them.
+scrl_nand2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than the kit's thick-oxide nand2_1 and a21oi_1. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up
 
@@ -25,6 +25,7 @@ Two commands cover a fresh clone:
 ```
 make          # sets up .venv and builds the layouts and LEF views
 make check    # tests, a rebuild of every view from source, the routed block, and signoff run signoff/scrl.toml
+make datasheet  # the recovery and static benches at five ramps a decade, written to doc/datasheet.md
 ```
 
 `make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, extracts each cell with `signoff extract`, characterises it at tt and ss, copies the LEF, Liberty and Verilog views to `lef/`, `lib/` and `cells/`, and runs `scrl check` on every cell. `make sizing` prints the rise and fall delay of scrl_inv_1 into 10 fF at tt 27 C. `JOBS` sets the number of ngspice processes and OpenROAD threads (default: the number of cores).
@@ -84,6 +85,36 @@ The clock tracks of abutted cells, taps and fills form one PC_P and one PC_N lin
 
 `make gatesim` simulates the routed, powered netlist in Icarus with the cells' Verilog models and a Bennett clock sequence, over every input vector, against the RTL. Each output must be X while its driver's row is relaxed and equal the RTL while that row is energized, and a monitor on each row fails when an input of the row is X or changes between the start of its split and the end of its merge. The row of each gate is read from the clock nets of the routed netlist. A block of more than 16 input bits is refused, because every input vector is simulated.
 
+## Charge-recovery bench
+
+The energy of a cell is measured in the test circuit of "Adiabatic CMOS: Limits of Reversible Energy Recovery and First Steps for Design Automation", section 4.1: the driven cell, a relaxed load of the same cell and a relaxed load-of-load, with the input held at "1" or "0". A "1" cycle takes the output from null to "1" and back, a "0" cycle to "0" and back, and E_cycle = E1 + E0. Each cell has its own deck, run by signoff as a bench on the extracted netlists at every corner of `signoff/scrl.limits.toml`.
+
+| bench | deck | cell | what it prints |
+|---|---|---|---|
+| recovery | `benches/recovery.sp` | scrl_inv_1 | the sweep, minimum-energy ramp, swing, cycle drift, gmin shift, triode slope, cross-check, noise floor, static cycle energy and saving |
+| recovery_nand2 | `benches/recovery_nand2.sp` | scrl_nand2_1 | the sweep of the worst vector of each output level, with the same figures but the cross-check, noise floor and saving |
+| recovery_aoi21 | `benches/recovery_aoi21.sp` | scrl_aoi21_1 | as recovery_nand2 |
+| static | `benches/static.sp` | scrl_inv_1 and `sky130_fd_sc_hd__inv_1` | 12-stage FO1 chain and 11-stage ring oscillator of each, energized statically (the kit's inverter at 1.8 V): stage delay, edge rate, ring frequency, energy per transition |
+
+The three recovery decks share their control section, `benches/recovery_sweep.inc`. ngspice cannot select parts of a deck with `.if` when the deck reads the kit's models (the kit's capacitor and resistor files then report undefined parameters), so each cell has a deck of its own. signoff reads `sky130_fd_sc_hd__inv_1` from the kit's layout, extracted like our cells, in place of the kit's netlist.
+
+The power clocks are linear ramps with parabolic ends over the first and last tenth of t_r, sampled at 100 breakpoints, so the step inside a ramp stays under t_r/100 while the 5 ns holds are stepped freely. A point runs an energized lead-in and three identical cycles, and the energy of the last cycle is integrated from every source of the circuit. A point is closed when every node returns within 0.1 mV over the last cycle and the last two cycles agree within 1 %. The nodes of the relaxed cells float, with leakage as their only path, so the operating point does not settle them. They are forced at time zero, to null or to where the last closed point of the same level left them, and when a point does not close, the bench searches for the start of each node that gives no drift over the last cycle (up to eight attempts). Refused points are printed and never used.
+
+The sweep runs from 10 ps to 100 us at two ramps a decade in CI (`perdecade=5` in `make datasheet`), then four ramps a quarter and an eighth of a grid step either side of the lowest closed point. A minimum is accepted only when closed points on both sides of it are higher. If they are not closed, the bench runs six cycles at them, and if the minimum is still not bracketed the bench prints an error and fails. Multi-input cells run every input vector at 10 ns, 1 us and 10 us, and only the worst vector of each output level, by energy at 1 us, is swept. Each bench runs in one ngspice session with one thread.
+
+`python -m scrl.recovery post` reads the session's records and prints the figures. The triode estimate of "Reversibility for Efficient Computing", section 6.6.2, uses k and V_dr fitted to a slow current ramp drawn through the on path of the driver with its clocks at mid-ramp, and C_L from the charge the on clock passes in a split at 10 ns. `slope_error` compares the log-log slopes of the simulated and estimated energy from 10 RC to a tenth of the minimum-energy ramp. The cross-check sums, step by step, the charge each clock of the inverter passes times the voltage across its device, against the source integral at 10 ns.
+
+Settings that differ from `[spice]` of `signoff/scrl.toml`, and their reasons, are printed with every point:
+
+| setting | value | reason |
+|---|---|---|
+| reltol | 1e-7, or 1e-6 under 1 ns | at 1e-5, E0 of scrl_inv_1 at 1 us came out four times too high; at 1e-7 the multi-input benches stopped with "timestep too small" at 1 to 32 ps |
+| trtol | 1 | at 7 the ss 125 C inverter run stopped at a 32 ps ramp |
+| 100 ohm in series with each input source | | with ideal sources on the gates the input branch currents stopped ngspice at the fastest ramps |
+| lowered gmin | 1e-18 S | a thousandth of the configured 1e-15 S, for `gmin_shift_pct` |
+
+`make datasheet` runs the four benches at five ramps a decade at tt and ss and writes `doc/datasheet.md` and `doc/datasheet_energy.svg` with `python -m scrl.datasheet`.
+
 ## Sign-off
 
 The library is judged by `signoff`, the machine's sign-off command, which the project needs installed. It is configured in `signoff/scrl.toml`, which also lists the planted faults (patches under `tests/faults/`) that signoff applies to a copy of the project and that must each fail a check. The specification's corners and limits are in `signoff/scrl.limits.toml`, which is locked, and open items are in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and that is the expected verdict until the list is empty.
@@ -98,18 +129,18 @@ The library is judged by `signoff`, the machine's sign-off command, which the pr
 | the row tool puts one gate a row below its level | `gate_one_row_low.patch` | `make gatesim` |
 | the gate-level simulation relaxes the rows in level order | `bennett_relax_in_level_order.patch` | `make gatesim` |
 
-The other patches under `tests/faults/` remove the pass devices from a copy of a schematic for `tests/test_inner_node.py`, which shows the inner nodes stopping short without them.
+The other patches under `tests/faults/` are applied by pytest to copies. Three remove the pass devices from a schematic for `tests/test_inner_node.py`, which shows the inner nodes stopping short without them, and `recovery_e1_e0_swapped.patch` swaps E1 and E0 where `scrl.recovery` reads the source integrals, for `tests/test_recovery.py`, which sees the cross-check ratio rise past its limit. It has no signoff entry, because the cross-check already misses its limit at ss 125 C (`signoff/pending`), so the patch could not turn a passing item into a failing one.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `template/row.toml` | the row template: height, site, tracks, rails, clock tracks, bands and the kit rules the generators use |
-| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`) and the flow's template numbers and track check |
+| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`), the flow's template numbers and track check, and the recovery bench's post-processing (`recovery.py`, `triode.py`) and datasheet (`datasheet.py`) |
+| `benches/` | the charge-recovery decks and their shared sweep, the static bench, and `inv_delay.sp` for `make sizing` |
 | `cells/` | CDL schematics and Verilog models, written from each cell's function; the specify blocks are generated |
 | `lef/`, `lib/` | generated LEF and Liberty, committed |
-| `benches/` | ngspice decks |
 | `flow/` | Yosys and OpenROAD scripts of the block flow and their settings (`config.mk`) |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` our own test inputs and blocks, `tests/faults/` planted patches |
-| `doc/` | cell notes, design review and CI budget |
+| `doc/` | cell notes, block notes, the generated energy datasheet, design review and CI budget |

@@ -42,6 +42,15 @@ Characterisation time per cell and corner at commit 8f7e619, with two ngspice pr
 
 The two aoi21 runs take most of it. About 9 s of each run is ngspice loading the kit's combined models. These times move by a third or so between runs.
 
-## Not measured yet
+## Charge-recovery benches
 
-The charge-recovery bench is not built yet, so it has no figure here. The plan's budget for it is within the 20 minutes of sign-off on two cores.
+The benches are a benchmark, not a timed test. Each deck was run by itself in ngspice, one thread, with the header that signoff writes, at commit a run before this note's (the decks as committed, the logs in `/tmp`, not kept), with five other ngspice processes on the machine:
+
+| bench | tt 27 C | ss 125 C |
+|---|---|---|
+| recovery (scrl_inv_1) | 71 s | 112 s |
+| recovery_nand2 | 123 s | 232 s |
+| recovery_aoi21 | 240 s | over 8 min |
+| static | 30 s | 30 s |
+
+The inverter's bench, the one the locked rows judge, finishes well within 10 minutes on one core at both corners. The ss 125 C runs take longer because the relaxed nodes drift and the bench searches for their periodic start (design review R22). Inside `signoff run` the eight runs share the two cores of CI.

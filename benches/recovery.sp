@@ -6,8 +6,7 @@
 .csparam perdecade={perdecade}
 
 * POWER CLOCKS AND BIAS
-* The transient starts energized, so the floating load-of-load takes its operating point with
-* its input at null.
+* The transient starts energized, so the load's output starts held at null by the load itself.
 vpcp pcp 0 pwl(0 {vdd} 1 {vdd})
 vpcn pcn 0 pwl(0 0 1 0)
 vrp rp 0 {vdd/2}

@@ -380,7 +380,8 @@ were found while building and running the charge-recovery benches.
        the simulated log-log slope falls from -0.93 at 10 to 30 ns to -0.84
        at 30 to 100 ns while the triode estimate stays at -1.00.
        ``slope_error`` is 0.16 for the inverter at tt 27 C, and 0.28 and 0.31
-       for the worst vectors of nand2 and aoi21, against 0.15.
+       for the worst vectors of nand2 and aoi21, against 0.15. At ss 125 C
+       the aoi21 still misses, with 0.16.
      - Medium
      - No fix: the loss belongs to the circuit, and the estimate of
        "Reversibility for Efficient Computing", section 6.6.2, leaves it out.

@@ -164,10 +164,12 @@ def test_no_closed_point_is_no_minimum():
 # FIGURES
 
 
-def test_swing_takes_the_worst_of_each_level():
-    points = [recovery.parse_point(line, "x") for line in (
-        point_line(1, 1e-9, 1.0, high=3.25), point_line(1, 1e-8, 1.0, high=3.29),
-        point_line(0, 1e-9, 1.0, high=0.02), point_line(0, 1e-8, 1.0, high=0.05, null=1.58))]
+@pytest.mark.parametrize("reverse", [False, True])
+def test_swing_takes_the_worst_of_each_level(reverse):
+    lines = [point_line(1, 1e-9, 1.0, high=3.25), point_line(1, 1e-8, 1.0, high=3.29),
+             point_line(0, 1e-9, 1.0, high=0.02), point_line(0, 1e-8, 1.0, high=0.05, null=1.58),
+             point_line(0, 1e-7, 1.0, high=0.01, null=1.70)]
+    points = [recovery.parse_point(line, "x") for line in (lines[::-1] if reverse else lines)]
     result = recovery.swing(points)
     assert result == pytest.approx({"swing_high_v": 3.25, "swing_low_v": 0.05, "null_residual_v": 0.07})
 
@@ -225,6 +227,11 @@ def xcheck_folder(tmp_path: Path, source1: float, source0: float) -> recovery.Lo
 def test_cross_check_passes_with_levels_in_place(tmp_path):
     ratio, _ = recovery.xcheck_ratio(xcheck_folder(tmp_path, 4.2e-17, 1.1e-17), tmp_path)
     assert ratio == pytest.approx(0.2e-17 / 3.1e-17, rel=1e-2)
+
+
+def test_cross_check_takes_the_larger_gap_of_either_level(tmp_path):
+    ratio, _ = recovery.xcheck_ratio(xcheck_folder(tmp_path, 4.05e-17, 1.3e-17), tmp_path)
+    assert ratio == pytest.approx(0.3e-17 / 2.75e-17, rel=1e-2)
 
 
 def test_cross_check_fails_with_e1_and_e0_swapped(tmp_path):

@@ -11,13 +11,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scrl.recovery import DRIFT_LIMIT_PCT, NODE_LIMIT_MV, closes
+
 RECOVERY = {"recovery": "scrl_inv_1", "recovery_nand2": "scrl_nand2_1", "recovery_aoi21": "scrl_aoi21_1"}
 STATIC = "static"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 CORNER_ORDER = ("tt", "ss")
 TEMPERATURE_C = {"tt": 27, "ss": 125}
-NODE_LIMIT_MV = 0.1
-DRIFT_LIMIT_PCT = 1.0
 COLUMNS = ("corner", "cell", "vector", "level", "ramp", "attempt", "gmin_low", "swing", "e_last", "node_mv", "drift_pct")
 INTEGERS = ("vector", "level", "attempt", "swing")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -44,7 +44,7 @@ class Row:
 
     @property
     def closed(self) -> bool:
-        return self.node_mv <= NODE_LIMIT_MV and self.drift_pct <= DRIFT_LIMIT_PCT
+        return closes(self.node_mv, self.drift_pct)
 
     @property
     def normal(self) -> bool:
@@ -416,8 +416,8 @@ def markdown(runs: Runs, plot: str, run_name: str) -> str:
         "",
         "The SCRL cells are built on the kit's thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5). Their "
         "power clocks PC_P and PC_N ramp apart from the null level of 1.65 V to 3.3 V and 0 V and back. "
-        "Each recovery testbench drives one cell into a relaxed load and a relaxed load-of-load, which are copies of the same cell with every input "
-        "tied to the net before, and sweeps the ramp time of the power clocks.",
+        "Each recovery testbench drives one cell into a relaxed load of the same cell, with every input tied to "
+        "the driven output, and a relaxed scrl_inv_1 as load-of-load, and sweeps the ramp time of the power clocks.",
         "",
         "The energy per cycle is E1 + E0. E1 is the energy of the last of several identical cycles with the "
         "output at 1, taken for the worst input vector of that level, and E0 is the same for the output at 0. "

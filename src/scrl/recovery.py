@@ -29,6 +29,11 @@ class BenchError(ValueError):
     """A bench log or data file that can't give a figure."""
 
 
+def closes(node_mv: float, drift_pct: float) -> bool:
+    """Whether a point's nodes returned and its last two cycles agreed."""
+    return node_mv <= NODE_LIMIT_MV and drift_pct <= DRIFT_LIMIT_PCT
+
+
 @dataclass
 class Point:
     cell: str
@@ -60,7 +65,7 @@ class Point:
 
     @property
     def is_closed(self) -> bool:
-        return self.node_mv <= NODE_LIMIT_MV and self.drift_pct <= DRIFT_LIMIT_PCT
+        return closes(self.node_mv, self.drift_pct)
 
     @property
     def normal(self) -> bool:
@@ -297,14 +302,16 @@ def xcheck_ratio(log: Log, folder: Path) -> tuple[float, dict[int, tuple[float, 
 
 
 @dataclass
-class Path_:
-    k: float
-    v_dr: float
-    c_load: float
+class OnPath:
+    """The driver's on path at one output level, as the triode estimate sees it."""
+
+    k: float  # A/V^2
+    v_dr: float  # V
+    c_load: float  # F
 
 
 def triode_path(log: Log, levels: dict[int, dict[float, Point]], folder: Path, level: int,
-                ramp_compare: float) -> Path_:
+                ramp_compare: float) -> OnPath:
     record = log.triode.get(level)
     if record is None:
         raise BenchError(f"no triode record of level {level}")
@@ -322,7 +329,7 @@ def triode_path(log: Log, levels: dict[int, dict[float, Point]], folder: Path, l
     point = levels[level].get(ramp_compare)
     if point is None:
         raise BenchError(f"no point of level {level} at the comparison ramp {ramp_compare:g} s")
-    return Path_(k, v_dr, point.q_split / SWING_V)
+    return OnPath(k, v_dr, point.q_split / SWING_V)
 
 
 def fast_limit_ratio(energy: float, c_load: float) -> float:
@@ -330,12 +337,12 @@ def fast_limit_ratio(energy: float, c_load: float) -> float:
     return energy / (2 * 0.5 * c_load * SWING_V**2)
 
 
-def estimate(paths: dict[int, Path_], ramp: float, blend: float) -> float:
+def estimate(paths: dict[int, OnPath], ramp: float, blend: float) -> float:
     return sum(2 * triode.transition_energy(path.c_load, path.k, path.v_dr, SWING_V, ramp, blend)
                for path in paths.values())
 
 
-def slope_error(points: list[tuple[float, float, bool]], paths: dict[int, Path_], minimum: Minimum,
+def slope_error(points: list[tuple[float, float, bool]], paths: dict[int, OnPath], minimum: Minimum,
                 blend: float) -> tuple[float, tuple[float, float]]:
     rc = max(triode.rc_time(path.c_load, path.k, path.v_dr) for path in paths.values())
     window = (10 * rc, minimum.ramp / 10)

@@ -19,6 +19,19 @@ def _check_positive(**values: float) -> None:
             raise ValueError(f"{name} must be positive and finite, got {value}")
 
 
+def _paired(first, second, what: str, first_name: str, second_name: str, least: int):
+    """Two equal-length finite float arrays of at least least points."""
+    first = np.asarray(first, dtype=float).ravel()
+    second = np.asarray(second, dtype=float).ravel()
+    if first.size != second.size:
+        raise ValueError(f"{what} needs as many {second_name} as {first_name}, got {second.size} and {first.size}")
+    if first.size < least:
+        raise ValueError(f"{what} needs at least {least} points, got {first.size}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError(f"{what}: a value of the {first_name} or {second_name} is not finite")
+    return first, second
+
+
 def _check_blend(blend: float) -> None:
     if not 0 < blend < 0.5:
         raise ValueError(f"ramp blend must lie between 0 and 0.5, got {blend}")
@@ -61,14 +74,7 @@ def fit_triode(vds, ids) -> tuple[float, float]:
     The law I = k (V_dr V_DS - V_DS^2 / 2) is linear in k V_dr and k / 2, so it is fitted by
     linear least squares without an intercept. Give magnitudes for a pfet.
     """
-    vds = np.asarray(vds, dtype=float).ravel()
-    ids = np.asarray(ids, dtype=float).ravel()
-    if vds.size != ids.size:
-        raise ValueError(f"triode fit needs as many currents as voltages, got {vds.size} and {ids.size}")
-    if vds.size < 3:
-        raise ValueError(f"triode fit needs at least 3 points, got {vds.size}")
-    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(ids))):
-        raise ValueError("triode fit data holds a value that is not finite")
+    vds, ids = _paired(vds, ids, "triode fit", "voltages", "currents", 3)
 
     design = np.column_stack([vds, -(vds**2)])
     coefficients, *_ = np.linalg.lstsq(design, ids, rcond=None)
@@ -164,14 +170,7 @@ def cycle_energy(
 
 def loglog_slopes(ramps, energies) -> np.ndarray:
     """d ln E / d ln t_r between neighbouring points, in order of rising ramp time."""
-    ramps = np.asarray(ramps, dtype=float).ravel()
-    energies = np.asarray(energies, dtype=float).ravel()
-    if ramps.size != energies.size:
-        raise ValueError(f"need as many energies as ramps, got {energies.size} and {ramps.size}")
-    if ramps.size < 2:
-        raise ValueError(f"slopes need at least 2 points, got {ramps.size}")
-    if not (np.all(np.isfinite(ramps)) and np.all(np.isfinite(energies))):
-        raise ValueError("ramps and energies must be finite")
+    ramps, energies = _paired(ramps, energies, "slopes", "ramps", "energies", 2)
     if np.any(ramps <= 0) or np.any(energies <= 0):
         raise ValueError("ramps and energies must be positive")
     order = np.argsort(ramps, kind="stable")

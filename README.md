@@ -87,7 +87,7 @@ The clock tracks of abutted cells, taps and fills form one PC_P and one PC_N lin
 
 ## Charge-recovery bench
 
-The energy of a cell is measured in the test circuit of "Adiabatic CMOS: Limits of Reversible Energy Recovery and First Steps for Design Automation", section 4.1: the driven cell, a relaxed load of the same cell and a relaxed load-of-load, with the input held at "1" or "0". A "1" cycle takes the output from null to "1" and back, a "0" cycle to "0" and back, and E_cycle = E1 + E0. Each cell has its own deck, run by signoff as a bench on the extracted netlists at every corner of `signoff/scrl.limits.toml`.
+The energy of a cell is measured in the test circuit of "Adiabatic CMOS: Limits of Reversible Energy Recovery and First Steps for Design Automation", section 4.1: the driven cell, a relaxed load of the same cell with every input tied to the driven output, and a relaxed scrl_inv_1 as load-of-load, with the inputs held by sources. A "1" cycle takes the output from null to "1" and back, a "0" cycle to "0" and back, and E_cycle = E1 + E0. Each cell has its own deck, run by signoff as a bench on the extracted netlists at every corner of `signoff/scrl.limits.toml`.
 
 | bench | deck | cell | what it prints |
 |---|---|---|---|
@@ -112,6 +112,8 @@ Settings that differ from `[spice]` of `signoff/scrl.toml`, and their reasons, a
 | trtol | 1 | at 7 the ss 125 C inverter run stopped at a 32 ps ramp |
 | 100 ohm in series with each input source | | with ideal sources on the gates the input branch currents stopped ngspice at the fastest ramps |
 | lowered gmin | 1e-18 S | a thousandth of the configured 1e-15 S, for `gmin_shift_pct` |
+
+The static bench was checked once against second estimates, in runs outside CI. Its ring stage delay agrees with its chain stage delay within 0.02 % for both libraries at tt and ss. The energy per transition of a middle stage of the scrl_inv_1 chain (30.1 fJ at tt) lies between C V^2/2 with C from the charge PC_P passes in a rising edge (35.7 fJ, high because the gate-to-clock charge of the stage returns each cycle) and with C from an AC run at the node (25.1 fJ).
 
 `make datasheet` runs the four benches at five ramps a decade at tt and ss and writes `doc/datasheet.md` and `doc/datasheet_energy.svg` with `python -m scrl.datasheet`.
 

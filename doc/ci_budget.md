@@ -4,20 +4,19 @@ CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We m
 
 ## Measured
 
-The figures below come from one CI run at commit 879a49c (the five central cells with their Liberty at tt and ss, `scrl check`, the routed `bbmca_pe` block, its gate-level simulation and nine planted faults), on a fresh clone with an empty HOME and `CI=true`, under `taskset -c 0,1`. The whole run took 18 min 51 s. The stage rows come from the file times of the same run.
+The figures below come from one CI run at commit 6f58b3a (the five central cells with their Liberty at tt and ss, `scrl check`, the routed `bbmca_pe` block, its gate-level simulation, the three charge-recovery benches at tt and ss and nine planted faults), on a fresh clone with an empty HOME and `CI=true`, under `taskset -c 0,1`. The whole run took 31 min 43 s. The stage rows come from the file times of the same run and from signoff's report.
 
 | stage | command | wall time |
 |---|---|---|
-| set-up of `.venv` (pip install of the pinned packages) | part of `.ci/run` | 142 s |
-| pytest | `make test` | 70.4 s |
-| layout, LEF and extraction | part of `make verilog` | about 22 s |
-| characterisation at tt and ss, two ngspice processes at once | part of `make liberty` | about 320 s |
-| block flow, from the cells' GDS to the merged block GDS | `make block` | 246 s, of which routing took 225 s |
-| gate-level Bennett simulation | `make gatesim` | 11 s |
-| sign-off, whole | `signoff run signoff/scrl.toml` | 320 s, of which faults took 296 s |
-| total | `taskset -c 0,1 bash .ci/run` | 1131 s |
+| set-up of `.venv`, pytest, layout, LEF, extraction and characterisation | `make test invariants verilog` | 7 min 48 s (pytest 79.8 s) |
+| block flow and gate-level Bennett simulation | `make block gatesim` | 4 min 6 s |
+| sign-off, whole | `signoff run signoff/scrl.toml` | 19 min 49 s |
+| of which the spec check (the recovery benches, 6 runs on the two cores) | | 928 s |
+| of which the arcs check, beside the spec check | | 502 s |
+| of which the faults check | | 260 s |
+| total | `taskset -c 0,1 bash .ci/run` | 1903 s |
 
-The faults check places and routes the block again for `gate_one_row_low`, because that patch changes the row tool. That is most of the rise of the faults check from 77 s at commit 8f7e619.
+Sign-off took 320 s at commit 879a49c, 296 s of it in the faults check, so the benches, and the checks that share the two cores with them, account for most of the rise. The static bench did not run in this CI run, because no spec row used it then; it adds about a minute of one core at each corner.
 
 ## Block flow
 
@@ -44,13 +43,13 @@ The two aoi21 runs take most of it. About 9 s of each run is ngspice loading the
 
 ## Charge-recovery benches
 
-The benches are a benchmark, not a timed test. Each deck was run by itself in ngspice, one thread, with the header that signoff writes, at commit a run before this note's (the decks as committed, the logs in `/tmp`, not kept), with five other ngspice processes on the machine:
+The benches are a benchmark, not a timed test. Each deck was run by itself in ngspice with one thread, with the header that signoff writes, while five other ngspice processes ran on the machine. The aoi21 run at ss 125 C used the sweep of commit 6f58b3a. The other runs were made just before it, when the search of R22 began with 50 mV steps instead of 20 mV, which changes only how many attempts an unclosed point takes:
 
 | bench | tt 27 C | ss 125 C |
 |---|---|---|
 | recovery (scrl_inv_1) | 71 s | 112 s |
 | recovery_nand2 | 123 s | 232 s |
-| recovery_aoi21 | 240 s | over 8 min |
+| recovery_aoi21 | 240 s | 545 s |
 | static | 30 s | 30 s |
 
-The inverter's bench, the one the locked rows judge, finishes well within 10 minutes on one core at both corners. The ss 125 C runs take longer because the relaxed nodes drift and the bench searches for their periodic start (design review R22). Inside `signoff run` the eight runs share the two cores of CI.
+The inverter's bench, the one the locked rows judge, finishes well within 10 minutes on one core at both corners, and so does every other bench. The ss 125 C runs take longer because the relaxed nodes drift and the bench searches for their periodic start (design review R22).

@@ -119,7 +119,7 @@ Stage delays of the FO1 chains and the frequency of the 11-stage rings of both l
 
 ## Run
 
-Every figure in this note comes from the run `make datasheet at commit 6f58b3a-dirty (signoff sim --at perdecade=5)`.
+Every figure in this note comes from the run `make datasheet on the benches and post-processing of commit b6e66ef (signoff sim --at perdecade=5)`.
 
 - tt: `build/datasheet/tt, build/datasheet/tt_static`
 - ss: `build/datasheet/ss, build/datasheet/ss_static`

@@ -18,6 +18,7 @@ STATIC = "static"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 CORNER_ORDER = ("tt", "ss")
 TEMPERATURE_C = {"tt": 27, "ss": 125}
+MARKERS = {"tt": "o", "ss": "s"}  # corners apart where a viewer draws no dashes
 COLUMNS = ("corner", "cell", "vector", "level", "ramp", "attempt", "gmin_low", "swing", "e_last", "node_mv", "drift_pct")
 INTEGERS = ("vector", "level", "attempt", "swing")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -487,8 +488,8 @@ def plot(runs: Runs, out: Path) -> None:
                 # Refused ramps go in as NaN, so the line breaks there rather than bridging them
                 ramps = [cycle.ramp * 1e9 for cycle in sweep.cycles]
                 energies = [cycle.energy * 1e18 if cycle.closed else math.nan for cycle in sweep.cycles]
-                axes.plot(ramps, energies, styles.get(corner, ":"), color=colours[sweep.cell], marker="o",
-                          markersize=4, label=f"{sweep.cell} {corner}")
+                axes.plot(ramps, energies, styles.get(corner, ":"), color=colours[sweep.cell],
+                          marker=MARKERS.get(corner, "^"), markersize=4, label=f"{sweep.cell} {corner}")
                 best = sweep.minimum
                 axes.plot([best.ramp * 1e9], [best.energy * 1e18], "*", color=colours[sweep.cell], markersize=13,
                           markeredgecolor="black")

@@ -1,30 +1,9 @@
 * SCRL charge-recovery bench of scrl_inv_1: driven cell, relaxed load and relaxed load-of-load
 * Test circuit of "Adiabatic CMOS: Limits of Reversible Energy Recovery and First Steps for
 * Design Automation", section 4.1. ngspice's .if cannot be used to select parts of a deck that
-* reads the kit's models, so each cell has its own deck around benches/recovery_sweep.inc.
-.param ic1=1.65 ic2=1.65 ic3=1.65 ic4=1.65 ic5=1.65 ic6=1.65 perdecade=2
-.csparam perdecade={perdecade}
-
-* POWER CLOCKS AND BIAS
-* The transient starts energized, so the load's output starts held at null by the load itself.
-vpcp pcp 0 pwl(0 {vdd} 1 {vdd})
-vpcn pcn 0 pwl(0 0 1 0)
-vrp rp 0 {vdd/2}
-vrn rn 0 {vdd/2}
-vrp2 rp2 0 {vdd/2}
-vrn2 rn2 0 {vdd/2}
-vnw vnw 0 {vdd}
-vsub vsub 0 0
-
-* INPUTS
-* The 100 ohm stands for the output of the stage before. With ideal sources on the gates the
-* input branch currents stopped ngspice with "timestep too small" at the fastest ramps.
-vin1 in1s 0 pwl(0 0 1 0)
-vin2 in2s 0 pwl(0 0 1 0)
-vin3 in3s 0 pwl(0 0 1 0)
-rin1 in1s in1 100
-rin2 in2s in2 100
-rin3 in3s in3 100
+* reads the kit's models, so each cell has its own deck around the sources of
+* benches/recovery_circuit.inc and the sweep of benches/recovery_sweep.inc.
+.include "benches/recovery_circuit.inc"
 
 * DRIVER, RELAXED LOAD, RELAXED LOAD-OF-LOAD
 xd in1 y pcp pcn vnw vsub scrl_inv_1
@@ -47,7 +26,6 @@ let levels[0] = 1
 let levels[1] = 0
 let noise_floor = 1
 let xcheck = 1
-
 .endc
 
 .include "benches/recovery_sweep.inc"

@@ -280,7 +280,7 @@ def test_fast_limit_ratio_against_half_cv2_per_transition():
 
 def test_recorded_run_meets_the_fast_limit():
     """The records of the tt run of scrl_inv_1: at 1 ps each transition costs C V^2/2."""
-    log = recovery.read_log(CASES / "inv_tt_records.log")
+    log = recovery.read_log(CASES / "inv_tt_records.txt")
     levels = recovery.sweep(log)
     for level in (1, 0):
         c_load = levels[level][1e-8].q_split / 1.65

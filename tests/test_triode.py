@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from scrl.triode import fit_triode, loglog_slopes, shape, slope, slope_error, transition_energy
+from scrl.triode import cycle_energy, fit_triode, loglog_slopes, shape, slope, slope_error, transition_energy
 
 C_LOAD = 4e-15
 K = 20e-6
@@ -125,3 +125,13 @@ def test_slope_error_refuses_a_window_with_one_point():
     energies = with_slopes(ramps, [-1.0, -1.0])
     with pytest.raises(ValueError, match="window holds 1 points"):
         slope_error(ramps, energies, energies, 1.5e-9, 3e-9)
+
+
+def test_cycle_takes_each_level_with_its_own_load():
+    # A split and a merge through each device, each level charging its own load
+    pfet = transition_energy(6e-15, 90e-6, 1.2, 1.65, 1e-7)
+    nfet = transition_energy(4e-15, 200e-6, 0.9, 1.65, 1e-7)
+    cycle = cycle_energy(6e-15, 90e-6, 1.2, 4e-15, 200e-6, 0.9, 1.65, 1e-7)
+    assert cycle / (2 * pfet + 2 * nfet) == pytest.approx(1.0, rel=1e-12)
+    swapped = cycle_energy(4e-15, 90e-6, 1.2, 6e-15, 200e-6, 0.9, 1.65, 1e-7)
+    assert abs(swapped / cycle - 1) > 0.1

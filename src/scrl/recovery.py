@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from scrl import triode
+from scrl import spice, triode
+from scrl.cli import dispatch
 
 NODE_LIMIT_MV = 0.1  # every node returns within this over the last cycle
 DRIFT_LIMIT_PCT = 1.0  # the last two cycles agree within this
@@ -76,12 +77,10 @@ class Point:
 class Log:
     points: list[Point] = field(default_factory=list)
     worst: dict[int, int] = field(default_factory=dict)
-    minimum: float | None = None
     errors: list[str] = field(default_factory=list)
     xcheck: dict[int, dict[str, str]] = field(default_factory=dict)
     triode: dict[int, dict[str, str]] = field(default_factory=dict)
     static: dict[str, str] | None = None
-    cell: str | None = None
 
 
 # PARSING
@@ -140,8 +139,8 @@ def read_log(path: Path) -> Log:
         elif line.startswith("@worst "):
             pairs = _pairs(line, where)
             log.worst = {1: int(_number(pairs, "level1", where)), 0: int(_number(pairs, "level0", where))}
-        elif line.startswith("@minimum "):
-            log.minimum = _number(_pairs(line, where), "ramp", where)
+        elif line.startswith(("@minimum ", "@settings ")):
+            _pairs(line, where)
         elif line.startswith("@error "):
             log.errors.append(line[len("@error "):])
         elif line.startswith("@xcheck "):
@@ -152,8 +151,6 @@ def read_log(path: Path) -> Log:
             log.triode[int(_number(pairs, "level", where))] = pairs
         elif line.startswith("@static "):
             log.static = _pairs(line, where)
-        elif line.startswith("@settings "):
-            log.cell = _pairs(line, where).get("cell")
         elif line.startswith("@"):
             raise BenchError(f"{where}: unknown record {line.split()[0]}")
     if log.errors:
@@ -338,8 +335,8 @@ def fast_limit_ratio(energy: float, c_load: float) -> float:
 
 
 def estimate(paths: dict[int, OnPath], ramp: float, blend: float) -> float:
-    return sum(2 * triode.transition_energy(path.c_load, path.k, path.v_dr, SWING_V, ramp, blend)
-               for path in paths.values())
+    one, zero = paths[1], paths[0]
+    return triode.cycle_energy(one.c_load, one.k, one.v_dr, zero.c_load, zero.k, zero.v_dr, SWING_V, ramp, blend)
 
 
 def slope_error(points: list[tuple[float, float, bool]], paths: dict[int, OnPath], minimum: Minimum,
@@ -358,8 +355,8 @@ def slope_error(points: list[tuple[float, float, bool]], paths: dict[int, OnPath
 # REPORT
 
 
-def figures(folder: Path, gmin: float, ramp_compare: float = 1e-8, blend: float = 0.1) -> dict[str, float]:
-    log = read_log(folder / "run.log")
+def figures(log: Log, folder: Path, gmin: float, ramp_compare: float = 1e-8,
+            blend: float = 0.1) -> dict[str, float]:
     levels = sweep(log)
     points = cycle_points(levels)
     minimum = find_minimum(points)
@@ -395,8 +392,7 @@ def figures(folder: Path, gmin: float, ramp_compare: float = 1e-8, blend: float 
     return result
 
 
-def write_csv(log_path: Path, out: Path, corner: str) -> None:
-    log = read_log(log_path)
+def write_csv(log: Log, out: Path, corner: str) -> None:
     with out.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("corner",) + FIELDS + ("drift_pct",))
@@ -405,22 +401,17 @@ def write_csv(log_path: Path, out: Path, corner: str) -> None:
 
 
 def configured_gmin(config: Path) -> float:
-    import tomllib
-
     try:
-        options = tomllib.loads(config.read_text())["spice"]["options"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{config} gives no [spice] options: {error}") from error
-    for item in options.split():
-        name, _, value = item.partition("=")
-        if name.lower() == "gmin":
-            return float(value)
-    raise BenchError(f"{config} sets no gmin in [spice] options")
+        values = spice.option_values(config)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
+    if "gmin" not in values:
+        raise BenchError(f"{config} sets no gmin in [spice] options")
+    return values["gmin"]
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m scrl.recovery")
-    parser.add_argument("command", choices=["post"])
+def post_main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="python -m scrl.recovery post")
     parser.add_argument("--dir", type=Path, default=None, help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--config", type=Path, default=Path("signoff/scrl.toml"))
     arguments = parser.parse_args(argv)
@@ -429,8 +420,9 @@ def main(argv: list[str] | None = None) -> int:
         print("scrl.recovery: no run folder (set SIGNOFF_DIR or --dir)", file=sys.stderr)
         return 2
     try:
-        result = figures(folder, configured_gmin(arguments.config))
-        write_csv(folder / "run.log", folder / "recovery.csv", os.environ.get("SIGNOFF_CORNER", ""))
+        log = read_log(folder / "run.log")
+        result = figures(log, folder, configured_gmin(arguments.config))
+        write_csv(log, folder / "recovery.csv", os.environ.get("SIGNOFF_CORNER", ""))
     except (BenchError, ValueError) as error:
         print(f"scrl.recovery: {error}", file=sys.stderr)
         return 1
@@ -438,6 +430,10 @@ def main(argv: list[str] | None = None) -> int:
     (folder / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    return dispatch("python -m scrl.recovery", {"post": post_main}, argv)
 
 
 if __name__ == "__main__":

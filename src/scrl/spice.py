@@ -12,8 +12,7 @@ class SpiceError(ValueError):
     """A sign-off configuration without usable [spice] options."""
 
 
-def options(config: Path) -> str:
-    """The .options line built from [spice] options of a sign-off configuration."""
+def _option_text(config: Path) -> str:
     try:
         data = tomllib.loads(config.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -22,11 +21,24 @@ def options(config: Path) -> str:
     text = spice.get("options") if isinstance(spice, dict) else None
     if not isinstance(text, str) or not text.strip():
         raise SpiceError(f"{config} has no [spice] options")
-    for item in text.split():
+    return text.strip()
+
+
+def option_values(config: Path) -> dict[str, float]:
+    """The [spice] options of a sign-off configuration, by lower-case name."""
+    values = {}
+    for item in _option_text(config).split():
         name, _, value = item.partition("=")
         if not name or not _is_number(value):
             raise SpiceError(f"{config}: [spice] option {item!r} is not NAME=NUMBER")
-    return f".options {text.strip()}\n"
+        values[name.lower()] = float(value)
+    return values
+
+
+def options(config: Path) -> str:
+    """The .options line built from [spice] options of a sign-off configuration."""
+    option_values(config)
+    return f".options {_option_text(config)}\n"
 
 
 def models(process: str) -> str:

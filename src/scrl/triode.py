@@ -149,9 +149,10 @@ def transition_energy(
 
 
 def cycle_energy(
-    c_load: float,
+    c_p: float,
     k_p: float,
     v_dr_p: float,
+    c_n: float,
     k_n: float,
     v_dr_n: float,
     swing: float,
@@ -159,9 +160,13 @@ def cycle_energy(
     blend: float = 0.1,
     points: int = GAUSS_POINTS,
 ) -> float:
-    """Energy of one E1 + E0 cycle, a split and a merge through each of the pfet and the nfet."""
-    pfet = transition_energy(c_load, k_p, v_dr_p, swing, t_r, blend, points)
-    nfet = transition_energy(c_load, k_n, v_dr_n, swing, t_r, blend, points)
+    """Energy of one E1 + E0 cycle, a split and a merge through each of the pfet and the nfet.
+
+    The load of each level is its own, because the clock of each level charges a different
+    share of the capacitance that hangs on the output and on the clock net.
+    """
+    pfet = transition_energy(c_p, k_p, v_dr_p, swing, t_r, blend, points)
+    nfet = transition_energy(c_n, k_n, v_dr_n, swing, t_r, blend, points)
     return 2 * pfet + 2 * nfet
 
 

@@ -96,7 +96,7 @@ The energy of a cell is measured in the test circuit of "Adiabatic CMOS: Limits 
 | recovery_aoi21 | `benches/recovery_aoi21.sp` | scrl_aoi21_1 | as recovery_nand2 |
 | static | `benches/static.sp` | scrl_inv_1 and `sky130_fd_sc_hd__inv_1` | 12-stage FO1 chain and 11-stage ring oscillator of each, energized statically (the kit's inverter at 1.8 V): stage delay, edge rate, ring frequency, energy per transition |
 
-The three recovery decks share their control section, `benches/recovery_sweep.inc`. ngspice cannot select parts of a deck with `.if` when the deck reads the kit's models (the kit's capacitor and resistor files then report undefined parameters), so each cell has a deck of its own. signoff reads `sky130_fd_sc_hd__inv_1` from the kit's layout, extracted like our cells, in place of the kit's netlist.
+The three recovery decks share their sources, `benches/recovery_circuit.inc`, and their control section, `benches/recovery_sweep.inc`. ngspice cannot select parts of a deck with `.if` when the deck reads the kit's models (the kit's capacitor and resistor files then report undefined parameters), so each cell has a deck of its own. signoff reads `sky130_fd_sc_hd__inv_1` from the kit's layout, extracted like our cells, in place of the kit's netlist.
 
 The power clocks are linear ramps with parabolic ends over the first and last tenth of t_r, sampled at 100 breakpoints, so the step inside a ramp stays under t_r/100 while the 5 ns holds are stepped freely. A point runs an energized lead-in and three identical cycles, and the energy of the last cycle is integrated from every source of the circuit. A point is closed when every node returns within 0.1 mV over the last cycle and the last two cycles agree within 1 %. The nodes of the relaxed cells float, with leakage as their only path, so the operating point does not settle them. They are forced at time zero, to null or to where the last closed point of the same level left them, and when a point does not close, the bench searches for the start of each node that gives no drift over the last cycle (up to eight attempts). Refused points are printed and never used.
 

@@ -4,9 +4,9 @@ from __future__ import annotations
 
 import sys
 
-from scrl import check
+from scrl import check, stacks
 
-COMMANDS = {"check": check.main}
+COMMANDS = {"check": check.main, "stacks": stacks.main}
 
 
 def dispatch(program: str, commands: dict, argv: list[str] | None = None) -> int:

@@ -18,4 +18,6 @@ FUNCTIONS = {
     "scrl_aoi21_1": {"Y": "!((A1 & A2) | B1)"},
     "scrl_tap_1": {},
     "scrl_fill_1": {},
+    "scrl_nor2_1": {"Y": "!(A | B)"},
+    "scrl_tie_1": {"HI": "1", "LO": "0"},
 }

@@ -55,9 +55,11 @@ views: lef liberty verilog
 	cp build/lib/scrl__*.lib lib/
 	cp build/verilog/*.v cells/
 
-# The template's invariants on every generated cell, read back from its GDS and LEF
+# The template's invariants on every generated cell, read back from its GDS and LEF, and the
+# switch-level check of every input state of each schematic
 invariants: lef
 	$(PY) -m scrl check --gds build/gds --lef build/lef
+	$(PY) -m scrl stacks cells/*.cdl
 
 # MODELS
 # ngspice can't expand PDK_ROOT in a deck, so each corner's .lib line is written here.

@@ -28,7 +28,7 @@ make check    # tests, a rebuild of every view from source, the routed block, an
 make datasheet  # the recovery and static benches at five ramps a decade, written to doc/datasheet.md
 ```
 
-`make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, extracts each cell with `signoff extract`, characterises it at tt and ss, copies the LEF, Liberty and Verilog views to `lef/`, `lib/` and `cells/`, and runs `scrl check` on every cell. `make sizing` prints the rise and fall delay of scrl_inv_1 into 10 fF at tt 27 C. `JOBS` sets the number of ngspice processes and OpenROAD threads (default: the number of cores).
+`make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, extracts each cell with `signoff extract`, characterises it at tt and ss, copies the LEF, Liberty and Verilog views to `lef/`, `lib/` and `cells/`, and runs `scrl check` on every cell and `scrl stacks` on every schematic. `make sizing` prints the rise and fall delay of scrl_inv_1 into 10 fF at tt 27 C. `JOBS` sets the number of ngspice processes and OpenROAD threads (default: the number of cores).
 
 ## Liberty
 
@@ -60,6 +60,8 @@ The `specify` block of each Verilog model is written by `python -m scrl.specify`
 | hvntm | hvntm encloses thick-oxide n+ diffusion by the template's hvntm enclosure, with a band that reaches a side edge taken to continue into the neighbour, which the bands rule makes true |
 
 The hvntm rule is checked here because neither DRC deck checks it. The other rules overlap signoff's drc, lvs and lef checks in part, and are kept because the template states them as invariants of every cell.
+
+`make invariants` also runs `scrl stacks cells/*.cdl`, which checks every input state of each schematic at switch level in the energized state. It reports an inner node or output that is held only through a device of the wrong kind, a state that joins PC_P to PC_N, and an output whose level differs from the cell's function in `scrl.cells.FUNCTIONS`, and exits 1 on a finding and 2 on a schematic it can't read. `doc/cells.md` ("Series stacks and pass devices") describes it.
 
 ## Bennett rows and the block
 
@@ -131,14 +133,14 @@ The library is judged by `signoff`, the machine's sign-off command, which the pr
 | the row tool puts one gate a row below its level | `gate_one_row_low.patch` | `make gatesim` |
 | the gate-level simulation relaxes the rows in level order | `bennett_relax_in_level_order.patch` | `make gatesim` |
 
-The other patches under `tests/faults/` are applied by pytest to copies. Three remove the pass devices from a schematic for `tests/test_inner_node.py`, which shows the inner nodes stopping short without them, and `recovery_e1_e0_swapped.patch` swaps E1 and E0 where `scrl.recovery` reads the source integrals, for `tests/test_recovery.py`, which sees the cross-check ratio rise past its limit. It has no signoff entry, because the cross-check already misses its limit at ss 125 C (`signoff/pending`), so the patch could not turn a passing item into a failing one.
+The other patches under `tests/faults/` are applied by pytest to copies. Three remove the pass devices from a schematic. `tests/test_inner_node.py` shows the inner nodes stopping short without them, and `tests/test_stacks.py` holds `scrl stacks` to the weak node and state of each. `recovery_e1_e0_swapped.patch` swaps E1 and E0 where `scrl.recovery` reads the source integrals, for `tests/test_recovery.py`, which sees the cross-check ratio rise past its limit. It has no signoff entry, because the cross-check already misses its limit at ss 125 C (`signoff/pending`), so the patch could not turn a passing item into a failing one.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `template/row.toml` | the row template: height, site, tracks, rails, clock tracks, bands and the kit rules the generators use |
-| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`), the flow's template numbers and track check, and the recovery bench's post-processing (`recovery.py`, `triode.py`) and datasheet (`datasheet.py`) |
+| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, `scrl stacks`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`), the flow's template numbers and track check, and the recovery bench's post-processing (`recovery.py`, `triode.py`) and datasheet (`datasheet.py`) |
 | `benches/` | the charge-recovery decks and their shared sweep, the static bench, and `inv_delay.sp` for `make sizing` |
 | `cells/` | CDL schematics and Verilog models, written from each cell's function; the specify blocks are generated |
 | `lef/`, `lib/` | generated LEF and Liberty, committed |

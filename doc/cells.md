@@ -49,7 +49,27 @@ The delays are longer than those of `make sizing` because the input ramp is slow
 
 A static gate with a series stack has an inner node that, for some inputs, is joined to the output or a rail only through a device of the wrong kind: an nfet asked to pass a high level or a pfet asked to pass a low one. The node then follows the output only to a threshold from the rail and lags behind it for the rest of the ramp, so charge crosses a large drop and the loss does not fall with ramp time. This is the case of "Reversibility for Efficient Computing", section 6.6.4, and its fix is a pass device of the other kind that is on in exactly those input states.
 
-We work out every such case by listing, for each inner node and each input state of the schematic, the devices that are on. The listings below were made with a short switch-level script, which is not kept in the project. A node is clean when it is isolated (it stays at null) or joined to its level through a chain of devices of the right kind (pfets to PC_P, nfets to PC_N). A pass device must also leave the function alone and never join PC_P to PC_N.
+We find every such case with `scrl stacks`, which `make invariants` runs on `cells/*.cdl`. It reads each schematic at switch level in the energized state (PC_P = 1, PC_N = 0, VNW = 1, VSUB = 0). In each input state a pfet is on when its gate is 0 and an nfet when its gate is 1. A node is clean when it is isolated (it stays at null) or joined to its level through a chain of devices of the right kind (pfets to PC_P, nfets to PC_N). A pass device must also leave the function alone and never join PC_P to PC_N. The command reports, by cell, node and state:
+
+- every inner node or output that is neither isolated nor held through devices of the right kind, with the devices of the wrong kind on its path;
+- every state that joins PC_P to PC_N, or joins any two of PC_P, PC_N, VNW, VSUB and the inputs;
+- every state in which an output's level (1 when joined to PC_P, 0 when joined to PC_N, floating otherwise) differs from its Liberty function in `scrl.cells.FUNCTIONS`.
+
+It exits 1 on any finding and 2 on a schematic it can't read, such as a missing `.SUBCKT` or `*.PININFO`, a device of another model, a line it can't parse or a cell without a function. A gate on anything but an input, VNW or VSUB is refused too, because the check takes every gate level from the input state. scrl_tap_1 and scrl_fill_1 have no devices, so nothing is checked in them.
+
+Every committed cell passes. On a copy of `cells/scrl_aoi21_1.cdl` with the pass devices removed (`tests/faults/aoi21_without_pass_devices.patch`), the command prints the four weak states of the scrl_aoi21_1 table below (run at commit 6bc2d94):
+
+```
+$ .venv/bin/python -m scrl stacks cells/scrl_aoi21_1.cdl
+scrl stacks: scrl_aoi21_1: FAIL (8 input states)
+scrl stacks: scrl_aoi21_1: node xp in state A1=0 A2=0 B1=1 is joined to PC_N through the pfets MP1 and MP2
+scrl stacks: scrl_aoi21_1: node xp in state A1=0 A2=1 B1=1 is joined to PC_N through the pfet MP1
+scrl stacks: scrl_aoi21_1: node xn in state A1=1 A2=0 B1=0 is joined to PC_P through the nfet MN1
+scrl stacks: scrl_aoi21_1: node xp in state A1=1 A2=0 B1=1 is joined to PC_N through the pfet MP2
+scrl stacks: 1 cells, 4 findings
+```
+
+Where a node has several paths to a clock, the devices named are those on the paths with the fewest devices of the wrong kind. `tests/test_stacks.py` applies the three patches under `tests/faults/` that remove pass devices and holds the command to the node and state that this note gives for each.
 
 ## scrl_nand2_1
 

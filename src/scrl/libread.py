@@ -28,9 +28,12 @@ class Group:
 
     def table(self, kind: str) -> tuple[list[float], list[float], list[list[float]]]:
         """index_1, index_2 and values of a two-dimensional table group."""
-        (group,) = self.find(kind) or [None]
-        if group is None:
+        groups = self.find(kind)
+        if not groups:
             raise LibertyReadError(f"{self.kind} {self.args} has no {kind} table")
+        if len(groups) > 1:
+            raise LibertyReadError(f"{self.kind} {self.args} has {len(groups)} {kind} tables where one belongs")
+        (group,) = groups
         try:
             first = [float(value) for value in group.complex["index_1"][0][0].split(",")]
             second = [float(value) for value in group.complex["index_2"][0][0].split(",")]

@@ -45,6 +45,8 @@ A run fails, and writes no cell file, when ngspice stops, a measurement is missi
 
 The `specify` block of each Verilog model is written by `python -m scrl.specify` (run by `make verilog`) from the tt library, as the cell_rise and cell_fall entries at 0.2 ns and 10 fF.
 
+`python -m scrl.libtable` prints the drive-strength table and the comparison with the kit's sky130_fd_sc_hd cells of `doc/cells.md` from the committed Liberty files and the kit's tt Liberty file, read in place under `PDK_ROOT`. It interpolates bilinearly inside each table and stops with exit 2 on a point outside a table, a missing or unreadable file or table, or a central cell that is in none of our files. A cell that is not in a file yet gets a dash and a note.
+
 ## Cell invariants
 
 `scrl check` (run by `make invariants`, which `make` and `make check` call) reads each generated GDS and LEF back and checks the row template's invariants. A failure names the cell, the rule and the place in um, and the command exits 1. A missing or unreadable GDS or LEF stops it with exit 2.

@@ -45,6 +45,32 @@ The characteriser gives these figures for scrl_inv_1, read from the committed Li
 
 The delays are longer than those of `make sizing` because the input ramp is slower (0.2 ns from 20 % to 80 %, against 0.1 ns from 0 to 100 %). With A low, the leakage is the off nfet's, from PC_P through Y to PC_N.
 
+## Drive strength
+
+scrl_inv_2 and scrl_inv_4 are the larger drives of scrl_inv_1. The table gives their delays beside it at both CI corners, with each delay over that of scrl_inv_1 in the same library, at the same load and output edge. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns, found by bilinear interpolation in each table. The tool refuses a point outside a table rather than extrapolate, and 100 fF is the last load entry of our tables, so those entries carry a note. The table was printed by `python -m scrl.libtable drive` from the Liberty files written at commit 3b32fab and unchanged at 6614e3b. A dash marks a cell that is not in a Liberty file yet, because scrl_inv_2 and scrl_inv_4 are drawn on other branches and the table is printed again once their Liberty is merged.
+
+| library | load (fF) | cell | rise (ps) | fall (ps) | rise / scrl_inv_1 | fall / scrl_inv_1 |
+| --- | --- | --- | --- | --- | --- | --- |
+| scrl__tt_027C_3v30 | 10 | scrl_inv_1 | 186.8 | 169.0 | 1.00 | 1.00 |
+| scrl__tt_027C_3v30 | 10 | scrl_inv_2 | —[^drive1] | —[^drive1] | —[^drive1] | —[^drive1] |
+| scrl__tt_027C_3v30 | 10 | scrl_inv_4 | —[^drive2] | —[^drive2] | —[^drive2] | —[^drive2] |
+| scrl__tt_027C_3v30 | 100 | scrl_inv_1 | 1009.7[^drive3] | 950.1[^drive3] | 1.00 | 1.00 |
+| scrl__tt_027C_3v30 | 100 | scrl_inv_2 | —[^drive1] | —[^drive1] | —[^drive1] | —[^drive1] |
+| scrl__tt_027C_3v30 | 100 | scrl_inv_4 | —[^drive2] | —[^drive2] | —[^drive2] | —[^drive2] |
+| scrl__ss_125C_3v30 | 10 | scrl_inv_1 | 212.9 | 211.6 | 1.00 | 1.00 |
+| scrl__ss_125C_3v30 | 10 | scrl_inv_2 | —[^drive4] | —[^drive4] | —[^drive4] | —[^drive4] |
+| scrl__ss_125C_3v30 | 10 | scrl_inv_4 | —[^drive5] | —[^drive5] | —[^drive5] | —[^drive5] |
+| scrl__ss_125C_3v30 | 100 | scrl_inv_1 | 1235.4[^drive6] | 1267.2[^drive6] | 1.00 | 1.00 |
+| scrl__ss_125C_3v30 | 100 | scrl_inv_2 | —[^drive4] | —[^drive4] | —[^drive4] | —[^drive4] |
+| scrl__ss_125C_3v30 | 100 | scrl_inv_4 | —[^drive5] | —[^drive5] | —[^drive5] | —[^drive5] |
+
+[^drive1]: scrl_inv_2 is not in lib/scrl__tt_027C_3v30.lib.
+[^drive2]: scrl_inv_4 is not in lib/scrl__tt_027C_3v30.lib.
+[^drive3]: In lib/scrl__tt_027C_3v30.lib, the load of 100 fF is the last entry of the table, so the value is read at its edge.
+[^drive4]: scrl_inv_2 is not in lib/scrl__ss_125C_3v30.lib.
+[^drive5]: scrl_inv_4 is not in lib/scrl__ss_125C_3v30.lib.
+[^drive6]: In lib/scrl__ss_125C_3v30.lib, the load of 100 fF is the last entry of the table, so the value is read at its edge.
+
 ## Series stacks and pass devices
 
 A static gate with a series stack has an inner node that, for some inputs, is joined to the output or a rail only through a device of the wrong kind: an nfet asked to pass a high level or a pfet asked to pass a low one. The node then follows the output only to a threshold from the rail and lags behind it for the rest of the ramp, so charge crosses a large drop and the loss does not fall with ramp time. This is the case of "Reversibility for Efficient Computing", section 6.6.4, and its fix is a pass device of the other kind that is on in exactly those input states.
@@ -147,3 +173,25 @@ The B1 arc has three timing groups, one for each state of A1 and A2 that lets B1
 scrl_tap_1 is three sites wide. Its n-well tap and substrate tap are kept 0.33 um from the side edges, because a row ends on a tap and the n-well must enclose the n-tap by that much there. Two sites are too few: the licon of a tap needs 0.12 um of tap beyond it in one direction, which neither direction of a 0.30 um tap gives. The clock tracks pass through without a connection.
 
 scrl_fill_1 is one site wide and holds the rails, clock tracks, n-well, thick-oxide layer and the implant bands.
+
+## Beside the kit's cells
+
+The kit's thick-oxide cell library, sky130_fd_sc_hvl, is not installed on this machine. `ls $PDK_ROOT/sky130A/libs.ref` lists sky130_fd_io, sky130_fd_pr, sky130_fd_sc_hd and sky130_sram_macros, and no sky130_fd_sc_hvl Liberty file lies anywhere under PDK_ROOT (only its qflow and OpenLane settings). We therefore compare with the 1.8 V thin-oxide cells of sky130_fd_sc_hd, read in place from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` (tt 25 C), against ours at 3.3 V and tt 27 C. The ratios show what the thick-oxide devices, the higher supply and the pass devices cost against the kit's thin-oxide logic. They do not compare our cells with a thick-oxide cell of the kit.
+
+Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as written at commit 3b32fab and unchanged at 6614e3b. A dash marks a cell that is not in our Liberty file yet.
+
+| cell | kit cell | area (um2) | kit area (um2) | area ratio | rise (ps) | kit rise (ps) | rise ratio | fall (ps) | kit fall (ps) | fall ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| scrl_inv_1 | sky130_fd_sc_hd__inv_1 | 5.8608 | 3.7536 | 1.56 | 186.8 | 155.5 | 1.20 | 169.0 | 107.6 | 1.57 |
+| scrl_inv_2 | sky130_fd_sc_hd__inv_2 | —[^kit1] | 3.7536 | —[^kit1] | —[^kit1] | 122.3 | —[^kit1] | —[^kit1] | 71.2 | —[^kit1] |
+| scrl_inv_4 | sky130_fd_sc_hd__inv_4 | —[^kit2] | 6.256 | —[^kit2] | —[^kit2] | 106.5 | —[^kit2] | —[^kit2] | 51.3 | —[^kit2] |
+| scrl_nand2_1 | sky130_fd_sc_hd__nand2_1 | 13.6752 | 3.7536 | 3.64 | 227.0 (B) | 175.0 (B) | 1.30 | 292.5 (B) | 129.2 (A) | 2.26 |
+| scrl_nor2_1 | sky130_fd_sc_hd__nor2_1 | —[^kit3] | 3.7536 | —[^kit3] | —[^kit3] | 241.6 (A) | —[^kit3] | —[^kit3] | 111.9 (A) | —[^kit3] |
+| scrl_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | 19.536 | 5.0048 | 3.90 | 372.9 (B1 when A1&!A2) | 296.7 (A2) | 1.26 | 292.1 (A2) | 141.8 (A2) | 2.06 |
+| scrl_tie_1 | sky130_fd_sc_hd__conb_1 | —[^kit4] | 3.7536 | —[^kit4] | —[^kit4] | no arc[^kit5] | —[^kit4] | —[^kit4] | no arc[^kit5] | —[^kit4] |
+
+[^kit1]: scrl_inv_2 is not in lib/scrl__tt_027C_3v30.lib.
+[^kit2]: scrl_inv_4 is not in lib/scrl__tt_027C_3v30.lib.
+[^kit3]: scrl_nor2_1 is not in lib/scrl__tt_027C_3v30.lib.
+[^kit4]: scrl_tie_1 is not in lib/scrl__tt_027C_3v30.lib.
+[^kit5]: sky130_fd_sc_hd__conb_1 has no input pin and so no timing arc.

@@ -12,7 +12,7 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-scrl_nand2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than the kit's thick-oxide nand2_1 and a21oi_1. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells are not built yet. `signoff/pending` lists each of them.
+scrl_nand2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than a plain gate of the same function. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up
 

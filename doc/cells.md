@@ -20,7 +20,7 @@ The bands run the full width of every cell, tap and fill included, so a flipped 
 | pfet_g5v0d10v5, Y to PC_P | 1.22 | 0.5 | 1 |
 | nfet_g5v0d10v5, Y to PC_N | 0.55 | 0.5 | 1 |
 
-The cell is three sites wide (1.44 um by 4.07 um, 5.8608 um2), the same as the kit's thick-oxide inverter. The widths fill the two device regions of the template. With them the inverter is balanced in the energized static state:
+The cell is three sites wide (1.44 um by 4.07 um, 5.8608 um2). The widths fill the two device regions of the template. With them the inverter is balanced in the energized static state:
 
 | figure | value |
 |---|---|
@@ -109,7 +109,7 @@ Where a node has several paths to a clock, the devices named are those on the pa
 
 Every pfet has W 1.22 um and every nfet W 0.55 um, with L 0.5 um. With A high and B low, xn is joined to Y only through MN0, an nfet passing a high level. MP2 is on in exactly the states where B is low, and then Y is high, so it always passes a high level. With B high it is off and MN1 holds xn at PC_N. This is the device of section 6.6.4 (its figure 6-15).
 
-The cell is seven sites wide (3.36 um by 4.07 um, 13.6752 um2). The kit's thick-oxide nand2_1 is five sites (2.40 um). The extra width is the pass device. Each row is one diffusion, and the pfet row (Y, A, PC_P, B, Y, B, xn) has three gates, so it is 2.63 um long. With half the 0.30 um diffusion spacing kept at each side edge it needs 2.93 um, which is more than six sites. For the same reason MP2 has the pfet row's W of 1.22 um rather than the 0.42 um of the design review. It adds about 2.5 fF to B (6.03 fF against 3.52 fF on A at tt).
+The cell is seven sites wide (3.36 um by 4.07 um, 13.6752 um2). The pass device adds a third gate to the pfet row, which sets the width. Each row is one diffusion, and the pfet row (Y, A, PC_P, B, Y, B, xn) has three gates, so it is 2.63 um long. With half the 0.30 um diffusion spacing kept at each side edge it needs 2.93 um, which is more than six sites. For the same reason MP2 has the pfet row's W of 1.22 um rather than the 0.42 um of the design review. It adds about 2.5 fF to B (6.03 fF against 3.52 fF on A at tt).
 
 A and B are each one poly column through both rows, with the pin on met1 track 4. The gate of MP2 joins the B column above the pfets. Y joins the nfet drain and the pfet drain of column 0 in the gap, and the second pfet drain over the top of the pfets. xn runs under the nfets and up the right side to MP2.
 
@@ -144,7 +144,7 @@ The pass devices were worked out from this table:
 
 With all three, every node in every state is isolated or held through devices of the right kind, and PC_P never meets PC_N. The inner-node runs below show the state 0 0 1 case with MN4 removed.
 
-The cell is ten sites wide (4.80 um by 4.07 um, 19.536 um2), against seven (3.36 um) for the kit's thick-oxide a21oi_1. It has nine devices where a plain aoi21 has six. The nfet row (PC_N, B1, Y, A1, xn, A2, PC_N, B1, xp, B1, xn) has five gates in one diffusion, 4.19 um long, and 4.49 um with the edge spacing. The pfet row (PC_P, B1, xp, A1, Y, A2, xp, A2, xn) has four.
+The cell is ten sites wide (4.80 um by 4.07 um, 19.536 um2). It has nine devices where a plain aoi21 has six. The nfet row (PC_N, B1, Y, A1, xn, A2, PC_N, B1, xp, B1, xn) has five gates in one diffusion, 4.19 um long, and 4.49 um with the edge spacing. The pfet row (PC_P, B1, xp, A1, Y, A2, xp, A2, xn) has four.
 
 B1, A1 and A2 each cross both rows on one poly column. The nfet gates of MN3 and MN4 join B1 under the nfets, and the gate of MP3 joins A2 over the pfets. The B1 pin is on met1 track 4 in the gap. A1 and A2 have their poly contacts above the pfets, with their pins on met1 track 9 (y = 3.515 um), because the gap between the rows carries Y and xp across the A columns. The two pfet strips of xp are joined on met1 under the PC_P track, where the clock's met2 already keeps the router out.
 

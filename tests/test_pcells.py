@@ -146,6 +146,6 @@ def test_row_cell_boundary(name):
     (boundary,) = boxes(cell, LAYER.PR_BOUNDARY)
     assert boundary.height() == dbu(row.height) == dbu(4.07)
     assert boundary.width() > 0 and boundary.width() % dbu(row.site_width) == 0
-    widths = {"scrl_inv_1": 1.44, "scrl_nand2_1": 3.36, "scrl_aoi21_1": 4.80}
+    widths = {"scrl_inv_1": 1.44, "scrl_nand2_1": 3.36, "scrl_nor2_1": 3.36, "scrl_aoi21_1": 4.80}
     if name in widths:
         assert boundary.width() == dbu(widths[name])

@@ -16,6 +16,7 @@ from scrl.pcells import fet, via_stack
 # SIZES
 # One diffusion per row, so every pfet of a cell shares the pfet W and every nfet the nfet W
 NAND2_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
+NOR2_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
 AOI21_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
 POLY_BRIDGE = 0.15          # poly.1a, for poly that joins gates outside the diffusion
 
@@ -172,6 +173,60 @@ def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
 @gf.cell
 def scrl_nand2_1() -> gf.Component:
     return nand2("scrl_nand2_1", **NAND2_1)
+
+
+# NOR2
+# nfet strips  Y  | A | PC_N | B | Y  | B | xp
+# pfet strips  Y  | A | xp   | B | PC_P
+def nor2(name: str, wn: float, wp: float, l: float) -> gf.Component:
+    row = template.get()
+    rules = row.rules
+    c = gf.Component()
+    first_gate = row.vertical_track(1)
+    rows = Rows(c, wn, wp, l, n_fingers=3, p_fingers=2, first_gate=first_gate)
+    frame(c, cell_width(rows))
+
+    li_space, li_half = rules["li_space"], rules["li_width"] / 2
+    n_low, n_high = rows.n_strip
+    p_low, p_high = rows.p_strip
+    pin_y = row.met1_track(row["pins"]["gate_track"])
+
+    # CLOCKS
+    clock_stack(c, rows.column(2), "PC_P")
+    clock_stack(c, rows.column(1), "PC_N")
+
+    # INPUTS
+    # A crosses both rows on gate 0 and B on gate 1; gate 2 is the pass nfet, joined to B below the nfets.
+    for index in (0, 1):
+        gate_poly(c, rows, index, rows.n_diffusion[1], rows.p_diffusion[0])
+    input_pin(c, "A", rows.gate(0), first_gate, pin_y)
+    input_pin(c, "B", rows.gate(1), row.vertical_track(3), pin_y)
+    bridge = rows.n_diffusion[0] - rules["poly_extension"]
+    poly_bar(c, rows.gate(1) - l / 2, bridge - POLY_BRIDGE, rows.gate(2) + l / 2, bridge)
+
+    # OUTPUT
+    # Column 0 joins the nfet and pfet drains; column 2 reaches it under the nfets, clear of the PC_N stack.
+    y_bottom = below_nfets()
+    strip_column(c, rows.column(0), y_bottom, p_high)
+    strip_column(c, rows.column(2), y_bottom, n_high)
+    li_bar(c, rows.column(0) - li_half, y_bottom, rows.column(2) + li_half, y_bottom + rules["li_width"])
+    track = row.vertical_track(0)
+    pin_left = min(track - rules["mcon_size"] / 2, rows.column(0) - li_half)
+    rect(c, LAYER.LI1, pin_left, n_high, rows.column(0) + li_half, p_low)
+    add_pin(c, "Y", "li1", pin_left, n_high, rows.column(0) + li_half, p_low)
+
+    # INNER NODE
+    # xp runs over the pfets and down column 3 to the pass nfet.
+    y_top = p_high + li_space
+    strip_column(c, rows.column(1), p_low, y_top + rules["li_width"])
+    strip_column(c, rows.column(3), n_low, y_top + rules["li_width"])
+    li_bar(c, rows.column(1) - li_half, y_top, rows.column(3) + li_half, y_top + rules["li_width"])
+    return finish(c, name)
+
+
+@gf.cell
+def scrl_nor2_1() -> gf.Component:
+    return nor2("scrl_nor2_1", **NOR2_1)
 
 
 # AOI21

@@ -24,9 +24,10 @@ LOAD = "3f"
 CLOSE = 0.1     # V from the rail
 
 # CELLS
-INPUTS = {"scrl_nand2_1": ("A", "B"), "scrl_aoi21_1": ("A1", "A2", "B1")}
-INNER = {"scrl_nand2_1": ("xn",), "scrl_aoi21_1": ("xn", "xp")}
+INPUTS = {"scrl_nand2_1": ("A", "B"), "scrl_nor2_1": ("A", "B"), "scrl_aoi21_1": ("A1", "A2", "B1")}
+INNER = {"scrl_nand2_1": ("xn",), "scrl_nor2_1": ("xp",), "scrl_aoi21_1": ("xn", "xp")}
 LOGIC = {"scrl_nand2_1": lambda a, b: not (a and b),
+         "scrl_nor2_1": lambda a, b: not (a or b),
          "scrl_aoi21_1": lambda a1, a2, b1: not ((a1 and a2) or b1)}
 RAILS = ("Y", "PC_P", "PC_N", "VNW", "VSUB")
 
@@ -36,6 +37,10 @@ VARIANTS = {
         "with": (None, ()),
         "without": ("nand2_without_pass_device", ("MP2",)),
     },
+    "scrl_nor2_1": {
+        "with": (None, ()),
+        "without": ("nor2_without_pass_device", ("MN2",)),
+    },
     "scrl_aoi21_1": {
         "with": (None, ()),
         "without": ("aoi21_without_pass_devices", ("MP3", "MN3", "MN4")),
@@ -44,6 +49,7 @@ VARIANTS = {
 }
 VECTORS = {
     "scrl_nand2_1": {"with": ("10",), "without": ("10",)},
+    "scrl_nor2_1": {"with": ("01",), "without": ("01",)},
     "scrl_aoi21_1": {"with": ("100", "001"), "without": ("100", "001"), "without_mn4": ("001",)},
 }
 
@@ -203,12 +209,14 @@ def results(tmp_path_factory) -> dict[str, dict[str, dict[str, float]]]:
 # INNER NODES AT THE END OF THE HOLD
 FOLLOWS = [
     ("scrl_nand2_1", "with", "10", "xn", VDD),
+    ("scrl_nor2_1", "with", "01", "xp", 0.0),
     ("scrl_aoi21_1", "with", "100", "xn", VDD),
     ("scrl_aoi21_1", "with", "001", "xp", 0.0),
     ("scrl_aoi21_1", "with", "001", "xn", 0.0),
 ]
 STOPS_SHORT = [
     ("scrl_nand2_1", "without", "10", "xn", VDD),
+    ("scrl_nor2_1", "without", "01", "xp", 0.0),
     ("scrl_aoi21_1", "without", "100", "xn", VDD),
     ("scrl_aoi21_1", "without", "001", "xp", 0.0),
     ("scrl_aoi21_1", "without_mn4", "001", "xn", 0.0),
@@ -243,7 +251,8 @@ def test_output_reaches_its_level_in_every_case(results, cell):
 
 
 # ENERGY OVER THE SECOND CYCLE
-@pytest.mark.parametrize("cell, vector", [("scrl_nand2_1", "10"), ("scrl_aoi21_1", "100")])
+@pytest.mark.parametrize("cell, vector", [("scrl_nand2_1", "10"), ("scrl_nor2_1", "01"),
+                                          ("scrl_aoi21_1", "100")])
 def test_pass_devices_lower_the_cycle_energy(results, cell, vector):
     with_pass = results[cell][f"with_{vector}"]
     without = results[cell][f"without_{vector}"]

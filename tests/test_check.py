@@ -244,8 +244,11 @@ def test_lef_reader_refuses(case):
         read_lef(CASES / case)
 
 
+# The merged lef/scrl.lef is rewritten once the cells of every branch are in, so the per-cell views are read.
 def test_lef_reader_on_committed_views():
-    macros = read_lef(ROOT / "lef" / "scrl.lef")
+    macros = {}
+    for name in CELLS:
+        macros.update(read_lef(ROOT / "lef" / f"{name}.lef"))
     assert sorted(macros) == sorted(CELLS)
     assert macros[INV].size == (1.44, 4.07)
     assert macros[INV].pins["A"] == {"li1": [(0.635, 1.495, 0.805, 1.835)]}

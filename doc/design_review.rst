@@ -49,16 +49,17 @@ were found while building and running the charge-recovery benches.
        generator and written in the CDL alike. In the nand2 a pfet (W 0.42 um,
        L 0.5 um) from Y to the inner node, gated by the lower input, brings the
        cycle down to 30, 13 and 17 aJ.
-     - ``tests/test_inner_node.py`` holds the inner nodes of scrl_nand2_1 and
-       scrl_aoi21_1 within 0.1 V of their rail at a 100 ns ramp in the states
-       of section 6.6.4, and shows them stopping short with the pass devices
-       removed by a patch to a copy. The aoi21 needs three pass devices, and
-       the nand2's pfet is drawn at the pfet row's W of 1.22 um
-       (``doc/cells.md``). The benches ``recovery_nand2`` and
+     - ``tests/test_inner_node.py`` holds the inner nodes of scrl_nand2_1,
+       scrl_nor2_1 and scrl_aoi21_1 within 0.1 V of their rail at a 100 ns
+       ramp in the states of section 6.6.4, and shows them stopping short
+       with the pass devices removed by a patch to a copy. The aoi21 needs
+       three pass devices, and the nand2's pfet is drawn at the pfet row's W
+       of 1.22 um (``doc/cells.md``). The benches ``recovery_nand2`` and
        ``recovery_aoi21`` run every input vector at three ramps and hold the
        slope of the worst vector of each level to the bound of
        ``triode_slope`` (rows ``triode_slope_nand2`` and
-       ``triode_slope_aoi21``). Both miss it at tt 27 C, see R25.
+       ``triode_slope_aoi21``). Both miss it at tt 27 C, see R25. scrl_nor2_1
+       has no recovery bench yet.
    * - R3. The default gmin of ngspice sets the slow-ramp energy and the
        leakage tables
      - The default 1e-12 S across each junction adds 32.7 pW to the

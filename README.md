@@ -8,11 +8,12 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 |---|---|---|---|
 | scrl_inv_1 | Y = !A | 1.44 | 5.8608 |
 | scrl_nand2_1 | Y = !(A & B) | 3.36 | 13.6752 |
+| scrl_nor2_1 | Y = !(A \| B) | 3.36 | 13.6752 |
 | scrl_aoi21_1 | Y = !((A1 & A2) \| B1) | 4.80 | 19.536 |
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-scrl_nand2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than the kit's thick-oxide nand2_1 and a21oi_1. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells are not built yet. `signoff/pending` lists each of them.
+scrl_nand2_1, scrl_nor2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes scrl_nand2_1 and scrl_aoi21_1 wider than the kit's thick-oxide nand2_1 and a21oi_1. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up
 
@@ -131,7 +132,7 @@ The library is judged by `signoff`, the machine's sign-off command, which the pr
 | the row tool puts one gate a row below its level | `gate_one_row_low.patch` | `make gatesim` |
 | the gate-level simulation relaxes the rows in level order | `bennett_relax_in_level_order.patch` | `make gatesim` |
 
-The other patches under `tests/faults/` are applied by pytest to copies. Three remove the pass devices from a schematic for `tests/test_inner_node.py`, which shows the inner nodes stopping short without them, and `recovery_e1_e0_swapped.patch` swaps E1 and E0 where `scrl.recovery` reads the source integrals, for `tests/test_recovery.py`, which sees the cross-check ratio rise past its limit. It has no signoff entry, because the cross-check already misses its limit at ss 125 C (`signoff/pending`), so the patch could not turn a passing item into a failing one.
+The other patches under `tests/faults/` are applied by pytest to copies. Four remove the pass devices from a schematic for `tests/test_inner_node.py`, which shows the inner nodes stopping short without them, and `recovery_e1_e0_swapped.patch` swaps E1 and E0 where `scrl.recovery` reads the source integrals, for `tests/test_recovery.py`, which sees the cross-check ratio rise past its limit. It has no signoff entry, because the cross-check already misses its limit at ss 125 C (`signoff/pending`), so the patch could not turn a passing item into a failing one.
 
 ## Layout
 

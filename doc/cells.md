@@ -67,6 +67,33 @@ The cell is seven sites wide (3.36 um by 4.07 um, 13.6752 um2). The kit's thick-
 
 A and B are each one poly column through both rows, with the pin on met1 track 4. The gate of MP2 joins the B column above the pfets. Y joins the nfet drain and the pfet drain of column 0 in the gap, and the second pfet drain over the top of the pfets. xn runs under the nfets and up the right side to MP2.
 
+## scrl_nor2_1
+
+| device | kind | from | to | gate |
+|---|---|---|---|---|
+| MP0 | pfet_g5v0d10v5 | xp | PC_P | B |
+| MP1 | pfet_g5v0d10v5 | Y | xp | A |
+| MN0 | nfet_g5v0d10v5 | Y | PC_N | A |
+| MN1 | nfet_g5v0d10v5 | Y | PC_N | B |
+| MN2 | nfet_g5v0d10v5, pass device | Y | xp | B |
+
+The cell is the mirror of scrl_nand2_1, and W and L are as there. The pull-up has B next to PC_P. Without MN2 the inner node xp is held as follows (A B):
+
+| state | Y | xp held by |
+|---|---|---|
+| 0 0 | 1 | MP0 (pfet) to PC_P |
+| 0 1 | 0 | MP1 (pfet) to Y, going low, so the state is weak |
+| 1 0 | 0 | MP0 (pfet) to PC_P, with MP1 off |
+| 1 1 | 0 | nothing, so xp stays at null |
+
+MN2 is on in exactly the states where B is high. Y is then low through MN1, so MN2 passes a low level with an nfet and carries xp all the way down with Y in state 0 1. In state 1 1 it joins the isolated xp to Y, which is also going low through an nfet. With B low it is off, and MP0 holds xp at PC_P. MN2 never joins PC_P to PC_N, because with B high MP0 is off, and MP0 is the only device between xp and PC_P. It leaves the function alone, since it conducts only while Y is already low.
+
+The cell is seven sites wide (3.36 um by 4.07 um, 13.6752 um2), the same as scrl_nand2_1 and for the same reason. The nfet row (Y, A, PC_N, B, Y, B, xp) has three gates in one diffusion, 2.63 um long, and 2.93 um with half the diffusion spacing at each side edge. MN2 has the nfet row's W of 0.55 um. It adds about 1.5 fF to B (5.01 fF against 3.51 fF on A at tt), less than the 2.5 fF of the nand2's pass pfet.
+
+The layout is that of scrl_nand2_1 with the two rows exchanged, on the same columns and tracks. A and B are each one poly column through both rows, with the pin on met1 track 4. The gate of MN2 joins the B column below the nfets. Y joins the nfet and pfet drains of column 0 in the gap, and the second nfet drain under the nfets, clear of the PC_N via stack. xp runs over the pfets and down the right side to MN2.
+
+No recovery bench runs scrl_nor2_1 yet, so its energy against ramp time on the extracted netlist is not measured. The inner-node runs below are on the schematic.
+
 ## scrl_aoi21_1
 
 | device | kind | from | to | gate |
@@ -104,12 +131,14 @@ B1, A1 and A2 each cross both rows on one poly column. The nfet gates of MN3 and
 
 ## Inner nodes at a 100 ns ramp
 
-`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Y carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle, from the run at commit 8f7e619.
+`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Y carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c.
 
 | cell | state | schematic | xn (V) | xp (V) | energy per cycle (aJ) |
 |---|---|---|---|---|---|
 | scrl_nand2_1 | A B = 1 0 | with MP2 | 3.300 | | 42.4 |
 | scrl_nand2_1 | A B = 1 0 | without MP2 | 2.443 | | 89.2 |
+| scrl_nor2_1 | A B = 0 1 | with MN2 | | 0.000 | 17.3 |
+| scrl_nor2_1 | A B = 0 1 | without MN2 | | 1.035 | 88.1 |
 | scrl_aoi21_1 | 1 0 0 | with pass devices | 3.300 | 3.300 | 120.8 |
 | scrl_aoi21_1 | 1 0 0 | without MP3, MN3, MN4 | 2.442 | 3.300 | 136.7 |
 | scrl_aoi21_1 | 0 0 1 | with pass devices | 0.000 | 0.000 | 22.2 |
@@ -120,12 +149,14 @@ Without MP3, xn floats in state 0 0 1, so its 0.137 V is leakage, not a level. T
 
 ## Liberty figures of the gates
 
-From the Liberty files of commit 3b32fab, which `make liberty` wrote, with delays at an input slew of 0.2 ns and a load of 10 fF:
+From the Liberty files of commit 3b32fab, which `make liberty` wrote, with delays at an input slew of 0.2 ns and a load of 10 fF. The rows of scrl_nor2_1 are from `build/lib/scrl__tt_027C_3v30.lib` and `build/lib/scrl__ss_125C_3v30.lib` as written by `JOBS=2 make liberty` at commit fcb55a2.
 
 | cell | arc | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
 | scrl_nand2_1 | A to Y | 200.9 | 248.1 | 231.0 | 336.9 |
 | scrl_nand2_1 | B to Y | 227.0 | 292.5 | 264.3 | 409.3 |
+| scrl_nor2_1 | A to Y | 299.3 | 179.7 | 361.6 | 226.6 |
+| scrl_nor2_1 | B to Y | 347.5 | 208.3 | 429.1 | 265.7 |
 | scrl_aoi21_1 | A1 to Y | 293.4 | 239.9 | 353.5 | 324.3 |
 | scrl_aoi21_1 | A2 to Y | 292.3 | 292.1 | 357.8 | 404.3 |
 | scrl_aoi21_1 | B1 to Y, A1 A2 = 0 0 | 355.4 | 168.2 | 432.3 | 211.5 |
@@ -136,11 +167,13 @@ From the Liberty files of commit 3b32fab, which `make liberty` wrote, with delay
 |---|---|---|
 | scrl_nand2_1 | A | 3.52 |
 | scrl_nand2_1 | B | 6.03 |
+| scrl_nor2_1 | A | 3.51 |
+| scrl_nor2_1 | B | 5.01 |
 | scrl_aoi21_1 | A1 | 3.67 |
 | scrl_aoi21_1 | A2 | 5.78 |
 | scrl_aoi21_1 | B1 | 6.73 |
 
-The B1 arc has three timing groups, one for each state of A1 and A2 that lets B1 through, with `when` conditions. The series stacks make the falls of scrl_nand2_1 (two nfets) and the rises of scrl_aoi21_1 (two pfets) slower than those of scrl_inv_1, which are 169.0 ps and 186.8 ps at tt.
+The B1 arc has three timing groups, one for each state of A1 and A2 that lets B1 through, with `when` conditions. The series stacks make the falls of scrl_nand2_1 (two nfets) and the rises of scrl_nor2_1 and scrl_aoi21_1 (two pfets) slower than those of scrl_inv_1, which are 169.0 ps and 186.8 ps at tt. The B rise of scrl_nor2_1 is its slowest arc, because MN2 has left xp low, and MP0 charges xp as well as Y.
 
 ## scrl_tap_1 and scrl_fill_1
 

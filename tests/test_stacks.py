@@ -58,6 +58,8 @@ def test_committed_cells_are_each_reported(capsys):
 @pytest.mark.parametrize("cell, patch, expected", [
     ("scrl_nand2_1", "nand2_without_pass_device", [
         "scrl_nand2_1: node xn in state A=1 B=0 is joined to PC_P through the nfet MN0"]),
+    ("scrl_nor2_1", "nor2_without_pass_device", [
+        "scrl_nor2_1: node xp in state A=0 B=1 is joined to PC_N through the pfet MP1"]),
     ("scrl_aoi21_1", "aoi21_without_pass_devices", [
         "scrl_aoi21_1: node xp in state A1=0 A2=0 B1=1 is joined to PC_N through the pfets MP1 and MP2",
         "scrl_aoi21_1: node xp in state A1=0 A2=1 B1=1 is joined to PC_N through the pfet MP1",

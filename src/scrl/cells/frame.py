@@ -56,6 +56,26 @@ def clock_y(name: str) -> float:
     return row.met1_track(row["clocks"]["pc_n_track" if name == "PC_N" else "pc_p_track"])
 
 
+def rail_contact(edge: float) -> tuple[float, float, float]:
+    """Bottom and top of an mcon under the rail on the edge at y = edge, and where li1 to it ends.
+
+    The mcon and the li1 keep half their spacing off the edge, because a flipped row puts the next
+    row's contacts right across it.
+    """
+    row = template.get()
+    rules = row.rules
+    mcon = rules["mcon_size"]
+    mcon_margin = snap(rules["mcon_space"] / 2 + 0.0025)
+    li_margin = rules["li_space"] / 2
+    if edge == 0.0:
+        bottom, top, li_end = mcon_margin, mcon_margin + mcon, li_margin
+    else:
+        bottom, top, li_end = edge - mcon_margin - mcon, edge - mcon_margin, edge - li_margin
+    if abs(edge - (bottom + top) / 2) + mcon / 2 + rules["met1_mcon_enclosure"] > row["rails"]["width"] / 2 + 1e-9:
+        raise ValueError("the rail does not enclose an mcon half its spacing off the cell edge")
+    return bottom, top, li_end
+
+
 def finish(c: gf.Component, name: str) -> gf.Component:
     c.flatten()
     c.name = name

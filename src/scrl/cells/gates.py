@@ -34,7 +34,7 @@ class Rows:
         self.n_device = fet(kind=NFET, w=wn, l=l, nf=n_fingers, implants=False)
         self.p_device = fet(kind=PFET, w=wp, l=l, nf=p_fingers, implants=False)
         gates = self.p_device.info["gates"]
-        self.pitch = gates[1] - gates[0]
+        self.pitch = self.p_device.ports["sd1"].dcenter[0] - self.p_device.ports["sd0"].dcenter[0]
 
         # Both diffusions start at the same x: half the diffusion spacing from the left edge, or where
         # the first gate is centred on first_gate.

@@ -3,11 +3,13 @@
 from scrl.cells.gates import scrl_aoi21_1, scrl_nand2_1
 from scrl.cells.inv import scrl_inv_1
 from scrl.cells.physical import scrl_fill_1, scrl_tap_1
+from scrl.cells.tie import scrl_tie_1
 
 CELLS = {
     "scrl_inv_1": scrl_inv_1,
     "scrl_nand2_1": scrl_nand2_1,
     "scrl_aoi21_1": scrl_aoi21_1,
+    "scrl_tie_1": scrl_tie_1,
     "scrl_tap_1": scrl_tap_1,
     "scrl_fill_1": scrl_fill_1,
 }
@@ -16,6 +18,7 @@ FUNCTIONS = {
     "scrl_inv_1": {"Y": "!A"},
     "scrl_nand2_1": {"Y": "!(A & B)"},
     "scrl_aoi21_1": {"Y": "!((A1 & A2) | B1)"},
+    "scrl_tie_1": {"HI": "1", "LO": "0"},
     "scrl_tap_1": {},
     "scrl_fill_1": {},
 }

@@ -1,15 +1,18 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from scrl.characterise import deck, liberty, logic, ngspice, setup, tables
 from scrl.characterise.deck import POINT_FIGURES
+from scrl.libread import read_liberty
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 PORTS = (("A", "I"), ("B", "I"), ("C", "I"), ("Y", "O"), ("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"), ("VSUB", "G"))
 CORNER = setup.Corner("tt", "tt", 3.3, 27)
 GRID = setup.Grid(slews=(0.05, 0.5), loads=(0.001, 0.02), point=(1, 0))
+ABSTOL = 1e-15
 
 
 # FUNCTIONS
@@ -182,7 +185,7 @@ def test_pin_capacitance_is_the_largest_of_its_arcs_in_either_order():
         figures = {(number, 1, 0): {"charge_in_rise": -charge * 3.3, "charge_in_fall": charge * 3.3 / 2}
                    for number, charge in zip(c_arcs, order)}
         text, arcs, points = printed(cell, figures)
-        result = tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1))
+        result = tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1), ABSTOL)
         rise, fall = result.capacitance["C"]
         assert rise == pytest.approx(0.009) and fall == pytest.approx(0.0045)
 
@@ -191,7 +194,7 @@ def test_rise_and_fall_land_by_the_arc_sense():
     cell = three_input_cell()
     figures = {(0, 0, 0): {"delay_in_rise": 3e-10, "delay_in_fall": 1e-10, "slew_in_rise": 4e-10, "slew_in_fall": 2e-10}}
     text, arcs, points = printed(cell, figures)
-    result = tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1))
+    result = tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1), ABSTOL)
     first = result.arcs[0]
     assert first.arc.sense == "negative_unate"
     # An input that rises makes the output fall.
@@ -204,7 +207,7 @@ def test_output_energy_drops_the_load_and_the_leakage():
     figures = {(0, 0, 1): {"energy_in_rise": 5e-15, "energy_in_fall": 300e-15}}
     text, arcs, points = printed(cell, figures, leakage={number: (1e-9, None) for number in range(8)})
     output = ngspice.parse(text, points, 8, 1)
-    result = tables.build(cell, CORNER, GRID, arcs, points, output)
+    result = tables.build(cell, CORNER, GRID, arcs, points, output, ABSTOL)
     point = next(point for point in points if (point.arc, point.slew, point.load) == (0, 0, 1))
     hold_rise = (point.fall_at - point.rise_at) * 1e-9
     hold_fall = (point.end - point.fall_at) * 1e-9
@@ -217,21 +220,109 @@ def test_an_output_that_does_not_settle_or_does_not_follow_its_function_fails():
     cell = three_input_cell()
     text, arcs, points = printed(cell, {(1, 1, 1): {"settled_in_fall": 3.3 * 0.985}})
     with pytest.raises(ngspice.RunError, match="did not settle"):
-        tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1))
+        tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1), ABSTOL)
     text, arcs, points = printed(cell, {(1, 1, 1): {"settled_in_fall": 3.3 * 0.995}})
-    tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1))
+    tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1), ABSTOL)
     text, arcs, points = printed(cell, leakage={5: (1e-12, 0.34)})
     with pytest.raises(ngspice.RunError, match="Y sits at 0.34 V with A&!B&C"):
-        tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1))
+        tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1), ABSTOL)
     text, arcs, points = printed(cell, leakage={5: (1e-12, 0.32)})
-    tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1))
+    tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1), ABSTOL)
+
+
+# CELLS WITH NO INPUTS
+TIE_PORTS = (("HI", "O"), ("LO", "O"), ("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"), ("VSUB", "G"))
+RESOLUTION = ABSTOL * 6.6   # abstol on the currents of PC_P and VNW, at 3.3 V
+
+
+def tie_cell() -> setup.Cell:
+    return setup.Cell("tie", TIE_PORTS, {"HI": logic.parse("1"), "LO": logic.parse("0")}, 7.8144)
+
+
+def tie_output(line: str = "scrl leakage 0 2.000000e-12 3.300000e+00 0.000000e+00") -> str:
+    return f"Circuit: tie\n{line}\nscrl done\n"
+
+
+def tie_tables(text: str, abstol: float = ABSTOL) -> tables.CellTables:
+    cell = tie_cell()
+    arcs, points = deck.plan(cell, GRID)
+    return tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 1, 2), abstol)
+
+
+def test_a_cell_with_no_inputs_is_only_held_at_its_operating_point():
+    assert logic.arcs(tie_cell().functions, []) == []
+    assert logic.vectors([]) == [()]
+    text, arcs, points = deck.write(tie_cell(), CORNER, GRID, Path("tie.spice"), header="", options="")
+    assert (arcs, points) == ([], [])
+    assert "tran " not in text and "alter " not in text and "v_HI" not in text
+    assert text.count("\nop\n") == 1
+    assert "echo scrl leakage 0 $&p_supply $&o_HI $&o_LO" in text
+
+
+def test_a_cell_with_no_inputs_gives_output_pins_with_functions_and_no_arcs(tmp_path):
+    result = tie_tables(tie_output())
+    assert result.arcs == [] and result.capacitance == {} and result.leakage == [("", pytest.approx(2.0))]
+    library = tmp_path / "tie.lib"
+    library.write_text('library ("one") {\n' + liberty.cell_group(result, GRID) + "}\n")
+    (cell,) = read_liberty(library).find("cell", "tie")
+    assert float(cell.attributes["area"]) == pytest.approx(7.8144)
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(2.0)
+    assert not cell.find("leakage_power")
+    assert [(pin.args[0], pin.attributes["direction"], pin.attributes["function"]) for pin in cell.find("pin")] == \
+        [("HI", "output", "1"), ("LO", "output", "0")]
+    for pin in cell.find("pin"):
+        assert not pin.find("timing") and not pin.find("internal_power")
+        assert (pin.attributes["related_power_pin"], pin.attributes["related_ground_pin"]) == ("PC_P", "PC_N")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("scrl leakage 0 2.000000e-12 3.300000e+00", "leakage state lacks figures"),
+    ("scrl leakage 0 2.000000e-12 3.300000e+00 nan", "no number"),
+    ("scrl leakage 1 2.000000e-12 3.300000e+00 0.000000e+00", r"leakage was printed for states \[1\] of 1"),
+    ("", r"leakage was printed for states \[\] of 1"),
+])
+def test_a_cell_with_no_inputs_fails_on_garbled_or_missing_leakage(line, message):
+    with pytest.raises(ngspice.RunError, match=message):
+        tie_tables(tie_output(line))
+
+
+@pytest.mark.parametrize("off, near, message", [
+    ("2.900000e+00 0.000000e+00", "3.000000e+00 0.000000e+00", "HI sits at 2.9 V with no input, not at 3.3 V"),
+    ("3.300000e+00 3.400000e-01", "3.300000e+00 3.200000e-01", "LO sits at 0.34 V with no input, not at 0 V"),
+])
+def test_a_tied_output_off_its_level_fails(off, near, message):
+    with pytest.raises(ngspice.RunError, match=message):
+        tie_tables(tie_output(f"scrl leakage 0 2.000000e-12 {off}"))
+    tie_tables(tie_output(f"scrl leakage 0 2.000000e-12 {near}"))
+
+
+# LEAKAGE UNDER THE RESOLUTION
+@pytest.mark.parametrize("share, written", [(1.01, 1.01), (0.99, 0.0), (-0.99, 0.0), (0.0, 0.0)])
+def test_leakage_within_the_resolution_is_written_as_zero(share, written):
+    power = share * RESOLUTION
+    result = tie_tables(tie_output(f"scrl leakage 0 {power:.6e} 3.300000e+00 0.000000e+00"))
+    assert result.leakage[0][1] == pytest.approx(written * RESOLUTION / 1e-12)
+
+
+def test_leakage_further_below_zero_than_the_resolution_fails():
+    power = -1.01 * RESOLUTION
+    with pytest.raises(ngspice.RunError, match="give back 6.67e-15 W with no input, more than the 6.6e-15 W"):
+        tie_tables(tie_output(f"scrl leakage 0 {power:.6e} 3.300000e+00 0.000000e+00"))
+    # A tighter abstol resolves the same reading.
+    with pytest.raises(ngspice.RunError, match="give back"):
+        tie_tables(tie_output(f"scrl leakage 0 {-0.5 * RESOLUTION:.6e} 3.300000e+00 0.000000e+00"), ABSTOL / 10)
+
+
+def test_resolution_counts_the_supplies_that_are_not_at_zero():
+    assert tables.leakage_resolution(tie_cell(), 3.3, 1e-15) == pytest.approx(6.6e-15)
+    assert tables.leakage_resolution(three_input_cell(), 1.8, 1e-12) == pytest.approx(3.6e-12)
 
 
 # LIBERTY
 def built_cell_file(tmp_path: Path, corner: setup.Corner = CORNER) -> Path:
     cell = three_input_cell()
     text, arcs, points = printed(cell)
-    result = tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1))
+    result = tables.build(cell, CORNER, GRID, arcs, points, ngspice.parse(text, points, 8, 1), ABSTOL)
     path = tmp_path / corner.label / "aoi.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.cell_file(result, corner, GRID))
@@ -273,6 +364,23 @@ def test_command_line_refuses_unknown_cells_corners_and_empty_merges(tmp_path, c
     assert "no corner named nokit" in capsys.readouterr().err
     assert main(["merge", "--config", config, "--corner", "tt", "--dir", str(tmp_path)]) == 2
     assert "no cell files" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options, message", [
+    ("gmin=1e-15 reltol=1e-5", "sets no positive abstol"),
+    ("gmin=1e-15 abstol=0", "sets no positive abstol"),
+    ("gmin=1e-15 abstol=tiny", "option 'abstol=tiny' is not NAME=NUMBER"),
+])
+def test_command_line_refuses_a_configuration_without_abstol(tmp_path, capsys, options, message):
+    from scrl.characterise.__main__ import main
+    text = (ROOT / "signoff" / "scrl.toml").read_text()
+    config = tmp_path / "scrl.toml"
+    config.write_text(text.replace(re.search(r'^options = ".*"$', text, re.M).group(0), f'options = "{options}"')
+                      .replace('include = "signoff/', f'include = "{ROOT}/signoff/'))
+    assert main(["cells", "--config", str(config), "--corner", "tt", "--out", str(tmp_path / "lib"),
+                 "scrl_tie_1"]) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
 
 
 def test_a_failed_job_fails_the_command_and_names_the_cell(tmp_path, capsys, monkeypatch):

@@ -13,12 +13,13 @@ CONFIG = Path(__file__).parent.parent / "signoff" / "scrl.toml"
 PORTS = (("A", "I"), ("Y", "O"), ("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"), ("VSUB", "G"))
 CORNER = setup.Corner("tt", "tt", 3.3, 27)
 GRID = setup.Grid(slews=(0.05, 0.5), loads=(0.001, 0.02), point=(0, 0))
+ABSTOL = spice.option_values(CONFIG)["abstol"]
 
 def run(tmp_path: Path, name: str, function: str) -> Path:
     cell = setup.Cell(name, PORTS, {"Y": logic.parse(function)}, 1.0)
     # These cells hold no kit device, so the deck goes without the kit's models.
     return characterise(cell, CORNER, GRID, CASES / f"{name}.spice", tmp_path / "lib", tmp_path / "runs",
-                        spice.options(CONFIG), header="")
+                        spice.options(CONFIG), header="", abstol=ABSTOL)
 
 
 def read_cell(tmp_path: Path, path: Path, name: str):
@@ -106,7 +107,7 @@ def test_missing_netlist_fails(tmp_path):
     cell = setup.Cell("char_none", PORTS, {"Y": logic.parse("A")}, 1.0)
     with pytest.raises(JobError, match="extracted netlist .* is missing"):
         characterise(cell, CORNER, GRID, tmp_path / "char_none.spice", tmp_path / "lib", tmp_path / "runs",
-                     spice.options(CONFIG), header="")
+                     spice.options(CONFIG), header="", abstol=ABSTOL)
     assert not (tmp_path / "lib").exists()
 
 
@@ -121,3 +122,16 @@ def test_switched_output_energy_is_its_own_capacitance_times_v_squared(tmp_path)
             assert value == pytest.approx(5e-3 * 3.3 ** 2, rel=0.01)
         for value in row_fall:
             assert abs(value) < 1e-4
+
+
+def test_a_cell_with_no_inputs_gives_its_outputs_and_the_hand_leakage(tmp_path):
+    ports = (("HI", "O"), ("LO", "O"), ("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"), ("VSUB", "G"))
+    cell = setup.Cell("char_tie", ports, {"HI": logic.parse("1"), "LO": logic.parse("0")}, 1.0)
+    path = characterise(cell, CORNER, GRID, CASES / "char_tie.spice", tmp_path / "lib", tmp_path / "runs",
+                        spice.options(CONFIG), header="", abstol=ABSTOL)
+    group = read_cell(tmp_path, path, "char_tie")
+    # V^2 / R through the 1 Gohm from PC_P to PC_N and the 2 Gohm from VNW to VSUB, in pW
+    assert float(group.attributes["cell_leakage_power"]) == pytest.approx((3.3 ** 2 / 1e9 + 3.3 ** 2 / 2e9) / 1e-12,
+                                                                          rel=1e-4)
+    assert [(pin.args[0], pin.attributes["function"]) for pin in group.find("pin")] == [("HI", "1"), ("LO", "0")]
+    assert not any(pin.find("timing") for pin in group.find("pin"))

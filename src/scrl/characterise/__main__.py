@@ -19,8 +19,11 @@ class JobError(RuntimeError):
 
 
 def characterise(cell: setup.Cell, corner: setup.Corner, grid: setup.Grid, netlist: Path, out: Path, runs: Path,
-                 options: str, header: str) -> Path:
-    """Runs one cell at one corner and writes its Liberty cell file, or writes nothing. header holds the model lines."""
+                 options: str, header: str, abstol: float) -> Path:
+    """Runs one cell at one corner and writes its Liberty cell file, or writes nothing.
+
+    header holds the model lines, and abstol is the simulator's in A.
+    """
     target = out / corner.label / f"{cell.name}.lib"
     target.unlink(missing_ok=True)
     if not netlist.is_file():
@@ -29,7 +32,7 @@ def characterise(cell: setup.Cell, corner: setup.Corner, grid: setup.Grid, netli
     try:
         output = ngspice.run(text, runs / corner.label / cell.name)
         parsed = ngspice.parse(output, points, 2 ** len(cell.inputs), len(cell.outputs))
-        result = tables.build(cell, corner, grid, arcs, points, parsed)
+        result = tables.build(cell, corner, grid, arcs, points, parsed, abstol)
     except ngspice.RunError as error:
         raise JobError(f"{cell.name} at {corner.name}: {error}") from error
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -48,6 +51,10 @@ def cells_command(args: argparse.Namespace) -> int:
     if untold:
         raise setup.SetupError(f"no function is given for {', '.join(untold)} in scrl.cells.FUNCTIONS")
     options = spice.options(args.config)
+    abstol = spice.option_values(args.config).get("abstol")
+    if abstol is None or abstol <= 0:
+        raise setup.SetupError(f"{args.config} sets no positive abstol in [spice], which gives the least leakage "
+                               "that a run resolves")
     headers = {corner.name: spice.models(corner.process) for corner in corners}
     jobs = [(name, corner) for corner in corners for name in names]
 
@@ -57,7 +64,7 @@ def cells_command(args: argparse.Namespace) -> int:
         try:
             cell = setup.cell(name, FUNCTIONS[name], args.cdl / f"{name}.cdl", args.lef / f"{name}.lef")
             target = characterise(cell, corner, setup.GRID, args.netlists / f"{name}.spice", args.out, args.runs,
-                                  options, headers[corner.name])
+                                  options, headers[corner.name], abstol)
         except (JobError, setup.SetupError, liberty.LibertyError) as error:
             return f"FAIL {error}"
         return f"wrote {target} in {time.monotonic() - started:.1f} s"

@@ -42,10 +42,19 @@ def _state_index(cell: Cell, state: dict[str, bool]) -> int:
     raise AssertionError(state)
 
 
-def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[Point], output: Output) -> CellTables:
+def leakage_resolution(cell: Cell, vdd: float, abstol: float) -> float:
+    """Least supply power, in W, that an operating point tells from zero: abstol on each supply's current."""
+    return abstol * sum(cell.level(port, vdd) for port in cell.supplies)
+
+
+def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[Point], output: Output,
+          abstol: float) -> CellTables:
     vdd = corner.vdd
     result = CellTables(cell, [])
 
+    # A state with no device off, as in the tie cell, draws less than the run resolves, and its reading is
+    # round-off of either sign. It is written as zero, and a reading further below zero fails.
+    resolution = leakage_resolution(cell, vdd, abstol)
     for number, vector in enumerate(vectors(cell.inputs)):
         power, levels = output.leakage[number]
         state = dict(vector)
@@ -54,7 +63,10 @@ def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[
             if abs(level - expected) > LOGIC * vdd:
                 raise RunError(f"{port} sits at {level:.3g} V with {condition(vector) or 'no input'}, "
                                f"not at {expected:g} V as its function says")
-        result.leakage.append((condition(vector), power / PW))
+        if power < -resolution:
+            raise RunError(f"the supplies give back {-power:.3g} W with {condition(vector) or 'no input'}, more "
+                           f"than the {resolution:.3g} W that the run resolves")
+        result.leakage.append((condition(vector), power / PW if power > resolution else 0.0))
 
     size = (len(grid.slews), len(grid.loads))
     empty = lambda: [[0.0] * size[1] for _ in range(size[0])]   # noqa: E731

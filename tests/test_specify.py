@@ -60,6 +60,41 @@ def test_committed_library_gives_the_committed_specify_block():
     assert specify.rewrite(model, cell, "lib/scrl__tt_027C_3v30.lib", 0.2, 0.01) == model
 
 
+TIE = """library ("small") {
+    time_unit : "1ns";
+    cell ("scrl_tie_1") {
+        pin ("HI") {
+            direction : output;
+            function : "1";
+        }
+        pin ("LO") {
+            direction : output;
+            function : "0";
+        }
+    }
+}
+"""
+
+
+def test_a_cell_with_no_arcs_keeps_a_model_without_a_specify_block(tmp_path):
+    (cell,) = read_liberty(small(tmp_path, TIE)).find("cell", "scrl_tie_1")
+    assert specify.paths(cell, 0.2, 0.01) == []
+    model = (ROOT / "cells" / "scrl_tie_1.v").read_text()
+    assert "specify" not in model
+    assert specify.rewrite(model, cell, "small.lib", 0.2, 0.01) == model
+
+    # A block left from an earlier library is taken out.
+    (two,) = read_liberty(small(tmp_path)).find("cell", "two")
+    stale = specify.rewrite(MODEL, two, "small.lib", 0.2, 0.01)
+    assert "specify" not in specify.rewrite(stale, cell, "small.lib", 0.2, 0.01)
+
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "scrl_tie_1.v").write_text(model)
+    assert specify.main(["--lib", str(small(tmp_path, TIE)), "--models", str(models), "--out", str(tmp_path / "out")]) == 0
+    assert (tmp_path / "out" / "scrl_tie_1.v").read_text() == model
+
+
 @pytest.mark.parametrize("slew, load, expected", [
     (0.1, 0.001, "(1.0000, 7.0000)"),
     (0.9, 0.08, "(6.0000, 12.0000)"),

@@ -17,6 +17,8 @@ SMALL = CASES / "gatesim_small_powered.v"
 SMALL_RTL = CASES / "gatesim_small.v"
 REAL = CASES / "gatesim_bbmca_pe_powered.v"
 REAL_RTL = CASES / "bbmca_pe.v"
+TIE = CASES / "gatesim_tie_powered.v"
+TIE_RTL = CASES / "gatesim_tie.v"
 PREFIX = "scrl.bennett gatesim: "
 
 
@@ -41,11 +43,11 @@ def edited(tmp_path: Path, old: str, new: str, source: Path = SMALL) -> Path:
     return path
 
 
-def variant(tmp_path: Path, name: str) -> Path:
-    """The small netlist with one of the case patches applied to a copy."""
-    path = tmp_path / f"gatesim_small_{name}.v"
-    subprocess.run(["patch", "--quiet", "-o", str(path), str(SMALL), str(CASES / f"gatesim_small_{name}.patch")],
-                   check=True)
+def variant(tmp_path: Path, name: str, block: str = "gatesim_small") -> Path:
+    """A test netlist with one of its case patches applied to a copy."""
+    path = tmp_path / f"{block}_{name}.v"
+    subprocess.run(["patch", "--quiet", "-o", str(path), str(CASES / f"{block}_powered.v"),
+                    str(CASES / f"{block}_{name}.patch")], check=True)
     return path
 
 
@@ -97,6 +99,14 @@ def test_real_block_passes(capsys, tmp_path):
     assert (code, lines, err) == (0, ["pass bbmca_pe: 16 vectors, 7 rows, 1520 checks"], "")
 
 
+def test_block_with_a_tie_cell_passes(capsys, tmp_path):
+    code, lines, err = simulate(capsys, tmp_path / "out", TIE, TIE_RTL, "gatesim_tie")
+    assert (code, lines, err) == (0, ["pass gatesim_tie: 2 vectors, 3 rows, 38 checks"], "")
+    bench = (tmp_path / "out" / "gatesim_tb.v").read_text()
+    assert "always @(dut.after_tie.A) check_still(2, " in bench
+    assert "1: row_outputs = 3'b001;" in bench
+
+
 def test_sixteen_inputs_are_simulated_and_seventeen_refused(capsys, tmp_path):
     netlist, rtl = wide_case(tmp_path / "sixteen", 16)
     code, lines, _ = simulate(capsys, tmp_path / "out16", netlist, rtl, "wide")
@@ -115,6 +125,15 @@ def test_gate_in_the_row_below_its_level_fails_in_the_monitor(capsys, tmp_path):
     assert "ERROR vector 000 row 1 net n0 (g2.A): x at start of split" in lines
     assert "ERROR vector 000 row 1 net n0 (g2.A): changed to 1 between split and merge" in lines
     assert lines[-1] == "FAIL gatesim_small: 8 vectors, 3 rows, 136 checks, 48 errors"
+
+
+def test_tie_cell_in_the_row_of_its_loads_fails_in_the_monitor(capsys, tmp_path):
+    netlist = variant(tmp_path, "high_row", "gatesim_tie")
+    code, lines, _ = simulate(capsys, tmp_path / "out", netlist, TIE_RTL, "gatesim_tie")
+    assert code == 1
+    assert "ERROR vector 0 row 2 net w (after_tie.A): x at start of split" in lines
+    assert "ERROR vector 1 row 2 net high (tie_only.A): changed to 1 between split and merge" in lines
+    assert lines[-1] == "FAIL gatesim_tie: 2 vectors, 3 rows, 38 checks, 12 errors"
 
 
 def test_relaxing_in_level_order_fails(capsys, tmp_path, relaxed_in_level_order):

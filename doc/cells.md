@@ -142,6 +142,42 @@ From the Liberty files of commit 3b32fab, which `make liberty` wrote, with delay
 
 The B1 arc has three timing groups, one for each state of A1 and A2 that lets B1 through, with `when` conditions. The series stacks make the falls of scrl_nand2_1 (two nfets) and the rises of scrl_aoi21_1 (two pfets) slower than those of scrl_inv_1, which are 169.0 ps and 186.8 ps at tt.
 
+## scrl_tie_1
+
+| device | kind | from | to | gate | W (um) | L (um) |
+|---|---|---|---|---|---|---|
+| MP0 | pfet_g5v0d10v5 | HI | PC_P | VSUB | 1.22 | 0.5 |
+| MN0 | nfet_g5v0d10v5 | LO | PC_N | VNW | 0.55 | 0.5 |
+
+The devices are those of scrl_inv_1. Their gates sit on the static rails, so both are on in every state of the row and each output follows its own clock: HI follows PC_P and LO follows PC_N. While the pair is energized HI is at 3.3 V and LO at 0 V. While it is relaxed both clocks sit at 1.65 V, so both outputs sit at null as well, exactly like the output of any other gate in a relaxed row. The tie is therefore an ordinary level 1 gate for the row tool, and every gate that reads it lies in a row above it, which is energized after it and relaxed before it.
+
+`tests/cases/gatesim_tie.v` takes a tie through the gate-level Bennett simulation, with HI and LO read by gates of row 2 and LO also driving a block output. It passes, and the same netlist with the tie moved into row 2, beside its loads, fails the row monitor (`tests/test_gatesim.py`).
+
+The pfet stays on through the whole merge because its gate is at 0 V and its source never drops below 1.65 V. At the null end its bias is that of the threshold table in the architecture note (|V_GS| = 1.65 V, |V_SB| = 1.65 V), so its overdrive there is the table's pfet threshold subtracted from 1.65 V. The nfet, with its gate at 3.3 V and its source at 1.65 V, has the same bias on its own side. The table was measured at W 0.42 and 0.84 um, so for these widths the overdrives are estimates.
+
+| corner | pfet V_T (V) | pfet overdrive (V) | nfet V_T (V) | nfet overdrive (V) |
+|---|---|---|---|---|
+| tt 27 C | 1.21 | 0.44 | 1.11 | 0.54 |
+| ss -40 C | 1.41 | 0.24 | 1.25 | 0.40 |
+| ss 125 C | 1.07 | 0.58 | 1.09 | 0.56 |
+| ff 125 C | 0.95 | 0.70 | 0.94 | 0.71 |
+
+The tail of the merge is slowest at ss -40 C, where HI approaches null through a pfet with 0.24 V of overdrive. It is the same tail as that of scrl_inv_1 with its input at "0", whose null residual the recovery bench measures at the CI corners. No bench of the tie itself has been run, and ss -40 C has not been run for any cell.
+
+The cell is four sites wide (1.92 um by 4.07 um, 7.8144 um2). The two gate nets cross, because the pfet in the upper half must reach VSUB at the bottom edge and the nfet in the lower half VNW at the top edge. One li1 column can pass over both gates between the source and drain strips. The other must pass beside the strips, one li1 space to their right, and with half an li1 space to the cell edge it needs 1.62 um, which is more than three sites.
+
+- The drains are the left strips. Each is widened to li1 track 0 (x = 0.24 um), with LO on met1 track 2 (y = 0.925 um) and HI on tracks 6 and 7 (y = 2.405 and 2.775 um).
+- The sources are the right strips, each with an li1 to met2 stack onto its clock track.
+- The pfet gate continues above the pfet to a poly contact at y = 3.55 um, kept clear of the psdm band by licon.9 as in scrl_aoi21_1. li1 runs from it down the gate column, over both gates, to an mcon under VSUB.
+- The nfet gate turns right in the gap, one poly space below the end of the pfet gate, to a poly contact at x = 1.45 um on met1 track 4. li1 rises from it past the pfet strips to an mcon under VNW.
+- Both rail mcons sit half an mcon space inside the cell edge, and their li1 half an li1 space, as in scrl_tap_1, because a flipped row puts the next row's contacts across the edge.
+
+`scrl check` passes on the cell. The gates reach the rails, which the clock rule allows, and no source or drain does.
+
+The Liberty file has the pins HI and LO with the functions "1" and "0", the area and the leakage, and no timing arcs. With no device off, and every junction at zero bias in the static state, the supplies draw less than the operating point resolves. In `make liberty` at commit 1d15684 the characteriser read 1.0e-4 pW at tt 27 C and -3.4e-5 pW at ss 125 C, which is round-off against a resolution of 6.6e-3 pW (the `abstol` of `[spice]` on the currents of PC_P and VNW at 3.3 V). A reading within the resolution is written as zero, so `cell_leakage_power` is 0 at both corners. signoff's arcs check simulates no leakage of a cell without arcs, and says so ("no Liberty arc to simulate").
+
+At the same commit, `signoff run signoff/scrl.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt` passed every item of scrl_tie_1 at tt and ss, with the merged Liberty and LEF rebuilt from it. LVS matched 2 devices and 6 ports, and pex gave 2.24 fF of wiring. The routed check was not run, because the block does not use the tie yet.
+
 ## scrl_tap_1 and scrl_fill_1
 
 scrl_tap_1 is three sites wide. Its n-well tap and substrate tap are kept 0.33 um from the side edges, because a row ends on a tap and the n-well must enclose the n-tap by that much there. Two sites are too few: the licon of a tap needs 0.12 um of tap beyond it in one direction, which neither direction of a 0.30 um tap gives. The clock tracks pass through without a connection.

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = list(ROW_CELLS)
 INV = "scrl_inv_1"
+TIE = "scrl_tie_1"
 
 
 @pytest.fixture(scope="module")
@@ -269,6 +270,14 @@ def test_pfet_source_on_rail(work):
     edit(work, add(LAYER.MCON, box(0.245, 3.8, 0.415, 3.97)))
     said = [failure.message for failure in failures(work) if failure.rule == "clocks"]
     assert said == ["a source or drain of the pfet reaches the edge rail VNW", "the pfet does not reach the PC_P track"]
+
+
+def test_tie_gates_on_the_rails_pass_and_its_drain_on_a_rail_fails(work):
+    assert failures(work, TIE) == []
+    edit(work, add(LAYER.LI1, box(0.245, 0.085, 0.415, 0.84)), TIE)
+    edit(work, add(LAYER.MCON, box(0.245, 0.1, 0.415, 0.27)), TIE)
+    said = [failure.message for failure in failures(work, TIE) if failure.rule == "clocks"]
+    assert said == ["a source or drain of the nfet reaches the edge rail VSUB"]
 
 
 def test_clocks_shorted(work):

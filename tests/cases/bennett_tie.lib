@@ -1,6 +1,6 @@
 library ("bennett_tie") {
     cell ("scrl_tie_1") {
-        area : 3.9072;
+        area : 7.8144;
         pin ("HI") {
             direction : output;
             function : "1";

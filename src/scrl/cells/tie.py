@@ -16,8 +16,9 @@ from scrl.pcells import via_stack
 TIE_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
 
 
-# strips     HI | gate | PC_P        gate to VSUB down the gate column
-#            LO | gate | PC_N        gate to VNW up a column right of the strips
+# TIE
+# pfet strips  HI | PC_P, gate to VSUB down the gate column
+# nfet strips  LO | PC_N, gate to VNW up a column right of the strips
 def tie(name: str, wn: float, wp: float, l: float) -> gf.Component:
     row = template.get()
     rules = row.rules

@@ -297,8 +297,8 @@ def test_a_tied_output_off_its_level_fails(off, near, message):
 
 
 # LEAKAGE UNDER THE RESOLUTION
-@pytest.mark.parametrize("share, written", [(1.01, 1.01), (0.99, 0.0), (-0.99, 0.0), (0.0, 0.0)])
-def test_leakage_within_the_resolution_is_written_as_zero(share, written):
+@pytest.mark.parametrize("share, written", [(1.01, 1.01), (0.99, 1.0), (-0.99, 1.0), (0.0, 1.0)])
+def test_leakage_within_the_resolution_is_written_as_the_resolution(share, written):
     power = share * RESOLUTION
     result = tie_tables(tie_output(f"scrl leakage 0 {power:.6e} 3.300000e+00 0.000000e+00"))
     assert result.leakage[0][1] == pytest.approx(written * RESOLUTION / 1e-12)

@@ -53,7 +53,8 @@ def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[
     result = CellTables(cell, [])
 
     # A state with no device off, as in the tie cell, draws less than the run resolves, and its reading is
-    # round-off of either sign. It is written as zero, and a reading further below zero fails.
+    # round-off of either sign. It is written as the resolution, which bounds it from above, and a reading
+    # further below zero fails.
     resolution = leakage_resolution(cell, vdd, abstol)
     for number, vector in enumerate(vectors(cell.inputs)):
         power, levels = output.leakage[number]
@@ -66,7 +67,7 @@ def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[
         if power < -resolution:
             raise RunError(f"the supplies give back {-power:.3g} W with {condition(vector) or 'no input'}, more "
                            f"than the {resolution:.3g} W that the run resolves")
-        result.leakage.append((condition(vector), power / PW if power > resolution else 0.0))
+        result.leakage.append((condition(vector), max(power, resolution) / PW))
 
     size = (len(grid.slews), len(grid.loads))
     empty = lambda: [[0.0] * size[1] for _ in range(size[0])]   # noqa: E731

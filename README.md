@@ -45,7 +45,7 @@ The tables are NLDM delay, transition and internal energy over 8 input slews (0.
 
 A run fails, and writes no cell file, when ngspice stops, a measurement is missing or is no number, an output has not settled within 1 % of its rail before the next edge, or a static output is more than 10 % of the swing off the level that its function gives.
 
-A cell with no inputs, such as scrl_tie_1, is only run at its operating point. Its Liberty group has the output pins with their functions, the area and the leakage, and no timing arcs. The operating point resolves supply power only down to the `abstol` of `[spice]` on each supply's current (6.6 fW with PC_P and VNW at 3.3 V). A leakage reading within that of zero, which is what a cell with no device off gives, is written as 0, and a reading further below zero fails the run.
+A cell with no inputs, such as scrl_tie_1, is only run at its operating point. Its Liberty group has the output pins with their functions, the area and the leakage, and no timing arcs. The operating point resolves supply power only down to the `abstol` of `[spice]` on each supply's current (6.6 fW with PC_P and VNW at 3.3 V). A leakage reading within that of zero, which is what a cell with no device off gives, is written as the resolution, an upper bound, and a reading further below zero fails the run.
 
 The `specify` block of each Verilog model is written by `python -m scrl.specify` (run by `make verilog`) from the tt library, as the cell_rise and cell_fall entries at 0.2 ns and 10 fF. A cell without arcs, such as scrl_tie_1 or scrl_tap_1, gets no `specify` block.
 

@@ -253,7 +253,7 @@ The cell is four sites wide (1.92 um by 4.07 um, 7.8144 um2). The two gate nets 
 
 `scrl check` passes on the cell. The gates reach the rails, which the clock rule allows, and no source or drain does.
 
-The Liberty file has the pins HI and LO with the functions "1" and "0", the area and the leakage, and no timing arcs. With no device off, and every junction at zero bias in the static state, the supplies draw less than the operating point resolves. In `make liberty` at commit 1d15684 the characteriser read 1.0e-4 pW at tt 27 C and -3.4e-5 pW at ss 125 C, which is round-off against a resolution of 6.6e-3 pW (the `abstol` of `[spice]` on the currents of PC_P and VNW at 3.3 V). A reading within the resolution is written as zero, so `cell_leakage_power` is 0 at both corners. signoff's arcs check simulates no leakage of a cell without arcs, and says so ("no Liberty arc to simulate").
+The Liberty file has the pins HI and LO with the functions "1" and "0", the area and the leakage, and no timing arcs. With no device off, and every junction at zero bias in the static state, the supplies draw less than the operating point resolves. In `make liberty` at commit 1d15684 the characteriser read 1.0e-4 pW at tt 27 C and -3.4e-5 pW at ss 125 C, which is round-off against a resolution of 6.6e-3 pW (the `abstol` of `[spice]` on the currents of PC_P and VNW at 3.3 V). A reading within the resolution is written as the resolution, an upper bound, so `cell_leakage_power` is 6.6e-3 pW at both corners. signoff's arcs check simulates no leakage of a cell without arcs, and says so ("no Liberty arc to simulate").
 
 At the same commit, `signoff run signoff/scrl.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt` passed every item of scrl_tie_1 at tt and ss, with the merged Liberty and LEF rebuilt from it. LVS matched 2 devices and 6 ports, and pex gave 2.24 fF of wiring. The routed check was not run, because the block does not use the tie yet.
 

@@ -146,6 +146,16 @@ def test_row_cell_boundary(name):
     (boundary,) = boxes(cell, LAYER.PR_BOUNDARY)
     assert boundary.height() == dbu(row.height) == dbu(4.07)
     assert boundary.width() > 0 and boundary.width() % dbu(row.site_width) == 0
-    widths = {"scrl_inv_1": 1.44, "scrl_nand2_1": 3.36, "scrl_aoi21_1": 4.80}
+    widths = {"scrl_inv_1": 1.44, "scrl_inv_2": 2.40, "scrl_inv_4": 3.84, "scrl_nand2_1": 3.36, "scrl_aoi21_1": 4.80}
     if name in widths:
         assert boundary.width() == dbu(widths[name])
+
+
+@pytest.mark.parametrize(("name", "fingers"), [("scrl_inv_1", 1), ("scrl_inv_2", 2), ("scrl_inv_4", 4)])
+def test_inverter_fingers(name, fingers):
+    cell = CELLS[name]()
+    gates = [gate.bbox() for gate in (region(cell, LAYER.POLY) & region(cell, LAYER.DIFF)).each()]
+    assert sorted(gate.height() for gate in gates) == [dbu(0.55)] * fingers + [dbu(1.22)] * fingers
+    assert {gate.width() for gate in gates} == {dbu(0.5)}
+    assert len(boxes(cell, LAYER.DIFF)) == 2
+    assert len(list(region(cell, LAYER.POLY).each())) == 1

@@ -1,11 +1,13 @@
 """Row cells, by name, with the Liberty function of each output."""
 
 from scrl.cells.gates import scrl_aoi21_1, scrl_nand2_1
-from scrl.cells.inv import scrl_inv_1
+from scrl.cells.inv import scrl_inv_1, scrl_inv_2, scrl_inv_4
 from scrl.cells.physical import scrl_fill_1, scrl_tap_1
 
 CELLS = {
     "scrl_inv_1": scrl_inv_1,
+    "scrl_inv_2": scrl_inv_2,
+    "scrl_inv_4": scrl_inv_4,
     "scrl_nand2_1": scrl_nand2_1,
     "scrl_aoi21_1": scrl_aoi21_1,
     "scrl_tap_1": scrl_tap_1,
@@ -14,6 +16,8 @@ CELLS = {
 
 FUNCTIONS = {
     "scrl_inv_1": {"Y": "!A"},
+    "scrl_inv_2": {"Y": "!A"},
+    "scrl_inv_4": {"Y": "!A"},
     "scrl_nand2_1": {"Y": "!(A & B)"},
     "scrl_aoi21_1": {"Y": "!((A1 & A2) | B1)"},
     "scrl_tap_1": {},

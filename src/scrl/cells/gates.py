@@ -8,7 +8,7 @@ import gdsfactory as gf
 
 from scrl import template
 from scrl.cells.frame import add_pin, clock_y, finish, frame, sites
-from scrl.cells.inv import NFET, PFET, li_strip
+from scrl.cells.inv import NFET, PFET, li_strip, nearest_track
 from scrl.geometry import rect
 from scrl.layers import LAYER
 from scrl.pcells import fet, via_stack
@@ -265,11 +265,6 @@ def aoi21(name: str, wn: float, wp: float, l: float) -> gf.Component:
 
 def poly_pad_half() -> float:
     return via_stack(bottom="poly", top="li1").dbbox(LAYER.POLY).width() / 2
-
-
-def nearest_track(x: float) -> float:
-    row = template.get()
-    return row.vertical_track(max(0, round((x - row.vertical_track(0)) / row.site_width)))
 
 
 def track_at_or_right(x: float) -> float:

@@ -7,6 +7,8 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | cell | function | width (um) | area (um2) |
 |---|---|---|---|
 | scrl_inv_1 | Y = !A | 1.44 | 5.8608 |
+| scrl_inv_2 | Y = !A, two fingers | 2.40 | 9.768 |
+| scrl_inv_4 | Y = !A, four fingers | 3.84 | 15.6288 |
 | scrl_nand2_1 | Y = !(A & B) | 3.36 | 13.6752 |
 | scrl_aoi21_1 | Y = !((A1 & A2) \| B1) | 4.80 | 19.536 |
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
@@ -125,7 +127,7 @@ The library is judged by `signoff`, the machine's sign-off command, which the pr
 |---|---|---|
 | PC_N via stack of scrl_inv_1 removed | `clock_via_stack_removed.patch` | lvs |
 | first nfet finger drawn at L 0.495 um | `finger_under_min_length.patch` | drc (Magic's poly.13), and `scrl check` |
-| scrl_inv_1 asks the FET PCell for L 0.495 um | `inv_asks_short_length.patch` | the PCell's refusal, printed by `make invariants` |
+| scrl_inv_1, and with its sizes scrl_inv_2 and scrl_inv_4, ask the FET PCell for L 0.495 um | `inv_asks_short_length.patch` | the PCell's refusal, printed by `make invariants` |
 | pfet source of scrl_inv_1 tied to the VNW rail | `pc_p_on_edge_rail.patch` | lvs, and `scrl check` |
 | A1 and B1 swapped in the scrl_aoi21_1 generator | `aoi21_a1_b1_swapped.patch` | lvs |
 | the row tool puts one gate a row below its level | `gate_one_row_low.patch` | `make gatesim` |

@@ -45,6 +45,37 @@ The characteriser gives these figures for scrl_inv_1, read from the committed Li
 
 The delays are longer than those of `make sizing` because the input ramp is slower (0.2 ns from 20 % to 80 %, against 0.1 ns from 0 to 100 %). With A low, the leakage is the off nfet's, from PC_P through Y to PC_N.
 
+## scrl_inv_2 and scrl_inv_4
+
+| cell | device | W per finger (um) | L (um) | fingers |
+|---|---|---|---|---|
+| scrl_inv_2 | pfet_g5v0d10v5, Y to PC_P | 1.22 | 0.5 | 2 |
+| scrl_inv_2 | nfet_g5v0d10v5, Y to PC_N | 0.55 | 0.5 | 2 |
+| scrl_inv_4 | pfet_g5v0d10v5, Y to PC_P | 1.22 | 0.5 | 4 |
+| scrl_inv_4 | nfet_g5v0d10v5, Y to PC_N | 0.55 | 0.5 | 4 |
+
+| cell | sites | width (um) | area (um2) | A at tt 27 C (fF) | A at ss 125 C (fF) |
+|---|---|---|---|---|---|
+| scrl_inv_2 | 5 | 2.40 | 9.768 | 6.78 | 6.73 |
+| scrl_inv_4 | 8 | 3.84 | 15.6288 | 13.66 | 13.57 |
+
+Both cells come from the scrl_inv_1 generator with two or four fingers in each row, one diffusion per row, centred in the cell. Source and drain strips alternate from the left, every source strip has its own via stack to PC_N or PC_P, each drain column joins its nfet and pfet strips across the gap, and the two drain columns of scrl_inv_4 meet over the top of the pfets. The gates are joined by a poly bar on met1 track 4, A is the poly contact on the first gate with its pad widened to the nearest li1 track, and Y is the last drain column widened to its nearest track. The width is the diffusion (1.85 um with two fingers, 3.41 um with four) plus half the 0.30 um diffusion spacing at each side edge, rounded up to whole sites.
+
+Both cells pass signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks at tt 27 C and ss 125 C, in `signoff run signoff/scrl.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs` at commit 2834421 with the Liberty of that commit copied to `lib/`. The routed check fails until the block uses them.
+
+The delays below are read from `build/lib/scrl__tt_027C_3v30.lib` and `build/lib/scrl__ss_125C_3v30.lib`, which `make verilog` (through `make liberty`) wrote at commit 2834421. They are the cell_rise and cell_fall entries at an input slew of 0.2 ns and loads of 10 fF and 100 fF, which are all points of the tables, so nothing is interpolated. The figure in parentheses is the delay of scrl_inv_1 over that of the cell.
+
+| cell | edge | tt 27 C, 10 fF (ps) | tt 27 C, 100 fF (ps) | ss 125 C, 10 fF (ps) | ss 125 C, 100 fF (ps) |
+|---|---|---|---|---|---|
+| scrl_inv_1 | rise | 186.8 | 1009.7 | 212.9 | 1235.4 |
+| scrl_inv_1 | fall | 169.0 | 950.1 | 211.6 | 1267.2 |
+| scrl_inv_2 | rise | 132.6 (1.41) | 548.3 (1.84) | 148.6 (1.43) | 662.0 (1.87) |
+| scrl_inv_2 | fall | 113.0 (1.50) | 512.2 (1.86) | 144.1 (1.47) | 675.3 (1.88) |
+| scrl_inv_4 | rise | 101.2 (1.85) | 320.4 (3.15) | 112.3 (1.90) | 378.9 (3.26) |
+| scrl_inv_4 | fall | 81.0 (2.09) | 295.9 (3.21) | 106.6 (1.98) | 383.0 (3.31) |
+
+At 100 fF scrl_inv_4 is 3.2 to 3.3 times faster than scrl_inv_1. The part of the delay that grows with load, taken as the slope from 10 fF to 100 fF, falls by 3.6 to 3.8 times, close to the four times of the drive. A part that does not scale with the fingers keeps the whole ratio lower. Into 0.5 fF scrl_inv_4 still takes 39 to 64 ps, of which 28 to 37 ps remain at an input slew of 0.02 ns, and the rest comes from the 0.2 ns input ramp. With a 0.02 ns input slew the ratio at 100 fF is 3.6 at both corners. At 10 fF the fixed part dominates, and the ratio is only 1.8 to 2.1.
+
 ## Series stacks and pass devices
 
 A static gate with a series stack has an inner node that, for some inputs, is joined to the output or a rail only through a device of the wrong kind: an nfet asked to pass a high level or a pfet asked to pass a low one. The node then follows the output only to a threshold from the rail and lags behind it for the rest of the ramp, so charge crosses a large drop and the loss does not fall with ramp time. This is the case of "Reversibility for Efficient Computing", section 6.6.4, and its fix is a pass device of the other kind that is on in exactly those input states.

@@ -45,6 +45,24 @@ The characteriser gives these figures for scrl_inv_1, read from the committed Li
 
 The delays are longer than those of `make sizing` because the input ramp is slower (0.2 ns from 20 % to 80 %, against 0.1 ns from 0 to 100 %). With A low, the leakage is the off nfet's, from PC_P through Y to PC_N.
 
+## scrl_inv_2 and scrl_inv_4
+
+| cell | device | W per finger (um) | L (um) | fingers |
+|---|---|---|---|---|
+| scrl_inv_2 | pfet_g5v0d10v5, Y to PC_P | 1.22 | 0.5 | 2 |
+| scrl_inv_2 | nfet_g5v0d10v5, Y to PC_N | 0.55 | 0.5 | 2 |
+| scrl_inv_4 | pfet_g5v0d10v5, Y to PC_P | 1.22 | 0.5 | 4 |
+| scrl_inv_4 | nfet_g5v0d10v5, Y to PC_N | 0.55 | 0.5 | 4 |
+
+| cell | sites | width (um) | area (um2) | A at tt 27 C (fF) | A at ss 125 C (fF) |
+|---|---|---|---|---|---|
+| scrl_inv_2 | 5 | 2.40 | 9.768 | 6.78 | 6.73 |
+| scrl_inv_4 | 8 | 3.84 | 15.6288 | 13.66 | 13.57 |
+
+Both cells come from the scrl_inv_1 generator with two or four fingers in each row, one diffusion per row, centred in the cell. Source and drain strips alternate from the left, every source strip has its own via stack to PC_N or PC_P, each drain column joins its nfet and pfet strips across the gap, and the two drain columns of scrl_inv_4 meet over the top of the pfets. The gates are joined by a poly bar on met1 track 4, A is the poly contact on the first gate with its pad widened to the nearest li1 track, and Y is the last drain column widened to its nearest track. The width is the diffusion (1.85 um with two fingers, 3.41 um with four) plus half the 0.30 um diffusion spacing at each side edge, rounded up to whole sites.
+
+Both cells pass signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks at tt 27 C and ss 125 C, in `signoff run signoff/scrl.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs` at commit 2834421 with the Liberty of that commit copied to `lib/`. The routed check fails until the block uses them.
+
 ## Drive strength
 
 scrl_inv_2 and scrl_inv_4 are the larger drives of scrl_inv_1. The table gives their delays beside it at both CI corners, with each delay over that of scrl_inv_1 in the same library, at the same load and output edge. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns, found by bilinear interpolation in each table. The tool refuses a point outside a table rather than extrapolate, and 100 fF is the last load entry of our tables, so those entries carry a note. The table was printed by `python -m scrl.libtable drive` from the Liberty files written at commit 3b32fab and unchanged at 6614e3b. A dash marks a cell that is not in a Liberty file yet, because scrl_inv_2 and scrl_inv_4 are drawn on other branches and the table is printed again once their Liberty is merged.
@@ -70,6 +88,8 @@ scrl_inv_2 and scrl_inv_4 are the larger drives of scrl_inv_1. The table gives t
 [^drive4]: scrl_inv_2 is not in lib/scrl__ss_125C_3v30.lib.
 [^drive5]: scrl_inv_4 is not in lib/scrl__ss_125C_3v30.lib.
 [^drive6]: In lib/scrl__ss_125C_3v30.lib, the load of 100 fF is the last entry of the table, so the value is read at its edge.
+
+At 100 fF scrl_inv_4 is 3.2 to 3.3 times faster than scrl_inv_1. The part of the delay that grows with load, taken as the slope from 10 fF to 100 fF, falls by 3.6 to 3.8 times, close to the four times of the drive. A part that does not scale with the fingers keeps the whole ratio lower. Into 0.5 fF scrl_inv_4 still takes 39 to 64 ps, of which 28 to 37 ps remain at an input slew of 0.02 ns, and the rest comes from the 0.2 ns input ramp. With a 0.02 ns input slew the ratio at 100 fF is 3.6 at both corners. At 10 fF the fixed part dominates, and the ratio is only 1.8 to 2.1.
 
 ## Series stacks and pass devices
 

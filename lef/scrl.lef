@@ -70,6 +70,159 @@ MACRO scrl_inv_1
   END
 END scrl_inv_1
 
+MACRO scrl_inv_2
+  CLASS CORE ;
+  FOREIGN scrl_inv_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.400 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unitscrl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.495 0.895 1.835 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.115 0.890 1.285 3.115 ;
+    END
+  END Y
+  PIN PC_P
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.625 2.400 2.925 ;
+    END
+  END PC_P
+  PIN PC_N
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.775 2.400 1.075 ;
+    END
+  END PC_N
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.770 2.400 4.370 ;
+    END
+  END VNW
+  PIN VSUB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.300 2.400 0.300 ;
+    END
+  END VSUB
+  OBS
+      LAYER li1 ;
+        RECT 0.335 0.755 0.505 1.220 ;
+        RECT 1.895 0.755 2.065 1.220 ;
+        RECT 0.335 2.105 0.505 3.115 ;
+        RECT 1.895 2.105 2.065 3.115 ;
+      LAYER met1 ;
+        RECT 0.260 0.790 0.580 1.060 ;
+        RECT 1.820 0.790 2.140 1.060 ;
+        RECT 0.260 2.640 0.580 2.910 ;
+        RECT 1.820 2.640 2.140 2.910 ;
+  END
+END scrl_inv_2
+
+MACRO scrl_inv_4
+  CLASS CORE ;
+  FOREIGN scrl_inv_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.840 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unitscrl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.495 0.835 1.835 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.555 0.890 2.785 3.115 ;
+    END
+  END Y
+  PIN PC_P
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.625 3.840 2.925 ;
+    END
+  END PC_P
+  PIN PC_N
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.775 3.840 1.075 ;
+    END
+  END PC_N
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.770 3.840 4.370 ;
+    END
+  END VNW
+  PIN VSUB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.300 3.840 0.300 ;
+    END
+  END VSUB
+  OBS
+      LAYER li1 ;
+        RECT 0.275 0.755 0.445 1.220 ;
+        RECT 1.835 0.755 2.005 1.220 ;
+        RECT 3.395 0.755 3.565 1.220 ;
+        RECT 1.055 0.890 1.225 3.285 ;
+        RECT 0.275 2.105 0.445 3.115 ;
+        RECT 1.835 2.105 2.005 3.115 ;
+        RECT 3.395 2.105 3.565 3.115 ;
+        RECT 2.615 3.115 2.785 3.455 ;
+        RECT 1.055 3.285 2.615 3.455 ;
+      LAYER met1 ;
+        RECT 0.200 0.790 0.520 1.060 ;
+        RECT 1.760 0.790 2.080 1.060 ;
+        RECT 3.320 0.790 3.640 1.060 ;
+        RECT 0.200 2.640 0.520 2.910 ;
+        RECT 1.760 2.640 2.080 2.910 ;
+        RECT 3.320 2.640 3.640 2.910 ;
+  END
+END scrl_inv_4
+
 MACRO scrl_nand2_1
   CLASS CORE ;
   FOREIGN scrl_nand2_1 ;
@@ -153,6 +306,90 @@ MACRO scrl_nand2_1
         RECT 0.950 2.640 1.270 2.910 ;
   END
 END scrl_nand2_1
+
+MACRO scrl_nor2_1
+  CLASS CORE ;
+  FOREIGN scrl_nor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.360 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unitscrl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.495 0.805 1.835 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.415 1.495 1.765 1.835 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 1.220 0.415 2.105 ;
+    END
+  END Y
+  PIN PC_P
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.625 3.360 2.925 ;
+    END
+  END PC_P
+  PIN PC_N
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.775 3.360 1.075 ;
+    END
+  END PC_N
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.770 3.360 4.370 ;
+    END
+  END VNW
+  PIN VSUB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.300 3.360 0.300 ;
+    END
+  END VSUB
+  OBS
+      LAYER li1 ;
+        RECT 0.245 0.415 1.805 0.585 ;
+        RECT 1.805 0.415 1.975 1.220 ;
+        RECT 0.245 0.585 0.415 1.220 ;
+        RECT 1.025 0.755 1.195 1.220 ;
+        RECT 2.585 0.890 2.755 3.285 ;
+        RECT 0.245 2.105 0.415 3.115 ;
+        RECT 1.025 2.105 1.195 3.285 ;
+        RECT 1.805 2.105 1.975 3.115 ;
+        RECT 1.025 3.285 2.755 3.455 ;
+      LAYER met1 ;
+        RECT 0.950 0.790 1.270 1.060 ;
+        RECT 1.730 2.640 2.050 2.910 ;
+  END
+END scrl_nor2_1
 
 MACRO scrl_aoi21_1
   CLASS CORE ;
@@ -254,6 +491,77 @@ MACRO scrl_aoi21_1
         RECT 0.915 2.640 2.795 2.910 ;
   END
 END scrl_aoi21_1
+
+MACRO scrl_tie_1
+  CLASS CORE ;
+  FOREIGN scrl_tie_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unitscrl ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 2.105 0.415 3.115 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 0.840 0.415 1.220 ;
+    END
+  END LO
+  PIN PC_P
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.625 1.920 2.925 ;
+    END
+  END PC_P
+  PIN PC_N
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 0.775 1.920 1.075 ;
+    END
+  END PC_N
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.770 1.920 4.370 ;
+    END
+  END VNW
+  PIN VSUB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.300 1.920 0.300 ;
+    END
+  END VSUB
+  OBS
+      LAYER li1 ;
+        RECT 0.635 0.085 0.805 3.720 ;
+        RECT 1.025 0.755 1.195 1.220 ;
+        RECT 1.365 1.495 1.535 3.985 ;
+        RECT 1.025 2.105 1.195 3.115 ;
+      LAYER met1 ;
+        RECT 0.950 0.790 1.270 1.060 ;
+        RECT 0.950 2.640 1.270 2.910 ;
+  END
+END scrl_tie_1
 
 MACRO scrl_tap_1
   CLASS CORE WELLTAP ;

@@ -96,7 +96,7 @@ def test_small_block_passes(capsys, tmp_path):
 
 def test_real_block_passes(capsys, tmp_path):
     code, lines, err = simulate(capsys, tmp_path / "out", REAL, REAL_RTL, "bbmca_pe")
-    assert (code, lines, err) == (0, ["pass bbmca_pe: 16 vectors, 7 rows, 1520 checks"], "")
+    assert (code, lines, err) == (0, ["pass bbmca_pe: 16 vectors, 7 rows, 1552 checks"], "")
 
 
 def test_block_with_a_tie_cell_passes(capsys, tmp_path):
@@ -147,8 +147,8 @@ def test_relaxing_in_level_order_fails(capsys, tmp_path, relaxed_in_level_order)
     assert code == 1
     assert "ERROR vector 0000 row 2 net a_n (pass_a.A): changed to x between split and merge" in lines
     assert len([line for line in lines if line.startswith("ERROR ")]) == gatesim.REPORT_LIMIT
-    assert lines[-2:] == [f"{784 - gatesim.REPORT_LIMIT} more errors not shown",
-                          "FAIL bbmca_pe: 16 vectors, 7 rows, 1520 checks, 784 errors"]
+    assert lines[-2:] == [f"{880 - gatesim.REPORT_LIMIT} more errors not shown",
+                          "FAIL bbmca_pe: 16 vectors, 7 rows, 1552 checks, 880 errors"]
 
 
 def test_swapped_gate_differs_from_rtl(capsys, tmp_path):

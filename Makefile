@@ -127,7 +127,7 @@ gatesim: $(BLOCK_DIR)/6_final.odb
 # The charge-recovery benches at five ramps a decade, and the static bench, at each CI corner.
 # signoff sim exits non-zero when a figure misses its limit, and the datasheet shows such figures,
 # so only a bench without output stops the datasheet.
-RECOVERY_BENCHES := recovery recovery_nand2 recovery_aoi21
+RECOVERY_BENCHES := recovery recovery_inv_2 recovery_inv_4 recovery_nand2 recovery_nor2 recovery_aoi21
 datasheet: venv
 	rm -rf build/datasheet
 	for corner in $(CORNERS); do \

@@ -26,6 +26,7 @@ let levels[0] = 1
 let levels[1] = 0
 let noise_floor = 1
 let xcheck = 1
+let chgtol_bench = 1e-16
 .endc
 
 .include "benches/recovery_sweep.inc"

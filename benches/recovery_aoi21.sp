@@ -32,6 +32,7 @@ let levels[6] = 0
 let levels[7] = 0
 let noise_floor = 0
 let xcheck = 0
+let chgtol_bench = 1e-16
 .endc
 
 .include "benches/recovery_sweep.inc"

@@ -28,6 +28,7 @@ let levels[2] = 1
 let levels[3] = 0
 let noise_floor = 0
 let xcheck = 0
+let chgtol_bench = 1e-16
 .endc
 
 .include "benches/recovery_sweep.inc"

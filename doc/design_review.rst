@@ -13,7 +13,8 @@ the first case of a second round and was worked from the rules alone, without a
 simulation. R14 was found while synthesising the first blocks. R15 to R20 come
 from a review of the block flow as built, by a reader who had the requirements
 and the flow's description and ran the flow on blocks of their own. R21 to R25
-were found while building and running the charge-recovery benches.
+were found while building and running the charge-recovery benches, and R26 and
+R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them.
 
 .. list-table::
    :header-rows: 1
@@ -382,12 +383,40 @@ were found while building and running the charge-recovery benches.
        about 3 aJ a cycle at every ramp from 100 ns to 10 us at tt 27 C, so
        the simulated log-log slope falls from -0.93 at 10 to 30 ns to -0.84
        at 30 to 100 ns while the triode estimate stays at -1.00.
-       ``slope_error`` is 0.16 for the inverter at tt 27 C, and 0.28 and 0.31
-       for the worst vectors of nand2 and aoi21, against 0.15. At ss 125 C
-       the aoi21 still misses, with 0.16.
+       ``slope_error`` is 0.20 for the inverter at tt 27 C, 0.27 for
+       scrl_inv_2 and scrl_inv_4, and 0.33, 0.30 and 0.36 for the worst
+       vectors of nand2, nor2 and aoi21, against 0.15. At ss 125 C the aoi21
+       still misses, with 0.16. The two points that R26 adds under the top of
+       the window raised each figure (the inverter's from 0.16), because they
+       sample the flattened part.
      - Medium
      - No fix: the loss belongs to the circuit, and the estimate of
        "Reversibility for Efficient Computing", section 6.6.2, leaves it out.
        The misses are on ``signoff/pending``.
-     - The spec rows ``triode_slope``, ``triode_slope_nand2`` and
-       ``triode_slope_aoi21``.
+     - The spec rows ``triode_slope`` and ``triode_slope_`` of inv_2,
+       inv_4, nand2, nor2 and aoi21.
+   * - R26. The slope window can hold a single point
+     - The window runs from 10 RC to a tenth of the minimum-energy ramp. At
+       ss 125 C the minimum of scrl_nor2_1 lies at 237 ns and 10 RC at
+       3.2 ns, so the window spans under a decade, and at two ramps a decade
+       it held one closed point. ``scrl.recovery`` then has no slope and
+       fails, and every figure of that bench went unmeasured.
+     - Medium
+     - The refinement adds two ramps, a half and three quarters of a grid step
+       under a tenth of the closed minimum. The refinement moves the minimum
+       by a quarter step at most, so both stay inside the window.
+     - The CI runs of the benches at ss 125 C, where the nor2 window now
+       holds three points.
+   * - R27. One chgtol does not run every bench clean
+     - With the ``chgtol`` of 1e-16 in ``[spice]``, the scrl_nor2_1 bench at
+       tt 27 C stopped with "timestep too small" in the merge of its 10 ns
+       ramp, for the worst vector of level 1, and signoff voided the run.
+       With 1e-17 in every deck, scrl_nor2_1 ran clean, but scrl_aoi21_1 at
+       tt 27 C (1 ns ramp) and scrl_inv_4 at ss 125 C stopped instead.
+     - Medium
+     - Each deck sets ``chgtol_bench``: 1e-17 for scrl_nor2_1 and 1e-16 for
+       the others, chosen by running each sweep at tt 27 C and ss 125 C.
+       Each point prints it. Another corner may need another value, which
+       ``make corners`` will show.
+     - The CI runs of the benches at tt 27 C and ss 125 C, which signoff voids
+       on any ngspice error.

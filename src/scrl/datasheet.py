@@ -13,7 +13,8 @@ from pathlib import Path
 
 from scrl.recovery import DRIFT_LIMIT_PCT, NODE_LIMIT_MV, closes
 
-RECOVERY = {"recovery": "scrl_inv_1", "recovery_nand2": "scrl_nand2_1", "recovery_aoi21": "scrl_aoi21_1"}
+RECOVERY = {"recovery": "scrl_inv_1", "recovery_inv_2": "scrl_inv_2", "recovery_inv_4": "scrl_inv_4",
+            "recovery_nand2": "scrl_nand2_1", "recovery_nor2": "scrl_nor2_1", "recovery_aoi21": "scrl_aoi21_1"}
 STATIC = "static"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 CORNER_ORDER = ("tt", "ss")

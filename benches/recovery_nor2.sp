@@ -1,0 +1,41 @@
+* SCRL charge-recovery bench of scrl_nor2_1: driven cell, relaxed load and relaxed load-of-load
+* The sources of benches/recovery_circuit.inc and the sweep of benches/recovery_sweep.inc. The
+* load's inputs are all tied to the driver's output, and the load-of-load is an inverter, so that
+* the only floating nodes are those of one relaxed inverter and the load's inner nodes.
+.include "benches/recovery_circuit.inc"
+
+* DRIVER, RELAXED LOAD, RELAXED LOAD-OF-LOAD
+xd in1 in2 y pcp pcn vnw vsub scrl_nor2_1
+xl y y yl rp rn vnw vsub scrl_nor2_1
+xll yl yll rp2 rn2 vnw vsub scrl_inv_1
+.ic v(yl)={ic1} v(yll)={ic2} v(xl.xp)={ic3}
+
+* TRIODE PROBE
+* Draws a slow current ramp through the on path of the driver for the triode estimate, and
+* stays at zero otherwise.
+itri y 0 pwl(0 0 1 0)
+
+.control
+set cellname = scrl_nor2_1
+set nodes = ( y yl yll xd.xp xl.xp )
+set floating = ( yl yll xl.xp )
+* vector bits: A is bit 0, B is bit 1
+let nvectors = 4
+let levels = 0*vector(4)
+let levels[0] = 1
+let levels[1] = 0
+let levels[2] = 0
+let levels[3] = 0
+let noise_floor = 0
+let xcheck = 0
+* With the 1e-16 of the other decks the merge of a 10 ns ramp stopped with "timestep too small"
+* at tt 27 C.
+let chgtol_bench = 1e-17
+.endc
+
+.include "benches/recovery_sweep.inc"
+
+.control
+quit
+.endc
+.end

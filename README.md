@@ -16,7 +16,7 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-scrl_nand2_1, scrl_nor2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than a plain gate of the same function. `doc/cells.md` gives the devices, the reasoning and the widths. The other cells are not built yet. `signoff/pending` lists each of them.
+scrl_nand2_1, scrl_nor2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than a plain gate of the same function. `doc/cells.md` gives the devices, the reasoning and the widths. scrl_oai21_1, scrl_aoi22_1 and scrl_nand2dr_1 are not built yet, and `signoff/pending` lists each of them.
 
 ## Set-up
 
@@ -97,20 +97,24 @@ The clock tracks of abutted cells, taps and fills form one PC_P and one PC_N lin
 
 ## Charge-recovery bench
 
-The energy of a cell is measured in the test circuit of "Adiabatic CMOS: Limits of Reversible Energy Recovery and First Steps for Design Automation", section 4.1: the driven cell, a relaxed load of the same cell with every input tied to the driven output, and a relaxed scrl_inv_1 as load-of-load, with the inputs held by sources. A "1" cycle takes the output from null to "1" and back, a "0" cycle to "0" and back, and E_cycle = E1 + E0. Each cell has its own deck, run by signoff as a bench on the extracted netlists at every corner of `signoff/scrl.limits.toml`.
+The energy of a cell is measured in the test circuit of "Adiabatic CMOS: Limits of Reversible Energy Recovery and First Steps for Design Automation", section 4.1: the driven cell, a relaxed load of the same cell with every input tied to the driven output, and a relaxed load-of-load (the same cell for the inverters, scrl_inv_1 for the multi-input cells), with the inputs held by sources. A "1" cycle takes the output from null to "1" and back, a "0" cycle to "0" and back, and E_cycle = E1 + E0. Each cell has its own deck, run by signoff as a bench on the extracted netlists at every corner of `signoff/scrl.limits.toml`.
 
 | bench | deck | cell | what it prints |
 |---|---|---|---|
 | recovery | `benches/recovery.sp` | scrl_inv_1 | the sweep, minimum-energy ramp, swing, cycle drift, gmin shift, triode slope, cross-check, noise floor, static cycle energy and saving |
+| recovery_inv_2, recovery_inv_4 | `benches/recovery_inv_2.sp`, `benches/recovery_inv_4.sp` | scrl_inv_2, scrl_inv_4 | the same figures but the cross-check, noise floor and saving |
 | recovery_nand2 | `benches/recovery_nand2.sp` | scrl_nand2_1 | the sweep of the worst vector of each output level, with the same figures but the cross-check, noise floor and saving |
+| recovery_nor2 | `benches/recovery_nor2.sp` | scrl_nor2_1 | as recovery_nand2 |
 | recovery_aoi21 | `benches/recovery_aoi21.sp` | scrl_aoi21_1 | as recovery_nand2 |
 | static | `benches/static.sp` | scrl_inv_1 and `sky130_fd_sc_hd__inv_1` | 12-stage FO1 chain and 11-stage ring oscillator of each, energized statically (the kit's inverter at 1.8 V): stage delay, edge rate, ring frequency, energy per transition |
 
-The three recovery decks share their sources, `benches/recovery_circuit.inc`, and their control section, `benches/recovery_sweep.inc`. ngspice cannot select parts of a deck with `.if` when the deck reads the kit's models (the kit's capacitor and resistor files then report undefined parameters), so each cell has a deck of its own. signoff reads `sky130_fd_sc_hd__inv_1` from the kit's layout, extracted like our cells, in place of the kit's netlist.
+scrl_tie_1 has no recovery bench. It has no input, and each of its outputs follows its clock through one device whose gate sits on a rail, the same path as that of scrl_inv_1 with its input held at "0" (HI) or "1" (LO). No bench of the tie itself has been run.
+
+The six recovery decks share their sources, `benches/recovery_circuit.inc`, and their control section, `benches/recovery_sweep.inc`. ngspice cannot select parts of a deck with `.if` when the deck reads the kit's models (the kit's capacitor and resistor files then report undefined parameters), so each cell has a deck of its own. signoff reads `sky130_fd_sc_hd__inv_1` from the kit's layout, extracted like our cells, in place of the kit's netlist.
 
 The power clocks are linear ramps with parabolic ends over the first and last tenth of t_r, sampled at 100 breakpoints, so the step inside a ramp stays under t_r/100 while the 5 ns holds are stepped freely. A point runs an energized lead-in and three identical cycles, and the energy of the last cycle is integrated from every source of the circuit. A point is closed when every node returns within 0.1 mV over the last cycle and the last two cycles agree within 1 %. The nodes of the relaxed cells float, with leakage as their only path, so the operating point does not settle them. They are forced at time zero, to null or to where the last closed point of the same level left them, and when a point does not close, the bench searches for the start of each node that gives no drift over the last cycle (up to eight attempts). Refused points are printed and never used.
 
-The sweep runs from 10 ps to 100 us at two ramps a decade in CI (`perdecade=5` in `make datasheet`), then four ramps a quarter and an eighth of a grid step either side of the lowest closed point. A minimum is accepted only when closed points on both sides of it are higher. If they are not closed, the bench runs six cycles at them, and if the minimum is still not bracketed the bench prints an error and fails. Multi-input cells run every input vector at 10 ns, 1 us and 10 us, and only the worst vector of each output level, by energy at 1 us, is swept. Each bench runs in one ngspice session with one thread.
+The sweep runs from 10 ps to 100 us at two ramps a decade in CI (`perdecade=5` in `make datasheet`), then four ramps a quarter and an eighth of a grid step either side of the lowest closed point, and two ramps a half and three quarters of a grid step under a tenth of it, so that the slope window holds points where it spans under a decade. A minimum is accepted only when closed points on both sides of it are higher. If they are not closed, the bench runs six cycles at them, and if the minimum is still not bracketed the bench prints an error and fails. Multi-input cells run every input vector at 10 ns, 1 us and 10 us, and only the worst vector of each output level, by energy at 1 us, is swept. Each bench runs in one ngspice session with one thread.
 
 `python -m scrl.recovery post` reads the session's records and prints the figures. The triode estimate of "Reversibility for Efficient Computing", section 6.6.2, uses k and V_dr fitted to a slow current ramp drawn through the on path of the driver with its clocks at mid-ramp, and C_L from the charge the on clock passes in a split at 10 ns. `slope_error` compares the log-log slopes of the simulated and estimated energy from 10 RC to a tenth of the minimum-energy ramp. The cross-check sums, step by step, the charge each clock of the inverter passes times the voltage across its device, against the source integral at 10 ns.
 
@@ -120,6 +124,7 @@ Settings that differ from `[spice]` of `signoff/scrl.toml`, and their reasons, a
 |---|---|---|
 | reltol | 1e-7, or 1e-6 under 1 ns | at 1e-5, E0 of scrl_inv_1 at 1 us came out four times too high; at 1e-7 the multi-input benches stopped with "timestep too small" at 1 to 32 ps |
 | trtol | 1 | at 7 the ss 125 C inverter run stopped at a 32 ps ramp |
+| chgtol | 1e-16, set by each deck, and 1e-17 for scrl_nor2_1 | at 1e-16 the scrl_nor2_1 run at tt 27 C stopped with "timestep too small" in the merge of a 10 ns ramp, and at 1e-17 the scrl_aoi21_1 run at tt 27 C and the scrl_inv_4 run at ss 125 C did (design review R27) |
 | 100 ohm in series with each input source | | with ideal sources on the gates the input branch currents stopped ngspice at the fastest ramps |
 | lowered gmin | 1e-18 S | a thousandth of the configured 1e-15 S, for `gmin_shift_pct` |
 

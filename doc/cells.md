@@ -61,35 +61,31 @@ The delays are longer than those of `make sizing` because the input ramp is slow
 
 Both cells come from the scrl_inv_1 generator with two or four fingers in each row, one diffusion per row, centred in the cell. Source and drain strips alternate from the left, every source strip has its own via stack to PC_N or PC_P, each drain column joins its nfet and pfet strips across the gap, and the two drain columns of scrl_inv_4 meet over the top of the pfets. The gates are joined by a poly bar on met1 track 4, A is the poly contact on the first gate with its pad widened to the nearest li1 track, and Y is the last drain column widened to its nearest track. The width is the diffusion (1.85 um with two fingers, 3.41 um with four) plus half the 0.30 um diffusion spacing at each side edge, rounded up to whole sites.
 
-Both cells pass signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks at tt 27 C and ss 125 C, in `signoff run signoff/scrl.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs` at commit 2834421 with the Liberty of that commit copied to `lib/`. The routed check fails until the block uses them.
+Both cells pass every check of `signoff run signoff/scrl.toml` at tt 27 C and ss 125 C, the routed check included, in the CI run that `doc/ci_budget.md` records.
 
 ## Drive strength
 
-scrl_inv_2 and scrl_inv_4 are the larger drives of scrl_inv_1. The table gives their delays beside it at both CI corners, with each delay over that of scrl_inv_1 in the same library, at the same load and output edge. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns, found by bilinear interpolation in each table. The tool refuses a point outside a table rather than extrapolate, and 100 fF is the last load entry of our tables, so those entries carry a note. The table was printed by `python -m scrl.libtable drive` from the Liberty files written at commit 3b32fab and unchanged at 6614e3b. A dash marks a cell that is not in a Liberty file yet, because scrl_inv_2 and scrl_inv_4 are drawn on other branches and the table is printed again once their Liberty is merged.
+scrl_inv_2 and scrl_inv_4 are the larger drives of scrl_inv_1. The table gives their delays beside it at both CI corners, with each delay over that of scrl_inv_1 in the same library, at the same load and output edge. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns, found by bilinear interpolation in each table. The tool refuses a point outside a table rather than extrapolate, and 100 fF is the last load entry of our tables, so those entries carry a note. The table was printed by `python -m scrl.libtable drive` from the Liberty files that `make views` wrote at commit 809d072.
 
 | library | load (fF) | cell | rise (ps) | fall (ps) | rise / scrl_inv_1 | fall / scrl_inv_1 |
 | --- | --- | --- | --- | --- | --- | --- |
 | scrl__tt_027C_3v30 | 10 | scrl_inv_1 | 186.8 | 169.0 | 1.00 | 1.00 |
-| scrl__tt_027C_3v30 | 10 | scrl_inv_2 | —[^drive1] | —[^drive1] | —[^drive1] | —[^drive1] |
-| scrl__tt_027C_3v30 | 10 | scrl_inv_4 | —[^drive2] | —[^drive2] | —[^drive2] | —[^drive2] |
-| scrl__tt_027C_3v30 | 100 | scrl_inv_1 | 1009.7[^drive3] | 950.1[^drive3] | 1.00 | 1.00 |
-| scrl__tt_027C_3v30 | 100 | scrl_inv_2 | —[^drive1] | —[^drive1] | —[^drive1] | —[^drive1] |
-| scrl__tt_027C_3v30 | 100 | scrl_inv_4 | —[^drive2] | —[^drive2] | —[^drive2] | —[^drive2] |
+| scrl__tt_027C_3v30 | 10 | scrl_inv_2 | 132.6 | 113.0 | 0.71 | 0.67 |
+| scrl__tt_027C_3v30 | 10 | scrl_inv_4 | 101.2 | 81.0 | 0.54 | 0.48 |
+| scrl__tt_027C_3v30 | 100 | scrl_inv_1 | 1009.7[^drive1] | 950.1[^drive1] | 1.00 | 1.00 |
+| scrl__tt_027C_3v30 | 100 | scrl_inv_2 | 548.3[^drive1] | 512.2[^drive1] | 0.54 | 0.54 |
+| scrl__tt_027C_3v30 | 100 | scrl_inv_4 | 320.4[^drive1] | 295.9[^drive1] | 0.32 | 0.31 |
 | scrl__ss_125C_3v30 | 10 | scrl_inv_1 | 212.9 | 211.6 | 1.00 | 1.00 |
-| scrl__ss_125C_3v30 | 10 | scrl_inv_2 | —[^drive4] | —[^drive4] | —[^drive4] | —[^drive4] |
-| scrl__ss_125C_3v30 | 10 | scrl_inv_4 | —[^drive5] | —[^drive5] | —[^drive5] | —[^drive5] |
-| scrl__ss_125C_3v30 | 100 | scrl_inv_1 | 1235.4[^drive6] | 1267.2[^drive6] | 1.00 | 1.00 |
-| scrl__ss_125C_3v30 | 100 | scrl_inv_2 | —[^drive4] | —[^drive4] | —[^drive4] | —[^drive4] |
-| scrl__ss_125C_3v30 | 100 | scrl_inv_4 | —[^drive5] | —[^drive5] | —[^drive5] | —[^drive5] |
+| scrl__ss_125C_3v30 | 10 | scrl_inv_2 | 148.6 | 144.1 | 0.70 | 0.68 |
+| scrl__ss_125C_3v30 | 10 | scrl_inv_4 | 112.3 | 106.6 | 0.53 | 0.50 |
+| scrl__ss_125C_3v30 | 100 | scrl_inv_1 | 1235.4[^drive2] | 1267.2[^drive2] | 1.00 | 1.00 |
+| scrl__ss_125C_3v30 | 100 | scrl_inv_2 | 662.0[^drive2] | 675.3[^drive2] | 0.54 | 0.53 |
+| scrl__ss_125C_3v30 | 100 | scrl_inv_4 | 378.9[^drive2] | 383.0[^drive2] | 0.31 | 0.30 |
 
-[^drive1]: scrl_inv_2 is not in lib/scrl__tt_027C_3v30.lib.
-[^drive2]: scrl_inv_4 is not in lib/scrl__tt_027C_3v30.lib.
-[^drive3]: In lib/scrl__tt_027C_3v30.lib, the load of 100 fF is the last entry of the table, so the value is read at its edge.
-[^drive4]: scrl_inv_2 is not in lib/scrl__ss_125C_3v30.lib.
-[^drive5]: scrl_inv_4 is not in lib/scrl__ss_125C_3v30.lib.
-[^drive6]: In lib/scrl__ss_125C_3v30.lib, the load of 100 fF is the last entry of the table, so the value is read at its edge.
+[^drive1]: In lib/scrl__tt_027C_3v30.lib, the load of 100 fF is the last entry of the table, so the value is read at its edge.
+[^drive2]: In lib/scrl__ss_125C_3v30.lib, the load of 100 fF is the last entry of the table, so the value is read at its edge.
 
-At 100 fF scrl_inv_4 is 3.2 to 3.3 times faster than scrl_inv_1. The part of the delay that grows with load, taken as the slope from 10 fF to 100 fF, falls by 3.6 to 3.8 times, close to the four times of the drive. A part that does not scale with the fingers keeps the whole ratio lower. Into 0.5 fF scrl_inv_4 still takes 39 to 64 ps, of which 28 to 37 ps remain at an input slew of 0.02 ns, and the rest comes from the 0.2 ns input ramp. With a 0.02 ns input slew the ratio at 100 fF is 3.6 at both corners. At 10 fF the fixed part dominates, and the ratio is only 1.8 to 2.1.
+At 100 fF scrl_inv_4 is 3.1 to 3.3 times faster than scrl_inv_1, inside the three to five times expected of four fingers. The part of the delay that grows with load, taken as the slope from 10 fF to 100 fF, falls by 3.6 to 3.8 times, close to the four times of the drive. A part that does not scale with the fingers keeps the whole ratio lower. Into 0.5 fF scrl_inv_4 still takes 39 to 64 ps, of which 28 to 37 ps remain at an input slew of 0.02 ns, and the rest comes from the 0.2 ns input ramp. With a 0.02 ns input slew the ratio at 100 fF is 3.6 at both corners. At 10 fF the fixed part dominates, and the ratio is only 1.8 to 2.1.
 
 ## Series stacks and pass devices
 
@@ -158,7 +154,7 @@ The cell is seven sites wide (3.36 um by 4.07 um, 13.6752 um2), the same as scrl
 
 The layout is that of scrl_nand2_1 with the two rows exchanged, on the same columns and tracks. A and B are each one poly column through both rows, with the pin on met1 track 4. The gate of MN2 joins the B column below the nfets. Y joins the nfet and pfet drains of column 0 in the gap, and the second nfet drain under the nfets, clear of the PC_N via stack. xp runs over the pfets and down the right side to MN2.
 
-No recovery bench runs scrl_nor2_1 yet, so its energy against ramp time on the extracted netlist is not measured. The inner-node runs below are on the schematic.
+The bench recovery_nor2 measures its energy against ramp time on the extracted netlist, for the worst vector of each output level (`doc/datasheet.md`). The inner-node runs below are on the schematic.
 
 ## scrl_aoi21_1
 
@@ -211,7 +207,7 @@ B1, A1 and A2 each cross both rows on one poly column. The nfet gates of MN3 and
 | scrl_aoi21_1 | 0 0 1 | without MP3, MN3, MN4 | 0.137 | 1.027 | 141.2 |
 | scrl_aoi21_1 | 0 0 1 | without MN4 | 1.036 | 0.000 | 127.2 |
 
-Without MP3, xn floats in state 0 0 1, so its 0.137 V is leakage, not a level. The test holds each inner node within 0.1 V of its rail with the pass devices and more than 0.1 V away without them. The nodes start at null by an initial condition, because every device is off at null and the operating point alone leaves them where leakage balances. These runs are on the schematic. The energy against ramp time of every input state, on the extracted netlist, belongs to the recovery bench, which is not built yet.
+Without MP3, xn floats in state 0 0 1, so its 0.137 V is leakage, not a level. The test holds each inner node within 0.1 V of its rail with the pass devices and more than 0.1 V away without them. The nodes start at null by an initial condition, because every device is off at null and the operating point alone leaves them where leakage balances. These runs are on the schematic. The recovery benches measure the energy against ramp time on the extracted netlist, for every input vector at three ramps and for the worst vector of each output level over the whole sweep (`doc/datasheet.md`).
 
 ## Liberty figures of the gates
 
@@ -275,7 +271,7 @@ The cell is four sites wide (1.92 um by 4.07 um, 7.8144 um2). The two gate nets 
 
 The Liberty file has the pins HI and LO with the functions "1" and "0", the area and the leakage, and no timing arcs. With no device off, and every junction at zero bias in the static state, the supplies draw less than the operating point resolves. In `make liberty` at commit 1d15684 the characteriser read 1.0e-4 pW at tt 27 C and -3.4e-5 pW at ss 125 C, which is round-off against a resolution of 6.6e-3 pW (the `abstol` of `[spice]` on the currents of PC_P and VNW at 3.3 V). A reading within the resolution is written as the resolution, an upper bound, so `cell_leakage_power` is 6.6e-3 pW at both corners. signoff's arcs check simulates no leakage of a cell without arcs, and says so ("no Liberty arc to simulate").
 
-At the same commit, `signoff run signoff/scrl.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt` passed every item of scrl_tie_1 at tt and ss, with the merged Liberty and LEF rebuilt from it. LVS matched 2 devices and 6 ports, and pex gave 2.24 fF of wiring. The routed check was not run, because the block does not use the tie yet.
+At the same commit, `signoff run signoff/scrl.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt` passed every item of scrl_tie_1 at tt and ss, with the merged Liberty and LEF rebuilt from it. LVS matched 2 devices and 6 ports, and pex gave 2.24 fF of wiring. The block uses the tie since commit 2fc6ba8, and signoff's routed check passes with it (`doc/block.md`).
 
 ## scrl_tap_1 and scrl_fill_1
 
@@ -287,20 +283,17 @@ scrl_fill_1 is one site wide and holds the rails, clock tracks, n-well, thick-ox
 
 The kit's thick-oxide cell library, sky130_fd_sc_hvl, is not installed on this machine. `ls $PDK_ROOT/sky130A/libs.ref` lists sky130_fd_io, sky130_fd_pr, sky130_fd_sc_hd and sky130_sram_macros, and no sky130_fd_sc_hvl Liberty file lies anywhere under PDK_ROOT (only its qflow and OpenLane settings). We therefore compare with the 1.8 V thin-oxide cells of sky130_fd_sc_hd, read in place from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` (tt 25 C), against ours at 3.3 V and tt 27 C. The ratios show what the thick-oxide devices, the higher supply and the pass devices cost against the kit's thin-oxide logic. They do not compare our cells with a thick-oxide cell of the kit.
 
-Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as written at commit 3b32fab and unchanged at 6614e3b. A dash marks a cell that is not in our Liberty file yet.
+Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as `make views` wrote it at commit 809d072.
 
 | cell | kit cell | area (um2) | kit area (um2) | area ratio | rise (ps) | kit rise (ps) | rise ratio | fall (ps) | kit fall (ps) | fall ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | scrl_inv_1 | sky130_fd_sc_hd__inv_1 | 5.8608 | 3.7536 | 1.56 | 186.8 | 155.5 | 1.20 | 169.0 | 107.6 | 1.57 |
-| scrl_inv_2 | sky130_fd_sc_hd__inv_2 | —[^kit1] | 3.7536 | —[^kit1] | —[^kit1] | 122.3 | —[^kit1] | —[^kit1] | 71.2 | —[^kit1] |
-| scrl_inv_4 | sky130_fd_sc_hd__inv_4 | —[^kit2] | 6.256 | —[^kit2] | —[^kit2] | 106.5 | —[^kit2] | —[^kit2] | 51.3 | —[^kit2] |
+| scrl_inv_2 | sky130_fd_sc_hd__inv_2 | 9.768 | 3.7536 | 2.60 | 132.6 | 122.3 | 1.08 | 113.0 | 71.2 | 1.59 |
+| scrl_inv_4 | sky130_fd_sc_hd__inv_4 | 15.6288 | 6.256 | 2.50 | 101.2 | 106.5 | 0.95 | 81.0 | 51.3 | 1.58 |
 | scrl_nand2_1 | sky130_fd_sc_hd__nand2_1 | 13.6752 | 3.7536 | 3.64 | 227.0 (B) | 175.0 (B) | 1.30 | 292.5 (B) | 129.2 (A) | 2.26 |
-| scrl_nor2_1 | sky130_fd_sc_hd__nor2_1 | —[^kit3] | 3.7536 | —[^kit3] | —[^kit3] | 241.6 (A) | —[^kit3] | —[^kit3] | 111.9 (A) | —[^kit3] |
+| scrl_nor2_1 | sky130_fd_sc_hd__nor2_1 | 13.6752 | 3.7536 | 3.64 | 347.5 (B) | 241.6 (A) | 1.44 | 208.3 (B) | 111.9 (A) | 1.86 |
 | scrl_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | 19.536 | 5.0048 | 3.90 | 372.9 (B1 when A1&!A2) | 296.7 (A2) | 1.26 | 292.1 (A2) | 141.8 (A2) | 2.06 |
-| scrl_tie_1 | sky130_fd_sc_hd__conb_1 | —[^kit4] | 3.7536 | —[^kit4] | —[^kit4] | no arc[^kit5] | —[^kit4] | —[^kit4] | no arc[^kit5] | —[^kit4] |
+| scrl_tie_1 | sky130_fd_sc_hd__conb_1 | 7.8144 | 3.7536 | 2.08 | no arc[^kit1] | no arc[^kit2] | —[^kit1] | no arc[^kit1] | no arc[^kit2] | —[^kit1] |
 
-[^kit1]: scrl_inv_2 is not in lib/scrl__tt_027C_3v30.lib.
-[^kit2]: scrl_inv_4 is not in lib/scrl__tt_027C_3v30.lib.
-[^kit3]: scrl_nor2_1 is not in lib/scrl__tt_027C_3v30.lib.
-[^kit4]: scrl_tie_1 is not in lib/scrl__tt_027C_3v30.lib.
-[^kit5]: sky130_fd_sc_hd__conb_1 has no input pin and so no timing arc.
+[^kit1]: scrl_tie_1 has no input pin and so no timing arc.
+[^kit2]: sky130_fd_sc_hd__conb_1 has no input pin and so no timing arc.

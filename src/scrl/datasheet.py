@@ -419,7 +419,9 @@ def markdown(runs: Runs, plot: str, run_name: str) -> str:
         "The SCRL cells are built on the kit's thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5). Their "
         "power clocks PC_P and PC_N ramp apart from the null level of 1.65 V to 3.3 V and 0 V and back. "
         "Each recovery testbench drives one cell into a relaxed load of the same cell, with every input tied to "
-        "the driven output, and a relaxed scrl_inv_1 as load-of-load, and sweeps the ramp time of the power clocks.",
+        "the driven output, and a relaxed load-of-load (the same cell for the inverters, scrl_inv_1 for the "
+        "multi-input cells), and sweeps the ramp time of the power clocks. scrl_tie_1 has no input and no "
+        "testbench.",
         "",
         "The energy per cycle is E1 + E0. E1 is the energy of the last of several identical cycles with the "
         "output at 1, taken for the worst input vector of that level, and E0 is the same for the output at 0. "

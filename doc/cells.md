@@ -61,7 +61,7 @@ The delays are longer than those of `make sizing` because the input ramp is slow
 
 Both cells come from the scrl_inv_1 generator with two or four fingers in each row, one diffusion per row, centred in the cell. Source and drain strips alternate from the left, every source strip has its own via stack to PC_N or PC_P, each drain column joins its nfet and pfet strips across the gap, and the two drain columns of scrl_inv_4 meet over the top of the pfets. The gates are joined by a poly bar on met1 track 4, A is the poly contact on the first gate with its pad widened to the nearest li1 track, and Y is the last drain column widened to its nearest track. The width is the diffusion (1.85 um with two fingers, 3.41 um with four) plus half the 0.30 um diffusion spacing at each side edge, rounded up to whole sites.
 
-Both cells pass every check of `signoff run signoff/scrl.toml` at tt 27 C and ss 125 C, the routed check included, in the CI run that `doc/ci_budget.md` records.
+In the CI run that `doc/ci_budget.md` records, both cells pass the drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs and rebuilt checks of `signoff run signoff/scrl.toml` at tt 27 C and ss 125 C. Their recovery benches miss the triode slope at tt 27 C, as scrl_inv_1 does (`signoff/pending`, design review R25).
 
 ## Drive strength
 

@@ -4,19 +4,32 @@ CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We m
 
 ## Measured
 
-The figures below come from one CI run at commit 6f58b3a (the five central cells with their Liberty at tt and ss, `scrl check`, the routed `bbmca_pe` block, its gate-level simulation, the three charge-recovery benches at tt and ss and nine planted faults), on a fresh clone with an empty HOME and `CI=true`, under `taskset -c 0,1`. The whole run took 31 min 43 s. The stage rows come from the file times of the same run and from signoff's report.
+The figures below come from one CI run at commit 110738d (nine cells with their Liberty at tt and ss, `scrl check` and `scrl stacks`, the routed `bbmca_pe` block with every logic cell, its gate-level simulation, six charge-recovery benches and the static bench at tt and ss, and nine planted faults), on a fresh clone with an empty HOME and `CI=true`, under `taskset -c 0,1`. `.ci/run` is `make check` with its checks of the tools around it, so the whole run is the `taskset -c 0,1 make check` time of design review R11. It took 28 min 0 s. The stage rows come from the file times of the same run and from signoff's report.
 
 | stage | command | wall time |
 |---|---|---|
-| set-up of `.venv`, pytest, layout, LEF, extraction and characterisation | `make test invariants verilog` | 7 min 48 s (pytest 79.8 s) |
-| block flow and gate-level Bennett simulation | `make block gatesim` | 4 min 6 s |
-| sign-off, whole | `signoff run signoff/scrl.toml` | 19 min 49 s |
-| of which the spec check (the recovery benches, 6 runs on the two cores) | | 928 s |
-| of which the arcs check, beside the spec check | | 502 s |
-| of which the faults check | | 260 s |
-| total | `taskset -c 0,1 bash .ci/run` | 1903 s |
+| set-up of `.venv` | `make venv` | about 1 min 30 s |
+| pytest, layout, LEF, extraction and characterisation | `make test invariants verilog` | 5 min 48 s (pytest 63.6 s) |
+| block flow and gate-level Bennett simulation | `make block gatesim` | 1 min 32 s |
+| sign-off, whole | `signoff run signoff/scrl.toml` | 19 min 10 s |
+| of which the spec check (the benches, 14 runs on the two cores) | | 1009 s |
+| of which the arcs check, beside the spec check | | 645 s |
+| of which the faults check | | 139 s |
+| total | `taskset -c 0,1 bash .ci/run` | 1680 s |
 
-Sign-off took 320 s at commit 879a49c, 296 s of it in the faults check, so the benches, and the checks that share the two cores with them, account for most of the rise. The static bench did not run in this CI run, because no spec row used it then; it adds about a minute of one core at each corner.
+The run at commit 6f58b3a, with the five central cells and three benches, took 1903 s. This one has four more cells and three more benches and took less. The first stage (5 min 48 s against 7 min 48 s), the block flow (1 min 32 s against 4 min 6 s) and the faults check (139 s against 260 s) were shorter, while the spec check (1009 s against 928 s) and the arcs check (645 s against 502 s) grew.
+
+Each bench run inside that spec check, as wall time from its deck to the end of its log, with the two cores shared by every run. The longest, aoi21 at ss 125 C, took 6 min 34 s, so every bench stays within the 10 minutes on one core of design review R12.
+
+| bench | tt 27 C | ss 125 C |
+|---|---|---|
+| recovery (scrl_inv_1) | 62 s | 88 s |
+| recovery_inv_2 | 75 s | 111 s |
+| recovery_inv_4 | 94 s | 156 s |
+| recovery_nand2 | 102 s | 189 s |
+| recovery_nor2 | 112 s | 204 s |
+| recovery_aoi21 | 171 s | 394 s |
+| static | 15 s | 16 s |
 
 ## Block flow
 

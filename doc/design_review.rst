@@ -55,12 +55,14 @@ R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them.
        ramp in the states of section 6.6.4, and shows them stopping short
        with the pass devices removed by a patch to a copy. The aoi21 needs
        three pass devices, and the nand2's pfet is drawn at the pfet row's W
-       of 1.22 um (``doc/cells.md``). The benches ``recovery_nand2`` and
-       ``recovery_aoi21`` run every input vector at three ramps and hold the
-       slope of the worst vector of each level to the bound of
-       ``triode_slope`` (rows ``triode_slope_nand2`` and
-       ``triode_slope_aoi21``). Both miss it at tt 27 C, see R25. scrl_nor2_1
-       has no recovery bench yet.
+       of 1.22 um (``doc/cells.md``). ``scrl stacks``, run by ``make
+       invariants``, lists every weak node of every input state, and
+       ``tests/test_stacks.py`` makes it fail on each pass-device patch. The
+       benches ``recovery_nand2``, ``recovery_nor2`` and ``recovery_aoi21``
+       run every input vector at three ramps and hold the slope of the worst
+       vector of each level to the bound of ``triode_slope`` (rows
+       ``triode_slope_nand2``, ``triode_slope_nor2`` and
+       ``triode_slope_aoi21``). All three miss it at tt 27 C, see R25.
    * - R3. The default gmin of ngspice sets the slow-ramp energy and the
        leakage tables
      - The default 1e-12 S across each junction adds 32.7 pW to the

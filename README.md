@@ -130,7 +130,7 @@ Settings that differ from `[spice]` of `signoff/scrl.toml`, and their reasons, a
 
 The static bench was checked once against second estimates, in runs outside CI. Its ring stage delay agrees with its chain stage delay within 0.02 % for both libraries at tt and ss. The energy per transition of a middle stage of the scrl_inv_1 chain (30.1 fJ at tt) lies between C V^2/2 with C from the charge PC_P passes in a rising edge (35.7 fJ, high because the gate-to-clock charge of the stage returns each cycle) and with C from an AC run at the node (25.1 fJ).
 
-`make datasheet` runs the four benches at five ramps a decade at tt and ss and writes `doc/datasheet.md` and `doc/datasheet_energy.svg` with `python -m scrl.datasheet`.
+`make datasheet` runs the six recovery benches and the static bench at five ramps a decade at tt and ss and writes `doc/datasheet.md` and `doc/datasheet_energy.svg` with `python -m scrl.datasheet`.
 
 ## Sign-off
 
@@ -153,7 +153,7 @@ The other patches under `tests/faults/` are applied by pytest to copies. Four re
 | path | contents |
 |---|---|
 | `template/row.toml` | the row template: height, site, tracks, rails, clock tracks, bands and the kit rules the generators use |
-| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, `scrl stacks`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`), the flow's template numbers and track check, and the recovery bench's post-processing (`recovery.py`, `triode.py`) and datasheet (`datasheet.py`) |
+| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, `scrl stacks`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`), the flow's template numbers and track check, the recovery bench's post-processing (`recovery.py`, `triode.py`) and datasheet (`datasheet.py`), and the Liberty tables of `doc/cells.md` (`libtable.py`) |
 | `benches/` | the charge-recovery decks and their shared sweep, the static bench, and `inv_delay.sp` for `make sizing` |
 | `cells/` | CDL schematics and Verilog models, written from each cell's function; the specify blocks are generated |
 | `lef/`, `lib/` | generated LEF and Liberty, committed |

@@ -94,6 +94,8 @@ def test_continuation_lines_are_read(capsys):
     ("missing.cdl", "can't be read"),
     ("stacks_no_subckt.cdl", "has no .SUBCKT"),
     ("inv_no_pininfo.cdl", r"has no \*.PININFO line"),
+    ("inv_unknown_kind.cdl", "gives port A the unknown kind 'Q'"),
+    ("stacks_inout.cdl", "port Y is of a kind that is not checked"),
     ("stacks_unknown_device.cdl", "MN0 is of the unknown model sky130_fd_pr__nfet_01v8"),
     ("stacks_garbled.cdl", ":5: scrl_inv_1: can't read device line"),
     ("stacks_continued_comment.cdl", ":7: continuation line .* continues no statement"),

@@ -10,8 +10,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from scrl.cells import FUNCTIONS
-from scrl.characterise.logic import Function, FunctionError, parse
+from scrl.characterise.logic import Function, FunctionError, parse_outputs
 from scrl.files import read_text
+from scrl.lef import LefError, read_pininfo
 
 MODELS = {"sky130_fd_pr__pfet_g5v0d10v5": "pfet", "sky130_fd_pr__nfet_g5v0d10v5": "nfet"}
 SUPPLIES = {"PC_P": "P", "PC_N": "G", "VNW": "P", "VSUB": "G"}
@@ -89,10 +90,8 @@ def read_cells(path: Path) -> list[Cell]:
         where = f"{path}:{number}"
         words = text.split()
         keyword = words[0].upper()
-        if is_pininfo(text):
-            if cell is None:
-                raise StacksError(f"{where}: *.PININFO outside a .SUBCKT")
-            add_kinds(cell, words[1:], where)
+        if is_pininfo(text) and cell is None:
+            raise StacksError(f"{where}: *.PININFO outside a .SUBCKT")
         elif text.startswith("*"):
             continue
         elif keyword == ".SUBCKT":
@@ -116,17 +115,6 @@ def read_cells(path: Path) -> list[Cell]:
     return cells
 
 
-def add_kinds(cell: Cell, items: list[str], where: str) -> None:
-    for item in items:
-        port, _, kind = item.partition(":")
-        if kind not in KINDS:
-            raise StacksError(f"{where}: {cell.name}: port {port} has the kind {kind!r}, not one of "
-                              f"{', '.join(KINDS)}")
-        if cell.kinds.get(port, kind) != kind:
-            raise StacksError(f"{where}: {cell.name}: port {port} is given two kinds, {cell.kinds[port]} and {kind}")
-        cell.kinds[port] = kind
-
-
 def read_device(cell: Cell, words: list[str], where: str) -> Device:
     """M name drain gate source bulk model, then parameters as name=value."""
     if len(words) < 6 or any("=" in word for word in words[:6]) or not all("=" in word for word in words[6:]):
@@ -142,10 +130,14 @@ def read_device(cell: Cell, words: list[str], where: str) -> Device:
 
 
 def finish(cell: Cell, where: str) -> Cell:
-    if not cell.kinds:
-        raise StacksError(f"{where}: .SUBCKT {cell.name} has no *.PININFO line")
-    if len(set(cell.ports)) != len(cell.ports) or set(cell.kinds) != set(cell.ports):
-        raise StacksError(f"{where}: {cell.name} lists ports {cell.ports} but *.PININFO has {sorted(cell.kinds)}")
+    try:
+        cell.kinds = dict(read_pininfo(cell.path, cell.name))
+    except LefError as error:
+        raise StacksError(f"{where}: {error}") from error
+    other = [port for port in cell.ports if cell.kinds[port] not in KINDS]
+    if other:
+        raise StacksError(f"{where}: {cell.name}: port {', '.join(other)} is of a kind that is not checked; only "
+                          f"{', '.join(KINDS)} are read")
     for supply, kind in SUPPLIES.items():
         if cell.kinds.get(supply) != kind:
             raise StacksError(f"{where}: {cell.name} has no supply port {supply}:{kind}")
@@ -166,12 +158,8 @@ def finish(cell: Cell, where: str) -> Cell:
 def functions_of(cell: Cell) -> dict[str, Function]:
     if cell.name not in FUNCTIONS:
         raise StacksError(f"{cell.path}: no function is given for {cell.name} in scrl.cells.FUNCTIONS")
-    given, outputs = FUNCTIONS[cell.name], cell.of_kind("O")
-    if sorted(given) != sorted(outputs):
-        raise StacksError(f"{cell.path}: {cell.name}: functions are given for {sorted(given)} but the outputs "
-                          f"are {outputs}")
     try:
-        parsed = {output: parse(text) for output, text in given.items()}
+        parsed = parse_outputs(FUNCTIONS[cell.name], cell.of_kind("O"))
     except FunctionError as error:
         raise StacksError(f"{cell.path}: {cell.name}: {error}") from error
     for output, function in parsed.items():

@@ -121,6 +121,15 @@ def contact_pad():
     return via_stack(bottom="poly", top="li1").dbbox(LAYER.LI1)
 
 
+def two_inputs(c: gf.Component, rows: Rows, pin_y: float) -> None:
+    """A on gate 0 and B on gate 1, each one poly column through both rows, with pins on tracks 1 and 3."""
+    row = template.get()
+    for index in (0, 1):
+        gate_poly(c, rows, index, rows.n_diffusion[1], rows.p_diffusion[0])
+    input_pin(c, "A", rows.gate(0), row.vertical_track(1), pin_y)
+    input_pin(c, "B", rows.gate(1), row.vertical_track(3), pin_y)
+
+
 # NAND2
 # pfet strips  Y  | A | PC_P | B | Y  | B | xn
 # nfet strips  Y  | A | xn   | B | PC_N
@@ -128,8 +137,7 @@ def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     row = template.get()
     rules = row.rules
     c = gf.Component()
-    first_gate = row.vertical_track(1)
-    rows = Rows(c, wn, wp, l, n_fingers=2, p_fingers=3, first_gate=first_gate)
+    rows = Rows(c, wn, wp, l, n_fingers=2, p_fingers=3, first_gate=row.vertical_track(1))
     frame(c, cell_width(rows))
 
     li_space, li_half = rules["li_space"], rules["li_width"] / 2
@@ -142,11 +150,8 @@ def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     clock_stack(c, rows.column(2), "PC_N")
 
     # INPUTS
-    # A crosses both rows on gate 0 and B on gate 1; gate 2 is the pass pfet, joined to B above the pfets.
-    for index in (0, 1):
-        gate_poly(c, rows, index, rows.n_diffusion[1], rows.p_diffusion[0])
-    input_pin(c, "A", rows.gate(0), first_gate, pin_y)
-    input_pin(c, "B", rows.gate(1), row.vertical_track(3), pin_y)
+    # Gate 2 is the pass pfet, joined to B above the pfets.
+    two_inputs(c, rows, pin_y)
     bridge = rows.p_diffusion[1] + rules["poly_extension"]
     poly_bar(c, rows.gate(1) - l / 2, bridge, rows.gate(2) + l / 2, bridge + POLY_BRIDGE)
 
@@ -182,8 +187,7 @@ def nor2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     row = template.get()
     rules = row.rules
     c = gf.Component()
-    first_gate = row.vertical_track(1)
-    rows = Rows(c, wn, wp, l, n_fingers=3, p_fingers=2, first_gate=first_gate)
+    rows = Rows(c, wn, wp, l, n_fingers=3, p_fingers=2, first_gate=row.vertical_track(1))
     frame(c, cell_width(rows))
 
     li_space, li_half = rules["li_space"], rules["li_width"] / 2
@@ -196,11 +200,8 @@ def nor2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     clock_stack(c, rows.column(1), "PC_N")
 
     # INPUTS
-    # A crosses both rows on gate 0 and B on gate 1; gate 2 is the pass nfet, joined to B below the nfets.
-    for index in (0, 1):
-        gate_poly(c, rows, index, rows.n_diffusion[1], rows.p_diffusion[0])
-    input_pin(c, "A", rows.gate(0), first_gate, pin_y)
-    input_pin(c, "B", rows.gate(1), row.vertical_track(3), pin_y)
+    # Gate 2 is the pass nfet, joined to B below the nfets.
+    two_inputs(c, rows, pin_y)
     bridge = rows.n_diffusion[0] - rules["poly_extension"]
     poly_bar(c, rows.gate(1) - l / 2, bridge - POLY_BRIDGE, rows.gate(2) + l / 2, bridge)
 

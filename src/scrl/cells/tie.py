@@ -7,13 +7,11 @@ import gdsfactory as gf
 from scrl import template
 from scrl.cells.frame import add_pin, finish, frame, rail_contact, sites
 from scrl.cells.gates import POLY_BRIDGE, Rows, clock_stack, gate_poly, li_bar, poly_bar, strip_column
+from scrl.cells.inv import INV_1
 from scrl.geometry import rect
 from scrl.layers import LAYER
 from scrl.pcells import via_stack
 
-# SIZES
-# The devices of scrl_inv_1
-TIE_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
 
 
 # TIE
@@ -78,4 +76,4 @@ def tie(name: str, wn: float, wp: float, l: float) -> gf.Component:
 
 @gf.cell
 def scrl_tie_1() -> gf.Component:
-    return tie("scrl_tie_1", **TIE_1)
+    return tie("scrl_tie_1", **INV_1)

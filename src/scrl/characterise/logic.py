@@ -52,6 +52,13 @@ def _evaluate(node: tuple, values: dict[str, bool]) -> bool:
     return left != right
 
 
+def parse_outputs(functions: dict[str, str], outputs: list[str]) -> dict[str, Function]:
+    """The function of each output, given for every output and no other pin."""
+    if sorted(functions) != sorted(outputs):
+        raise FunctionError(f"functions are given for {sorted(functions)} but the outputs are {outputs}")
+    return {output: parse(text) for output, text in functions.items()}
+
+
 def parse(text: str) -> Function:
     """A Liberty function: ! and ' for not, & and * for and, ^ for xor, | and + for or."""
     tokens = []

@@ -125,11 +125,8 @@ def cell(name: str, functions: dict[str, str], cdl: Path, lef_file: Path) -> Cel
             raise SetupError(f"{name}: supply port {port} is none of {', '.join(PG_TYPES)}")
         if kind == "B":
             raise SetupError(f"{name}: inout signal {port} is not characterised")
-    outputs = [port for port, kind in ports if kind == "O"]
-    if sorted(functions) != sorted(outputs):
-        raise SetupError(f"{name}: functions are given for {sorted(functions)} but the outputs are {outputs}")
     try:
-        parsed = {output: logic.parse(text) for output, text in functions.items()}
+        parsed = logic.parse_outputs(functions, [port for port, kind in ports if kind == "O"])
     except logic.FunctionError as error:
         raise SetupError(f"{name}: {error}") from error
     try:

@@ -116,7 +116,7 @@ block: cells $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/klayout.lyt
 	KLAYOUT_HOME=$(BLOCK_DIR)/klayout klayout -zz -rd design_name=$(BLOCK) -rd in_def=$(BLOCK_DIR)/6_final.def -rd in_files=build/gds/scrl.gds \
 	  -rd seal_file= -rd tech_file=$(BLOCK_DIR)/klayout.lyt -rd layer_map= -rd out_file=$(BLOCK_DIR)/6_final.gds \
 	  -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK_DIR)/gds.log 2>&1 || { cat $(BLOCK_DIR)/gds.log; exit 1; }
-	$(PY) -m scrl.routedtracks --gds $(BLOCK_DIR)/6_final.gds --top $(BLOCK)
+	$(PY) -m scrl.routedtracks --def $(BLOCK_DIR)/6_final.def --top $(BLOCK)
 
 # The Bennett clock sequence on the routed netlist, with the cells' Verilog models
 gatesim: $(BLOCK_DIR)/6_final.odb
@@ -144,10 +144,13 @@ datasheet: venv
 test: venv
 	$(PY) -m pytest -q
 
+# The proof block, and a block of a user's kind whose ports differ from generated names only by case
+CHECK_BLOCKS := bbmca_pe carry_lookahead
+
 check: venv
 	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/block
 	$(MAKE) test invariants verilog
-	$(MAKE) block gatesim
+	for block in $(CHECK_BLOCKS); do $(MAKE) block gatesim BLOCK=$$block || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 # SIZING

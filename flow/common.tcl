@@ -37,3 +37,27 @@ proc scrl_row_of {inst numbers} {
   }
   return [dict get $numbers $y]
 }
+
+# INVERTER, FILL, INVERTER
+# Whether the block holds the row, after rows.tcl is sourced
+proc scrl_inv_fill_inv_placed {} {
+  global bennett_inv_fill_inv top
+  set pair [expr {[llength $bennett_inv_fill_inv] == 2}]
+  switch -- [string trim $::env(INV_FILL_INV)] {
+    1 {
+      if {!$pair} {
+        error "scrl: no level of $top holds two scrl_inv_1 for the inverter, fill, inverter row, which INV_FILL_INV=1 requires"
+      }
+      return 1
+    }
+    auto {
+      return $pair
+    }
+    0 {
+      return 0
+    }
+    default {
+      error "scrl: INV_FILL_INV is '$::env(INV_FILL_INV)', where 1, auto or 0 is expected"
+    }
+  }
+}

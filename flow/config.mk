@@ -7,7 +7,10 @@ BLOCK_LIBERTY = lib/$(TYPICAL).lib
 UTILISATION = 0.5
 MARGIN_SITES = 10
 FILL_CELLS = scrl_fill_1
-INV_FILL_INV = 1         # two inverters of one level fixed one site apart (design review R6)
+# Two inverters of one level fixed one site apart (design review R6). The proof block must hold
+# them (1), other blocks get them where a level has two scrl_inv_1 (auto), and 0 leaves them out.
+INV_FILL_INV_BLOCKS = bbmca_pe
+INV_FILL_INV = $(if $(filter $(BLOCK),$(INV_FILL_INV_BLOCKS)),1,auto)
 STRAP_WIDTH = 1.6
 STRAP_PITCH = 28.8
 STRAP_START = 7.0

@@ -10,9 +10,6 @@ set block [ord::get_db_block]
 # logic cells. That is the row where a fill without the hvntm band would break its spacing.
 proc scrl_place_inv_fill_inv {} {
   global bennett_inv_fill_inv bennett_level block scrl_site_width
-  if {[llength $bennett_inv_fill_inv] != 2} {
-    error "scrl: no level holds two scrl_inv_1 for the inverter, fill, inverter row (INV_FILL_INV=0 leaves the row out)"
-  }
   set first [$block findInst [lindex $bennett_inv_fill_inv 0]]
   set second [$block findInst [lindex $bennett_inv_fill_inv 1]]
   set level 0
@@ -52,10 +49,12 @@ proc scrl_place_inv_fill_inv {} {
   $second setPlacementStatus FIRM
 }
 
-if {$::env(INV_FILL_INV)} {
+if {[scrl_inv_fill_inv_placed]} {
   scrl_place_inv_fill_inv
+} elseif {[llength $bennett_inv_fill_inv] == 2} {
+  puts "scrl: INV_FILL_INV is 0, so the inverter, fill, inverter row is left out of $top"
 } else {
-  puts "scrl: INV_FILL_INV is 0, so no inverter, fill, inverter row is placed"
+  puts "scrl: no level of $top holds two scrl_inv_1, so the inverter, fill, inverter row is left out"
 }
 
 # PLACEMENT

@@ -10,7 +10,7 @@ check_placement
 
 # The fixed inverter pair must now hold exactly one fill between them.
 source $block_dir/rows.tcl
-if {$::env(INV_FILL_INV)} {
+if {[scrl_inv_fill_inv_placed]} {
   set first [$block findInst [lindex $bennett_inv_fill_inv 0]]
   set second [$block findInst [lindex $bennett_inv_fill_inv 1]]
   set gap_x [expr {[lindex [$first getLocation] 0] + [[$first getMaster] getWidth]}]

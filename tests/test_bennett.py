@@ -1,5 +1,7 @@
 import copy
 import json
+import os
+import re
 import subprocess
 import sys
 import types
@@ -102,6 +104,8 @@ def test_tie_cell_with_no_inputs_is_level_one(tmp_path):
     ("bennett_two_drivers", ["two drivers", "first pin Y", "second pin Y"]),
     ("bennett_constant_output", ["output one", "constant 1", "no tie cell"]),
     ("bennett_feedthrough", ["output f", "straight by an input", "no row"]),
+    ("bennett_case_net", ["names N1 and n1", "differ only by case"]),
+    ("bennett_case_instance", ["names G2 and g2", "differ only by case"]),
 ])
 def test_bad_netlist_is_refused(tmp_path, case, words):
     with pytest.raises(BennettError) as error:
@@ -135,7 +139,7 @@ def test_missing_liberty_is_refused():
         read_pins(CASES / "nokit.lib")
 
 
-@pytest.mark.parametrize("case", ["bennett_loop", "bennett_undriven"])
+@pytest.mark.parametrize("case", ["bennett_loop", "bennett_undriven", "bennett_case_net"])
 def test_rows_command_prints_one_line_and_exits_2(tmp_path, capsys, case):
     path = synthesise(case, tmp_path)
     code = main(["rows", "--netlist", str(path), "--top", case, "--liberty", str(LIBERTY),
@@ -145,6 +149,32 @@ def test_rows_command_prints_one_line_and_exits_2(tmp_path, capsys, case):
     assert captured.err.startswith("scrl.bennett rows: error: ")
     assert captured.err.count("\n") == 1
     assert not (tmp_path / "out").exists()
+
+
+# NAMES
+def synthesise_block(case: str, out: Path) -> Path:
+    """Yosys JSON of an RTL case, written by the block flow's synthesis script."""
+    environment = {**os.environ, "TOP": case, "RTL": str(CASES / f"{case}.v"), "LIBERTY": str(LIBERTY),
+                   "OUT": str(out), "TMPDIR": "/tmp"}
+    subprocess.run(["yosys", "-q", "-c", str(ROOT / "flow/synth.tcl")], env=environment, check=True,
+                   capture_output=True)
+    return out / "synth.json"
+
+
+@pytest.mark.parametrize("case, gate_prefix, net_prefix", [
+    ("carry_lookahead", "g_", "n_"),
+    ("names_taken", "g__", "n__"),
+])
+def test_generated_names_miss_the_ports_by_case(tmp_path, case, gate_prefix, net_prefix):
+    path = synthesise_block(case, tmp_path)
+    netlist = read_netlist(path, case, read_pins(LIBERTY))
+    module = json.loads(path.read_text())["modules"][case]
+    assert all(re.fullmatch(rf"{gate_prefix}\d+", name) for name in netlist.gates)
+    generated = [name for name in module["netnames"] if name not in module["ports"]]
+    assert generated and all(re.fullmatch(rf"{net_prefix}\d+", name) for name in generated)
+    assert main(["rows", "--netlist", str(path), "--top", case, "--liberty", str(LIBERTY),
+                 "--out", str(tmp_path / "rows")]) == 0
+    assert (tmp_path / "rows" / "rows.tcl").exists()
 
 
 # ROWS

@@ -2,7 +2,6 @@ import os
 import subprocess
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from scrl import flowvars, routedtracks, template
@@ -53,105 +52,188 @@ def test_command_refuses_a_missing_template(tmp_path, capsys):
 
 
 # ROUTED TRACKS
-def um(value: float) -> int:
-    return round(value * 1000)
+Counts = routedtracks.Counts
 
 
-def routed(tmp_path: Path, shapes: list[tuple[str, tuple[float, float, float, float], str | None]]) -> Path:
-    """A top cell holding boxes on met3 and met4, each tagged with its net as KLayout's DEF reader does."""
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(TOP)
-    numbers = {"met3": (70, 20), "met4": (71, 20)}
-    for layer, (x0, y0, x1, y1), net in shapes:
-        index = layout.layer(*numbers[layer])
-        box = kdb.Box(um(x0), um(y0), um(x1), um(y1))
-        if net is None:
-            cell.shapes(index).insert(box)
-        else:
-            cell.shapes(index).insert(box, layout.properties_id({1: net}))
-    path = tmp_path / "routed.gds"
-    layout.write(str(path))
+def routed(tmp_path: Path, nets: list[str], special: list[str] | None = None) -> Path:
+    """A routed DEF holding the given net statements, coordinates in nm."""
+    special = special or []
+    text = (f"VERSION 5.8 ;\nDESIGN {TOP} ;\nUNITS DISTANCE MICRONS 1000 ;\n"
+            f"SPECIALNETS {len(special)} ;\n{''.join(special)}END SPECIALNETS\n"
+            f"NETS {len(nets)} ;\n{''.join(nets)}END NETS\nEND DESIGN\n")
+    path = tmp_path / "6_final.def"
+    path.write_text(text)
     return path
 
 
-def met3(y: float, x0: float = 1.0, x1: float = 9.0) -> tuple[float, float, float, float]:
-    return (x0, y - 0.15, x1, y + 0.15)
+def net(name: str, *routing: str) -> str:
+    return f"    - {name} ( PIN {name} ) + USE SIGNAL\n      + ROUTED " + "\n      NEW ".join(routing) + " ;\n"
 
 
-def met4(x: float, y0: float = 1.0, y1: float = 9.0) -> tuple[float, float, float, float]:
-    return (x - 0.15, y0, x + 0.15, y1)
+def strap(name: str, *routing: str) -> str:
+    return f"    - {name} ( * {name} ) + USE POWER\n      + ROUTED " + "\n      NEW ".join(routing) + " ;\n"
 
 
 def check(path: Path, supplies=("VNW", "VSUB")):
     return routedtracks.check(path, TOP, list(supplies), template.get())
 
 
+def run(path: Path, *options: str) -> int:
+    return routedtracks.main(["--def", str(path), "--top", TOP, *options])
+
+
+# met3 tracks at y = 185 + 740 k nm, met4 tracks at x = 240 + 960 i nm
 def test_wires_on_their_tracks_pass(tmp_path):
-    path = routed(tmp_path, [("met3", met3(0.185 + 3 * 0.74), "n1"), ("met4", met4(0.24 + 2 * 0.96), "n1")])
-    assert check(path) == ([], 2, 0)
+    path = routed(tmp_path, [net("n1", "met3 ( 1200 2405 ) ( 8880 * )", "met4 ( 8880 2405 ) ( * 9065 )",
+                                 "met3 ( 8880 2405 ) M3M4_PR", "met3 ( 1200 2405 ) RECT ( -600 -150 0 150 )",
+                                 "met2 ( 1200 2405 ) M2M3_PR", "met1 ( 700 2405 ) ( * 3000 )")])
+    assert check(path) == ([], Counts(wires=2, jogs=0, vias=1, patches=1))
 
 
 def test_wires_one_grid_step_off_fail(tmp_path):
-    path = routed(tmp_path, [("met3", met3(0.185 + 3 * 0.74 + 0.005), "n1"),
-                             ("met4", met4(0.24 + 2 * 0.96 - 0.005), "n2")])
-    faults, count, _ = check(path)
-    assert count == 2
+    path = routed(tmp_path, [net("n1", "met3 ( 1200 2410 ) ( 8880 * )"), net("n2", "met4 ( 2155 1000 ) ( * 9000 )")])
+    faults, counts = check(path)
+    assert counts.wires == 2
     assert faults == ["met3 wire of n1 at y 2.410 um is off the met3 tracks",
                       "met4 wire of n2 at x 2.155 um is off the met4 tracks"]
 
 
 def test_a_wire_on_the_other_layers_pitch_fails(tmp_path):
-    # 0.185 + 0.37 is a met1 track, half a met3 pitch from the nearest met3 track
-    faults, _, _ = check(routed(tmp_path, [("met3", met3(0.555), "n1"), ("met4", met4(0.72), "n1")]))
+    # y 0.555 is a met1 track and x 0.72 a met2 track, each half a pitch from the nearest met3 or met4 track
+    path = routed(tmp_path, [net("n1", "met3 ( 1200 555 ) ( 8880 * )", "met4 ( 720 1000 ) ( * 9000 )")])
+    faults, _ = check(path)
     assert len(faults) == 2
 
 
-def test_jogs_are_counted_and_not_held(tmp_path):
-    path = routed(tmp_path, [("met3", met3(0.185), "n1"), ("met3", (2.0, 0.1, 2.3, 1.0), "n1")])
-    assert check(path) == ([], 1, 1)
+def test_a_jog_between_via_pads_off_the_tracks_passes(tmp_path):
+    path = routed(tmp_path, [net("n1", "met3 ( 7920 5550 ) ( * 5735 )", "met2 ( 7920 5550 ) M2M3_PR",
+                                 "met3 ( 7920 5735 ) M3M4_PR", "met4 ( 7920 5735 ) ( * 9065 )")])
+    assert check(path) == ([], Counts(wires=1, jogs=1, vias=1, patches=0))
+
+
+def test_a_pad_does_not_hide_a_wire_off_its_track(tmp_path):
+    path = routed(tmp_path, [net("n1", "met3 ( 1200 5550 ) ( 4080 * )", "met3 ( 4080 5550 ) M3M4_PR",
+                                 "met3 ( 4080 5550 ) RECT ( -600 -150 0 150 )")])
+    assert check(path) == (["met3 wire of n1 at y 5.550 um is off the met3 tracks"],
+                           Counts(wires=1, jogs=0, vias=1, patches=1))
+
+
+def test_a_zero_length_segment_is_not_a_wire(tmp_path):
+    path = routed(tmp_path, [net("n1", "met3 ( 1200 185 ) ( 8880 * )", "met3 ( 4080 5550 ) ( * * )")])
+    assert check(path) == ([], Counts(wires=1))
+
+
+def test_tapers_masks_virtual_points_and_via_orientations_are_read(tmp_path):
+    wire = "met3 TAPERRULE wide STYLE 2 ( 1200 185 ) MASK 1 ( 4080 * ) VIRTUAL ( 5040 925 ) ( 8880 * )"
+    path = routed(tmp_path, [net("n1", wire, "met3 ( 8880 925 ) MASK 2 M3M4_PR FS")])
+    assert check(path) == ([], Counts(wires=2, vias=1))
+
+
+def test_escaped_net_names_are_printed_plain(tmp_path):
+    faults, _ = check(routed(tmp_path, [net(r"a\[0\]", "met3 ( 1200 5550 ) ( 4080 * )")]))
+    assert faults == ["met3 wire of a[0] at y 5.550 um is off the met3 tracks"]
 
 
 def test_supply_straps_are_left_out(tmp_path):
-    path = routed(tmp_path, [("met3", met3(0.185), "n1"), ("met4", met4(5.0), "VNW")])
-    assert check(path) == ([], 1, 0)
-    faults, _, _ = check(path, supplies=())
-    assert faults == ["met4 wire of VNW at x 5.000 um is off the met4 tracks"]
+    path = routed(tmp_path, [net("n1", "met3 ( 1200 185 ) ( 8880 * )")],
+                  [strap("VNW", "met4 1600 + SHAPE STRIPE ( 5000 3770 ) ( 5000 32860 )",
+                         "met3 330 + SHAPE DRCFILL ( 4210 4070 ) ( 5790 4070 )",
+                         "met3 0 + SHAPE STRIPE ( 5000 4070 ) via4_5_1600_600_1_4_400_400")])
+    assert check(path) == ([], Counts(wires=1))
+    faults, counts = check(path, supplies=())
+    assert faults == ["met4 wire of VNW at x 5.000 um is off the met4 tracks",
+                      "met3 wire of VNW at y 4.070 um is off the met3 tracks"]
+    assert counts == Counts(wires=3, vias=1)
 
 
-def test_a_shape_without_a_net_is_refused(tmp_path):
-    with pytest.raises(RoutedTracksError, match="names no net"):
-        check(routed(tmp_path, [("met3", met3(0.185), None)]))
+def test_a_special_net_that_is_no_supply_is_checked(tmp_path):
+    path = routed(tmp_path, [net("n1", "met3 ( 1200 185 ) ( 8880 * )")],
+                  [strap("PC_N_1", "met3 300 + SHAPE STRIPE + STYLE 1 ( 0 4995 ) ( 5280 4995 )",
+                         "met3 0 + SHAPE STRIPE ( 960 4995 ) via4_5_1600_600_1_4_400_400 DO 2 BY 1 STEP 960 0")])
+    faults, counts = check(path)
+    assert faults == ["met3 wire of PC_N_1 at y 4.995 um is off the met3 tracks"]
+    assert counts == Counts(wires=2, vias=2)
 
 
 def test_a_block_without_upper_wires_is_refused(tmp_path):
+    path = routed(tmp_path, [net("n1", "met1 ( 1200 185 ) ( 8880 * )", "met2 ( 8880 185 ) M2M3_PR")],
+                  [strap("VSUB", "met4 1600 + SHAPE STRIPE ( 41520 3770 ) ( 41520 32860 )")])
     with pytest.raises(RoutedTracksError, match="no met3 or met4 signal wire"):
-        check(routed(tmp_path, [("met4", met4(5.0), "VSUB")]))
+        check(path)
 
 
-def test_missing_or_garbled_layout_or_top_is_refused(tmp_path):
+def test_the_failing_jog_of_a_routed_block_passes():
+    path = ROOT / "tests/cases/routedtracks_jog.def.txt"
+    faults, counts = routedtracks.check(path, "bbmca_pe", ["VNW", "VSUB"], template.get())
+    assert (faults, counts) == ([], Counts(wires=1, jogs=1, vias=1, patches=0))
+
+
+WIRE = "met3 ( 1200 185 ) ( 8880 * )"
+REFUSED = {
+    "word between points": (net("n1", "met3 ( 1200 185 ) WIDE ( 8880 * )"), r"net n1: '\(' after via WIDE is not read"),
+    "word after the layer": (net("n1", "met3 WIDE ( 1200 185 ) ( 8880 * )"), "net n1: 'WIDE' before the first point"),
+    "word after a via": (net("n1", WIRE, "met3 ( 1200 185 ) M3M4_PR 12"), "net n1: '12' is not understood"),
+    "diagonal": (net("n1", WIRE, "met4 ( 1200 185 ) ( 2160 905 )"), "net n1: diagonal met4 segment"),
+    "star first": (net("n1", "met3 ( * 185 ) ( 8880 * )"), "net n1: '\\*' with no point before it"),
+    "net property": (net("n1", WIRE) + "    - n2 ( PIN n2 ) + POLYGON met3 ( 0 0 ) ( 0 1 ) ( 1 1 ) ;\n",
+                     "net n2: \\+ POLYGON shapes are not read"),
+}
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_unreadable_routing_is_refused(tmp_path, capsys, case):
+    statement, message = REFUSED[case]
+    path = routed(tmp_path, [statement])
+    with pytest.raises(RoutedTracksError, match=message):
+        check(path)
+    assert run(path) == 2
+    assert "routed tracks: routed DEF" in capsys.readouterr().err
+
+
+def test_a_missing_garbled_or_cut_def_or_another_design_is_refused(tmp_path, capsys):
     with pytest.raises(RoutedTracksError, match="can't be read"):
-        check(tmp_path / "none.gds")
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"not a layout")
-    with pytest.raises(RoutedTracksError, match="can't be read"):
+        check(tmp_path / "none.def")
+    garbled = tmp_path / "garbled.def"
+    garbled.write_text("this is not a routed DEF\n")
+    with pytest.raises(RoutedTracksError, match="ends early"):
         check(garbled)
-    path = routed(tmp_path, [("met3", met3(0.185), "n1")])
-    with pytest.raises(RoutedTracksError, match="no cell other"):
+    garbled.write_bytes(b"\x00\xff\xfe layout")
+    with pytest.raises(RoutedTracksError, match="is not text"):
+        check(garbled)
+    path = routed(tmp_path, [net("n1", WIRE), net("n2", WIRE)])
+    text = path.read_text()
+    path.write_text(text[:text.index("    - n2")])
+    with pytest.raises(RoutedTracksError, match="ends early"):
+        check(path)
+    path.write_text(text.replace("NETS 2 ;", "NETS 3 ;"))
+    with pytest.raises(RoutedTracksError, match="NETS announces 3 nets but lists 2"):
+        check(path)
+    path.write_text(text.replace("END NETS\n", ""))
+    with pytest.raises(RoutedTracksError, match="END NETS expected"):
+        check(path)
+    path.write_text(text.replace("END DESIGN\n", ""))
+    with pytest.raises(RoutedTracksError, match="no END DESIGN"):
+        check(path)
+    path.write_text(text)
+    with pytest.raises(RoutedTracksError, match="holds design block, not other"):
         routedtracks.check(path, "other", [], template.get())
+    assert routedtracks.main(["--def", str(path), "--top", "other"]) == 2
+    assert "holds design block, not other" in capsys.readouterr().err
 
 
 def test_command_exit_codes(tmp_path, capsys):
-    good = routed(tmp_path, [("met3", met3(0.185), "n1")])
-    assert routedtracks.main(["--gds", str(good), "--top", TOP]) == 0
-    bad = tmp_path / "bad"
-    bad.mkdir()
-    off = routed(bad, [("met3", met3(0.19), "n1")])
-    assert routedtracks.main(["--gds", str(off), "--top", TOP]) == 1
-    assert routedtracks.main(["--gds", str(tmp_path / "none.gds"), "--top", TOP]) == 2
-    printed = capsys.readouterr()
-    assert "1 of 1 met3 and met4 wires are off" in printed.out
-    assert "can't be read" in printed.err
+    (tmp_path / "good").mkdir()
+    (tmp_path / "bad").mkdir()
+    good = routed(tmp_path / "good", [net("n1", WIRE, "met3 ( 1200 185 ) ( * 925 )", "met3 ( 1200 185 ) M3M4_PR")])
+    assert run(good) == 0
+    assert capsys.readouterr().out == ("routed tracks: 1 met3 and met4 wires of block lie on the template's tracks "
+                                       "(1 jog, 1 via and 0 patches not held to a pitch)\n")
+    off = routed(tmp_path / "bad", [net("n1", "met3 ( 1200 190 ) ( 8880 * )")])
+    assert run(off) == 1
+    assert capsys.readouterr().out == ("routed tracks: met3 wire of n1 at y 0.190 um is off the met3 tracks\n"
+                                       "routed tracks: 1 of 1 met3 and met4 wires are off the template's tracks\n")
+    assert run(tmp_path / "none.def") == 2
+    assert "can't be read" in capsys.readouterr().err
 
 
 # SYNTHESIS
@@ -173,15 +255,27 @@ def flow(tmp_path: Path, target: str, *settings: str) -> subprocess.CompletedPro
                            str(block / target)], capture_output=True, text=True)
 
 
-def test_a_narrow_block_without_an_inverter_pair_gets_its_well_bias_grid(tmp_path):
-    result = flow(tmp_path, "4_power.odb", "INV_FILL_INV=0")
+def test_a_narrow_block_without_an_inverter_pair_gets_its_well_bias_grid_by_default(tmp_path):
+    result = flow(tmp_path, "4_power.odb")
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert "no inverter, fill, inverter row is placed" in result.stdout
+    assert "no level of nand_and_aoi holds two scrl_inv_1, so the inverter, fill, inverter row is left out" \
+        in result.stdout
     assert "scrl.bennett check: pass, 2 gates" in result.stdout
 
 
-def test_a_block_without_an_inverter_pair_is_refused_by_default(tmp_path):
-    result = flow(tmp_path, "3_place.odb")
+@pytest.mark.parametrize("setting, words", [
+    ("INV_FILL_INV=1", "which INV_FILL_INV=1 requires"),
+    ("INV_FILL_INV=yes", "INV_FILL_INV is 'yes', where 1, auto or 0 is expected"),
+])
+def test_a_block_without_an_inverter_pair_is_refused_where_the_row_is_required(tmp_path, setting, words):
+    result = flow(tmp_path, "3_place.odb", setting)
     assert result.returncode != 0
-    assert "INV_FILL_INV=0 leaves the row out" in result.stdout + result.stderr
+    assert words in result.stdout + result.stderr
     assert not (tmp_path / "nand_and_aoi" / "3_place.odb").exists()
+
+
+@pytest.mark.parametrize("block, setting", [("bbmca_pe", "1"), ("carry_lookahead", "auto"), ("nand_and_aoi", "auto")])
+def test_the_proof_block_must_hold_the_inverter_pair(block, setting):
+    result = subprocess.run(["make", "-s", "-C", str(ROOT), "--eval", "inv-fill-inv: ; @echo $(INV_FILL_INV)",
+                             f"BLOCK={block}", "inv-fill-inv"], capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == setting

@@ -1,22 +1,46 @@
-"""Routed met3 and met4 wires of a block against the template's tracks."""
-
 from __future__ import annotations
 
 import argparse
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from scrl import template
-from scrl.files import read_layout
-from scrl.layers import LAYER
+from scrl.files import read_text
 from scrl.template import TemplateError
 
-UPPER = {"met3": LAYER.MET3, "met4": LAYER.MET4}
-NET_PROPERTY = 1  # net name, as KLayout's DEF reader writes it
+UPPER = ("met3", "met4")
+INTEGER = re.compile(r"-?\d+")
+VIA = re.compile(r"[A-Za-z_]\S*")
+ORIENTATIONS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
+WIRING = {"ROUTED", "FIXED", "COVER"}
+WIRE_OPTIONS = {"SHAPE", "STYLE", "MASK"}  # after "+" in a special wire's head
+SHAPES = {"SHIELD", "NOSHIELD", "SUBNET", "POLYGON", "RECT", "VIA"}  # net properties that hold metal
+ROUTING_WORDS = {"NEW", "RECT", "VIRTUAL", "MASK", "DO", "TAPER", "TAPERRULE", "STYLE", "+", ";", "(", ")"}
+SKIPPED = {"PROPERTYDEFINITIONS", "VIAS", "STYLES", "NONDEFAULTRULES", "REGIONS", "COMPONENTS", "PINS",
+           "PINPROPERTIES", "BLOCKAGES", "SLOTS", "FILLS", "SCANCHAINS", "GROUPS"}
 
 
 class RoutedTracksError(ValueError):
-    """A routed layout that can't be checked."""
+    """A routed DEF that can't be checked."""
+
+
+@dataclass(frozen=True)
+class Shape:
+    net: str
+    layer: str
+    kind: str  # "segment", "via" or "patch"
+    start: tuple[int, int]  # database units
+    end: tuple[int, int]
+
+
+@dataclass
+class Counts:
+    wires: int = 0
+    jogs: int = 0
+    vias: int = 0  # written on a met3 or met4 statement
+    patches: int = 0
 
 
 def on_grid(value: float, offset: float, pitch: float, grid: float) -> bool:
@@ -24,65 +48,244 @@ def on_grid(value: float, offset: float, pitch: float, grid: float) -> bool:
     return abs(steps - round(steps)) * pitch < grid / 2
 
 
-def check(gds: Path, top: str, supplies: list[str], row: template.Template) -> tuple[list[str], int, int]:
-    """Faults, the number of wires held to their layer's tracks, and the number of jogs.
+# DEF
+def read_routing(path: Path, top: str) -> tuple[int, list[Shape]]:
+    """Database units per micron, and the wire segments, vias and patches of every net."""
+    text = read_text(path, "routed DEF", RoutedTracksError)
+    tokens = re.findall(r'"[^"]*"|\S+', re.sub(r"(?m)(^|\s)#.*$", " ", text))
+    index = 0
+    shapes: list[Shape] = []
 
-    A wire along its layer's direction must be centred on one of that layer's tracks. Short jogs
-    across the direction are counted but not held to a pitch, as the router places them between
-    tracks of the layer above or below.
+    def fail(why: str) -> RoutedTracksError:
+        near = " ".join(tokens[max(0, index - 6):index + 3])
+        return RoutedTracksError(f"routed DEF {path}: {why} near {near!r}")
+
+    def peek(ahead: int = 0) -> str | None:
+        return tokens[index + ahead] if index + ahead < len(tokens) else None
+
+    def take() -> str:
+        nonlocal index
+        if index >= len(tokens):
+            raise fail("the file ends early")
+        index += 1
+        return tokens[index - 1]
+
+    def integer(what: str) -> int:
+        token = take()
+        if not INTEGER.fullmatch(token):
+            raise fail(f"{what} {token!r} is not an integer")
+        return int(token)
+
+    def expect(*words: str) -> None:
+        for word in words:
+            if take() != word:
+                raise fail(f"{' '.join(words)} expected")
+
+    def point(net: str, last: tuple[int, int] | None) -> tuple[int, int]:
+        expect("(")
+        values = []
+        for axis in (0, 1):
+            if peek() == "*":
+                take()
+                if last is None:
+                    raise fail(f"net {net}: '*' with no point before it")
+                values.append(last[axis])
+            else:
+                values.append(integer(f"net {net}: coordinate"))
+        if peek() != ")":
+            integer(f"net {net}: extension")
+        expect(")")
+        return values[0], values[1]
+
+    def wiring(net: str, special: bool) -> None:
+        while True:
+            layer = take()
+            if layer in ROUTING_WORDS:
+                raise fail(f"net {net}: layer name expected, not {layer!r}")
+            if special and INTEGER.fullmatch(peek() or ""):
+                take()
+            while peek() == "+" and peek(1) in WIRE_OPTIONS:
+                for _ in range(3):
+                    take()
+            while peek() in ("TAPER", "TAPERRULE", "STYLE"):
+                if take() != "TAPER":
+                    take()
+
+            last, via = None, None
+            while (token := peek()) not in ("NEW", "+", ";", None):
+                if token == "MASK":
+                    take()
+                    integer(f"net {net}: mask")
+                elif via is not None and token in ("(", "RECT", "VIRTUAL"):
+                    raise fail(f"net {net}: {token!r} after via {via} is not read, "
+                               "as the layer past a via is not known")
+                elif token == "(":
+                    start, last = last, point(net, last)
+                    if start is not None:
+                        if start[0] != last[0] and start[1] != last[1]:
+                            raise fail(f"net {net}: diagonal {layer} segment from {start} to {last}")
+                        shapes.append(Shape(net, layer, "segment", start, last))
+                elif last is None:
+                    raise fail(f"net {net}: {token!r} before the first point")
+                elif token == "RECT":
+                    take()
+                    expect("(")
+                    for _ in range(4):
+                        integer(f"net {net}: RECT offset")
+                    expect(")")
+                    shapes.append(Shape(net, layer, "patch", last, last))
+                elif token == "VIRTUAL":
+                    take()
+                    last = point(net, last)
+                elif VIA.fullmatch(token) and token not in ROUTING_WORDS and via is None:
+                    via, copies = take(), 1
+                    if peek() in ORIENTATIONS:
+                        take()
+                    if special and peek() == "DO":
+                        take()
+                        copies = integer(f"net {net}: via columns")
+                        expect("BY")
+                        copies *= integer(f"net {net}: via rows")
+                        expect("STEP")
+                        integer(f"net {net}: via step")
+                        integer(f"net {net}: via step")
+                    shapes.extend([Shape(net, layer, "via", last, last)] * copies)
+                else:
+                    raise fail(f"net {net}: {token!r} is not understood in the routing")
+            if peek() != "NEW":
+                return
+            take()
+
+    def nets(section: str) -> None:
+        count = integer(f"the {section} count")
+        expect(";")
+        listed = 0
+        while peek() == "-":
+            take()
+            net = re.sub(r"\\(.)", r"\1", take())
+            listed += 1
+            while (token := take()) != ";":
+                if token == "(":
+                    while take() != ")":
+                        pass
+                elif token != "+":
+                    raise fail(f"net {net}: {token!r} is not understood")
+                elif (keyword := take()) in WIRING:
+                    wiring(net, section == "SPECIALNETS")
+                elif keyword in SHAPES:
+                    raise fail(f"net {net}: + {keyword} shapes are not read by this check")
+                else:
+                    while peek() not in ("+", ";"):
+                        take()
+        expect("END", section)
+        if listed != count:
+            raise fail(f"{section} announces {count} nets but lists {listed}")
+
+    design = units = None
+    seen: set[str] = set()
+    ended = False
+    while index < len(tokens):
+        keyword = take()
+        if keyword == "END":
+            expect("DESIGN")
+            ended = True
+            break
+        if keyword == "DESIGN":
+            design = take()
+            expect(";")
+        elif keyword == "UNITS":
+            expect("DISTANCE", "MICRONS")
+            units = integer("UNITS")
+            expect(";")
+        elif keyword in ("NETS", "SPECIALNETS"):
+            if keyword in seen:
+                raise fail(f"a second {keyword} section")
+            seen.add(keyword)
+            nets(keyword)
+        elif keyword in SKIPPED:
+            while not (take() == "END" and peek() == keyword):
+                pass
+            take()
+        elif keyword == "BEGINEXT":
+            while take() != "ENDEXT":
+                pass
+        else:
+            while take() != ";":
+                pass
+
+    if not ended:
+        raise RoutedTracksError(f"routed DEF {path} has no END DESIGN, so it is cut short")
+    if design is None:
+        raise RoutedTracksError(f"routed DEF {path} has no DESIGN")
+    if design != top:
+        raise RoutedTracksError(f"routed DEF {path} holds design {design}, not {top}")
+    if units is None or units <= 0:
+        raise RoutedTracksError(f"routed DEF {path} has no UNITS DISTANCE MICRONS")
+    return units, shapes
+
+
+# CHECK
+def check(path: Path, top: str, supplies: list[str], row: template.Template) -> tuple[list[str], Counts]:
+    """Faults, and the numbers of wires held to their layer's tracks and of shapes not held.
+
+    A segment along its layer's direction is a wire and must be centred on one of that layer's
+    tracks. Jogs across the direction, vias and patches are counted but not held to a pitch, as
+    the router places them between tracks of the layer above or below.
     """
-    layout, cell = read_layout(gds, top, "routed layout", RoutedTracksError)
-    dbu = layout.dbu
-    faults, count, jogs = [], 0, 0
-    for name, layer in UPPER.items():
-        tracks = row["tracks"][name]
-        horizontal = tracks["direction"] == "horizontal"
-        index = layout.find_layer(*layer)
-        if index is None:
+    units, shapes = read_routing(path, top)
+    faults, counts = [], Counts()
+    for shape in shapes:
+        if shape.layer not in UPPER or shape.net in supplies:
             continue
-        for shape in cell.shapes(index).each():
-            if not (shape.is_box() or shape.is_path()):
-                continue
-            net = shape.property(NET_PROPERTY)
-            if net is None:
-                raise RoutedTracksError(f"{name} shape {shape} in {gds} names no net")
-            if net in supplies:
-                continue
-            box = shape.bbox()
-            along, across = (box.width(), box.height()) if horizontal else (box.height(), box.width())
-            if along < across:
-                jogs += 1
-                continue
-            count += 1
-            centre = (box.center().y if horizontal else box.center().x) * dbu
-            if not on_grid(centre, tracks["offset"], tracks["pitch"], row.grid):
-                axis = "y" if horizontal else "x"
-                faults.append(f"{name} wire of {net} at {axis} {centre:.3f} um is off the {name} tracks")
-    if count == 0:
-        raise RoutedTracksError(f"routed layout {gds} holds no met3 or met4 signal wire")
-    return faults, count, jogs
+        if shape.kind == "via":
+            counts.vias += 1
+            continue
+        # A RECT is the router's patch of minimum-area metal at a via, not a wire
+        if shape.kind == "patch":
+            counts.patches += 1
+            continue
+        if shape.start == shape.end:
+            continue
+        tracks = row["tracks"][shape.layer]
+        axis = 1 if tracks["direction"] == "horizontal" else 0
+        if shape.start[axis] != shape.end[axis]:
+            counts.jogs += 1
+            continue
+        counts.wires += 1
+        centre = shape.start[axis] / units
+        if not on_grid(centre, tracks["offset"], tracks["pitch"], row.grid):
+            name = "xy"[axis]
+            faults.append(f"{shape.layer} wire of {shape.net} at {name} {centre:.3f} um "
+                          f"is off the {shape.layer} tracks")
+    if counts.wires == 0:
+        raise RoutedTracksError(f"routed DEF {path} holds no met3 or met4 signal wire")
+    return faults, counts
+
+
+def plural(number: int, word: str, words: str) -> str:
+    return f"{number} {word if number == 1 else words}"
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m scrl.routedtracks")
-    parser.add_argument("--gds", type=Path, required=True)
+    parser.add_argument("--def", dest="path", type=Path, required=True)
     parser.add_argument("--top", required=True)
     parser.add_argument("--supplies", nargs="*", default=["VNW", "VSUB"])
     parser.add_argument("--template", type=Path, default=template.TEMPLATE)
     args = parser.parse_args(argv)
     try:
-        faults, count, jogs = check(args.gds, args.top, args.supplies, template.load(args.template))
+        faults, counts = check(args.path, args.top, args.supplies, template.load(args.template))
     except (RoutedTracksError, TemplateError) as error:
         print(f"routed tracks: {error}", file=sys.stderr)
         return 2
     for fault in faults:
         print(f"routed tracks: {fault}")
     if faults:
-        print(f"routed tracks: {len(faults)} of {count} met3 and met4 wires are off the template's tracks")
+        print(f"routed tracks: {len(faults)} of {counts.wires} met3 and met4 wires are off the template's tracks")
         return 1
-    jog_words = "1 jog" if jogs == 1 else f"{jogs} jogs"
-    print(f"routed tracks: {count} met3 and met4 wires of {args.top} lie on the template's tracks "
-          f"({jog_words} across the layers' directions not held to a pitch)")
+    print(f"routed tracks: {counts.wires} met3 and met4 wires of {args.top} lie on the template's tracks "
+          f"({plural(counts.jogs, 'jog', 'jogs')}, {plural(counts.vias, 'via', 'vias')} and "
+          f"{plural(counts.patches, 'patch', 'patches')} not held to a pitch)")
     return 0
 
 

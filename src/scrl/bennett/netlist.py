@@ -154,9 +154,30 @@ def _net_names(module: dict):
     return lambda bit: names.get(bit, str(bit))
 
 
+def _case_clash(module: dict) -> tuple[str, str] | None:
+    """Two names of ports, nets or instances that differ only by case, the first pair in sorted order."""
+    names: set[str] = set()
+    for group in ("ports", "netnames", "cells"):
+        table = module.get(group, {})
+        names.update(table if isinstance(table, dict) else [])
+    seen: dict[str, str] = {}
+    for name in sorted(names):
+        other = seen.setdefault(name.casefold(), name)
+        if other != name:
+            return other, name
+    return None
+
+
 def read_netlist(path: Path, top: str, pins: dict[str, dict[str, str | None]]) -> Netlist:
     module = _load_module(path, top)
     net = _net_names(module)
+
+    # NAMES
+    # The SPICE netlist that LVS compares does not tell case apart, so it would join the two.
+    clash = _case_clash(module)
+    if clash:
+        raise BennettError(f"netlist {path}: the names {clash[0]} and {clash[1]} differ only by case, "
+                           "which the SPICE netlist of LVS can't tell apart")
 
     # PORTS
     inputs: set[int] = set()

@@ -14,7 +14,10 @@ simulation. R14 was found while synthesising the first blocks. R15 to R20 come
 from a review of the block flow as built, by a reader who had the requirements
 and the flow's description and ran the flow on blocks of their own. R21 to R25
 were found while building and running the charge-recovery benches, and R26 and
-R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them.
+R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them. R28 to R30
+come from four small combinational blocks of a user's kind (a six-gate NAND
+circuit, an 8-bit parity tree, a 4-bit ripple-carry adder and a 5-input
+majority), each run through the default flow with ``make block gatesim``.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +143,7 @@ R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them.
        track pitch below width plus spacing from the kit's technology LEF.
        The block flow takes its tracks from the template, ``make block`` runs
        ``python -m scrl.routedtracks``, which fails when a met3 or met4 signal
-       wire of the routed GDS lies off its layer's template tracks, and
+       wire of the routed DEF lies off its layer's template tracks, and
        signoff's routed check runs DRC on the block.
    * - R8. A check of clock shapes cannot see PC_P moved onto the edge rail
      - The planted patch ties the pfet sources to VNW and leaves the met2 PC_P
@@ -269,9 +272,9 @@ R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them.
        ``flow/place.tcl``, because no level holds two inverters.
      - Medium
      - ``INV_FILL_INV=0`` leaves the row out, and the error names that setting.
-       The proof block keeps the default of 1.
+       R30 made the row optional by default.
      - ``tests/test_flow.py`` runs ``tests/cases/nand_and_aoi.v`` to its well
-       bias grid with ``INV_FILL_INV=0``, and expects the refusal without it.
+       bias grid by default, and expects the refusal with ``INV_FILL_INV=1``.
    * - R17. A narrow block has no room for its met4 straps
      - Two inverters (core 10.08 um) and six inverters on one level (core
        21.6 um) stopped in pdngen with PDN-0185.
@@ -291,13 +294,17 @@ R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them.
        found 6 of 956.
      - Medium
      - The straps are now centred on met4 tracks (x = 12.72 um and on, every
-       14.4 um). After that fix the 200-gate block still has 1 of 952 wires
-       off its tracks, a met4 wire 1.68 um right of a strap's centre. No fix
-       yet.
-     - ``make block`` checks the tracks of ``bbmca_pe`` in every CI run. The
-       200-gate block is ``tests/cases/wide_block.v`` (``make block
-       BLOCK=wide_block``, about 7 minutes on two cores), kept as a listed
-       miss in ``doc/block.md`` and not run in CI.
+       14.4 um). With the check of R29, the 200-gate block still has 1 of 699
+       wires off its tracks, a met4 wire 1.68 um right of a strap's centre,
+       and the unbalanced block 2 of 702 (a met4 wire at x = 684.000 um and a
+       met3 wire at y = 2.775 um). No fix yet.
+     - ``make block`` checks the tracks of ``bbmca_pe`` and
+       ``carry_lookahead`` in every CI run. The 200-gate and unbalanced blocks
+       are ``tests/cases/wide_block.v`` and ``tests/cases/unbalanced_block.v``
+       (``make block BLOCK=wide_block``, about 8 and 14 minutes on two
+       threads), not run in CI. Their misses are the rows
+       ``plan:miss:wide_block`` and ``plan:miss:unbalanced_block`` of
+       ``signoff/pending``.
    * - R19. Outputs that no gate drives pass the row tool
      - An output tied to 1'b1 passed synthesis and the row tool and stopped
        only in the detailed router (DRT-0305). An output wired to an input
@@ -422,3 +429,58 @@ R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them.
        ``make corners`` will show.
      - The CI runs of the benches at tt 27 C and ss 125 C, which signoff voids
        on any ngspice error.
+   * - R28 (blocks of a user's kind). Generated net names match ports but
+       for case
+     - The six-gate block with ports N1, N2, N3, N6, N7, N22 and N23 routed
+       with ``INV_FILL_INV=0``, and signoff's routed LVS failed with "25 nets
+       in the layout, 22 in the schematic; in the layout, port n1 lacks 2
+       nfet_g5v0d10v5 gate". Synthesis had named internal nets n1, n2 and n3
+       beside the ports, and the SPICE netlist that LVS compares folds case.
+       ``tests/cases/carry_lookahead.v`` (ports N0 to N3, G0 and G1) fails
+       the same way at commit deccb2c with ``INV_FILL_INV=0``: "22 nets in
+       the layout, 21 in the schematic; in the layout, port n0 lacks 1
+       nfet_g5v0d10v5 gate".
+     - High
+     - ``flow/synth.tcl`` lengthens each generated prefix (g and n) with
+       underscores until no name of the design matches it but for case, and
+       the row tool refuses a netlist in which two names of ports, nets or
+       instances differ only by case, naming both.
+     - ``tests/test_bennett.py`` synthesises ``carry_lookahead`` (prefixes
+       g\_ and n\_) and ``names_taken`` (g\_\_ and n\_\_), and refuses
+       ``bennett_case_net`` and ``bennett_case_instance``. ``make check``
+       builds ``carry_lookahead`` through ``make block gatesim``, and
+       signoff's routed check matched its 25 devices in a run outside CI
+       (``doc/block.md``).
+   * - R29. The track check takes a via's landing pad for a wire
+     - The adder and the majority routed with no violation and passed
+       signoff's routed DRC and LVS, but ``make block`` stopped in
+       ``python -m scrl.routedtracks`` with "met3 wire of a[0] at y 5.550 um
+       is off the met3 tracks". The DEF held ``NEW met3 ( 7920 5365 ) ( *
+       5550 )``, a jog between an M2M3 via at y 5.550 and an M3M4 via at
+       y 5.365. The check judged each GDS shape by its bounding box, so a
+       square pad or a router patch (a RECT) counted as a wire along met3.
+     - Medium
+     - The check reads the routed DEF. A segment along its layer's direction
+       is a wire and must lie on a track. Jogs, vias and the router's RECT
+       patches of minimum-area metal are counted and not held to a pitch.
+       Anything in the routing that the reader does not understand fails.
+     - ``tests/test_flow.py``: a jog with a pad at each end off the tracks
+       passes, a wire one grid step off its track fails on met3 and on met4,
+       a wire under a pad and a patch still fails, and a missing, garbled or
+       cut DEF is refused. ``tests/cases/ripple_adder4.v`` and
+       ``tests/cases/majority5.v`` pass ``make block gatesim`` in runs
+       outside CI (``doc/block.md``).
+   * - R30. The inverter, fill, inverter row stops blocks without an
+       inverter pair
+     - The six-gate block stopped at placement with "no level holds two
+       scrl_inv_1 for the inverter, fill, inverter row", because the row was
+       required of every block unless ``INV_FILL_INV=0`` was given.
+     - Medium
+     - ``INV_FILL_INV`` is ``auto`` by default, which places the row where a
+       level holds two scrl_inv_1 and otherwise prints that it is left out.
+       ``flow/config.mk`` sets it to 1 for ``bbmca_pe``, so the proof block
+       still fails without the row. A value other than 1, auto or 0 fails.
+     - ``tests/test_flow.py``: ``nand_and_aoi`` reaches its well bias grid by
+       default and is refused with 1 or a wrong value, and the setting is 1
+       for ``bbmca_pe`` only. ``make check`` builds ``carry_lookahead``,
+       which has no inverter pair, and ``bbmca_pe``, which holds the row.

@@ -7,11 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from scrl import template
+from scrl.defread import INTEGER, DefTokens, unescape
 from scrl.files import read_text
 from scrl.template import TemplateError
 
 UPPER = ("met3", "met4")
-INTEGER = re.compile(r"-?\d+")
 VIA = re.compile(r"[A-Za-z_]\S*")
 ORIENTATIONS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
 WIRING = {"ROUTED", "FIXED", "COVER"}
@@ -51,35 +51,9 @@ def on_grid(value: float, offset: float, pitch: float, grid: float) -> bool:
 # DEF
 def read_routing(path: Path, top: str) -> tuple[int, list[Shape]]:
     """Database units per micron, and the wire segments, vias and patches of every net."""
-    text = read_text(path, "routed DEF", RoutedTracksError)
-    tokens = re.findall(r'"[^"]*"|\S+', re.sub(r"(?m)(^|\s)#.*$", " ", text))
-    index = 0
+    cursor = DefTokens(read_text(path, "routed DEF", RoutedTracksError), f"routed DEF {path}", RoutedTracksError)
+    fail, peek, take, integer, expect = cursor.fail, cursor.peek, cursor.take, cursor.integer, cursor.expect
     shapes: list[Shape] = []
-
-    def fail(why: str) -> RoutedTracksError:
-        near = " ".join(tokens[max(0, index - 6):index + 3])
-        return RoutedTracksError(f"routed DEF {path}: {why} near {near!r}")
-
-    def peek(ahead: int = 0) -> str | None:
-        return tokens[index + ahead] if index + ahead < len(tokens) else None
-
-    def take() -> str:
-        nonlocal index
-        if index >= len(tokens):
-            raise fail("the file ends early")
-        index += 1
-        return tokens[index - 1]
-
-    def integer(what: str) -> int:
-        token = take()
-        if not INTEGER.fullmatch(token):
-            raise fail(f"{what} {token!r} is not an integer")
-        return int(token)
-
-    def expect(*words: str) -> None:
-        for word in words:
-            if take() != word:
-                raise fail(f"{' '.join(words)} expected")
 
     def point(net: str, last: tuple[int, int] | None) -> tuple[int, int]:
         expect("(")
@@ -162,7 +136,7 @@ def read_routing(path: Path, top: str) -> tuple[int, list[Shape]]:
         listed = 0
         while peek() == "-":
             take()
-            net = re.sub(r"\\(.)", r"\1", take())
+            net = unescape(take())
             listed += 1
             while (token := take()) != ";":
                 if token == "(":
@@ -184,7 +158,7 @@ def read_routing(path: Path, top: str) -> tuple[int, list[Shape]]:
     design = units = None
     seen: set[str] = set()
     ended = False
-    while index < len(tokens):
+    while cursor.more():
         keyword = take()
         if keyword == "END":
             expect("DESIGN")
@@ -203,15 +177,12 @@ def read_routing(path: Path, top: str) -> tuple[int, list[Shape]]:
             seen.add(keyword)
             nets(keyword)
         elif keyword in SKIPPED:
-            while not (take() == "END" and peek() == keyword):
-                pass
-            take()
+            cursor.skip_section(keyword)
         elif keyword == "BEGINEXT":
             while take() != "ENDEXT":
                 pass
         else:
-            while take() != ";":
-                pass
+            cursor.statement()
 
     if not ended:
         raise RoutedTracksError(f"routed DEF {path} has no END DESIGN, so it is cut short")

@@ -3,14 +3,13 @@
 from __future__ import annotations
 
 import json
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from scrl.bennett.netlist import BennettError
+from scrl.defread import INTEGER, DefTokens, unescape
 from scrl.files import read_text
 
-INTEGER = re.compile(r"-?\d+")
 ORIENTATIONS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
 # Sections whose contents the check does not need, skipped up to their END
 SECTIONS = {"PROPERTYDEFINITIONS", "VIAS", "STYLES", "NONDEFAULTRULES", "REGIONS", "PINS", "PINPROPERTIES",
@@ -42,52 +41,15 @@ class Placement:
 
 
 # DEF
-def _tokens(text: str) -> list[str]:
-    text = re.sub(r"(?m)(^|\s)#.*$", " ", text)
-    return re.findall(r'"[^"]*"|\S+', text)
-
-
-def _unescape(name: str) -> str:
-    return re.sub(r"\\(.)", r"\1", name)
-
-
 def read_def(path: Path) -> Placement:
-    tokens = _tokens(read_text(path, "DEF", BennettError))
-    index = 0
-
-    def fail(why: str) -> BennettError:
-        near = " ".join(tokens[max(0, index - 4):index + 4])
-        return BennettError(f"DEF {path}: {why} near {near!r}")
-
-    def take() -> str:
-        nonlocal index
-        if index >= len(tokens):
-            raise fail("the file ends early")
-        index += 1
-        return tokens[index - 1]
-
-    def integer(what: str) -> int:
-        token = take()
-        if not INTEGER.fullmatch(token):
-            raise fail(f"{what} {token!r} is not an integer")
-        return int(token)
-
-    def expect(*words: str) -> None:
-        for word in words:
-            if take() != word:
-                raise fail(f"{' '.join(words)} expected")
-
-    def statement() -> list[str]:
-        words = []
-        while (word := take()) != ";":
-            words.append(word)
-        return words
+    cursor = DefTokens(read_text(path, "DEF", BennettError), f"DEF {path}", BennettError)
+    fail, take, integer, expect, statement = cursor.fail, cursor.take, cursor.integer, cursor.expect, cursor.statement
 
     units = None
     rows: list[Row] = []
     components: dict[str, Component] = {}
     seen_components = ended = False
-    while index < len(tokens):
+    while cursor.more():
         keyword = take()
         if keyword == "END":
             expect("DESIGN")
@@ -105,7 +67,7 @@ def read_def(path: Path) -> Placement:
             seen_components = True
             count = integer("the component count")
             expect(";")
-            while tokens[index:index + 1] == ["-"]:
+            while cursor.peek() == "-":
                 take()
                 component = _component(statement(), fail)
                 if component.name in components:
@@ -115,9 +77,7 @@ def read_def(path: Path) -> Placement:
             if len(components) != count:
                 raise fail(f"COMPONENTS announces {count} components but lists {len(components)}")
         elif keyword in SECTIONS:
-            while not (take() == "END" and tokens[index:index + 1] == [keyword]):
-                pass
-            take()
+            cursor.skip_section(keyword)
         elif keyword == "BEGINEXT":
             while take() != "ENDEXT":
                 pass
@@ -147,7 +107,7 @@ def _row(words: list[str], fail) -> Row:
 def _component(words: list[str], fail) -> Component:
     if len(words) < 2:
         raise fail("a component needs a name and a cell")
-    name, cell = _unescape(words[0]), words[1]
+    name, cell = unescape(words[0]), words[1]
     for position, word in enumerate(words):
         if word != "+" or position + 1 >= len(words):
             continue

@@ -28,7 +28,7 @@ Two commands cover a fresh clone:
 
 ```
 make          # sets up .venv and builds the layouts and LEF views
-make check    # tests, a rebuild of every view from source, the routed block, and signoff run signoff/scrl.toml
+make check    # tests, a rebuild of every view from source, the routed blocks, and signoff run signoff/scrl.toml
 make datasheet  # the recovery and static benches at five ramps a decade, written to doc/datasheet.md
 ```
 
@@ -73,7 +73,7 @@ The hvntm rule is checked here because neither DRC deck checks it. The other rul
 
 ## Bennett rows and the block
 
-A block is placed with one row per logic level, and each row has its own clock pair, PC_P_k and PC_N_k, so the rows are energized in level order and relaxed in reverse order. `make block` takes `tests/cases/$(BLOCK).v` (default `bbmca_pe`, the BBMCA processing element of "Reversibility for Efficient Computing", section 6.7.3) from RTL to a routed GDS in `build/block/$(BLOCK)/`. `doc/block.md` describes the routed block.
+A block is placed with one row per logic level, and each row has its own clock pair, PC_P_k and PC_N_k, so the rows are energized in level order and relaxed in reverse order. `make block` takes `tests/cases/$(BLOCK).v` (default `bbmca_pe`, the BBMCA processing element of "Reversibility for Efficient Computing", section 6.7.3) from RTL to a routed GDS in `build/block/$(BLOCK)/`. `make check` builds `bbmca_pe` and `carry_lookahead`, a small block whose ports differ from the generated names only by case. `doc/block.md` describes the routed blocks and how to run a block of your own.
 
 | step | tool | script | output |
 |---|---|---|---|
@@ -85,15 +85,17 @@ A block is placed with one row per logic level, and each row has its own clock p
 | fill, clock nets, well bias grid | OpenROAD | `flow/power.tcl` | `4_power.odb` |
 | routing on met1 to met4 | OpenROAD | `flow/route.tcl` | `6_final.odb`, `6_final.def`, `6_final_powered.v`, `report.txt` |
 | GDS merged from the cells' layouts | KLayout, the flow's `def2stream.py` | | `6_final.gds` |
-| met3 and met4 wires on the template's tracks | `python -m scrl.routedtracks` | | |
+| met3 and met4 wires of the routed DEF on the template's tracks | `python -m scrl.routedtracks` | | |
 
-Synthesis maps with an ABC script built on `map`, because the default `abc -liberty` script crashes in ABC's `&nf` mapper on a library without a buffer. The row tool gives primary inputs level 0 and each gate one more than its deepest driver, and a cell with no inputs level 1. It refuses a combinational loop, an unknown cell, a constant on an input or an output, an undriven input, an output wired straight to an input and a net with two drivers. It orders the gates of each row by the mean place of their drivers below and their loads above.
+Synthesis maps with an ABC script built on `map`, because the default `abc -liberty` script crashes in ABC's `&nf` mapper on a library without a buffer. The row tool gives primary inputs level 0 and each gate one more than its deepest driver, and a cell with no inputs level 1. It refuses a combinational loop, an unknown cell, a constant on an input or an output, an undriven input, an output wired straight to an input, a net with two drivers and two names of ports, nets or instances that differ only by case, which the SPICE netlist of LVS can't tell apart. Synthesis names the gates and nets it creates with the prefixes g and n, lengthened with underscores until no name of the design matches them but for case. It orders the gates of each row by the mean place of their drivers below and their loads above.
 
-OpenROAD's global placer diverged on one-row regions in our trials (GPL-0305 at some densities and not at others), so the flow does not use it. Each level's gates are spread along their row in the row tool's order, OpenROAD's detailed placement legalises them inside a region over the row, and `improve_placement` swaps neighbours to shorten the wires. Two inverters of one level are fixed one site apart, and the flow fails unless exactly one `scrl_fill_1` lies between them after fill. A block without two inverters on one level is built with `make block BLOCK=name INV_FILL_INV=0`, which leaves this row out.
+OpenROAD's global placer diverged on one-row regions in our trials (GPL-0305 at some densities and not at others), so the flow does not use it. Each level's gates are spread along their row in the row tool's order, OpenROAD's detailed placement legalises them inside a region over the row, and `improve_placement` swaps neighbours to shorten the wires. Where a level holds two scrl_inv_1, two of them are fixed one site apart, and the flow fails unless exactly one `scrl_fill_1` lies between them after fill. A block without such a level is built without this row, and the flow prints that the row is left out. `INV_FILL_INV` in `flow/config.mk` is 1 for `bbmca_pe`, so the proof block fails without the row, and `INV_FILL_INV=0` leaves the row out of any block.
 
 The clock tracks of abutted cells, taps and fills form one PC_P and one PC_N line per row. Each pair is a pair of special nets with its own pins on met2 at the left edge of the die. VNW and VSUB are joined by met1 followpins and met4 straps with pins on met4. Signal pins are on met3 and met4, because the clock tracks cut met2 in every row.
 
 `make gatesim` simulates the routed, powered netlist in Icarus with the cells' Verilog models and a Bennett clock sequence, over every input vector, against the RTL. Each output must be X while its driver's row is relaxed and equal the RTL while that row is energized, and a monitor on each row fails when an input of the row is X or changes between the start of its split and the end of its merge. The row of each gate is read from the clock nets of the routed netlist. A block of more than 16 input bits is refused, because every input vector is simulated.
+
+`python -m scrl.routedtracks` reads the routed DEF. A met3 or met4 segment along its layer's direction is a wire and must be centred on a track of that layer. Jogs across the direction, vias and the router's RECT patches are counted and not held to a pitch.
 
 ## Charge-recovery bench
 

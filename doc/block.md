@@ -2,7 +2,7 @@
 
 The proof block is the processing element of the billiard-ball model cellular automaton ("Reversibility for Efficient Computing", section 6.7.3), written in `tests/cases/bbmca_pe.v`. It computes S = (A + C)(B + D) and the four updates A' = S A + !S !A (C + B D) and their rotations, and passes A to D through two stages each, so the pass-through outputs come from real gates. The pass-through stage is instantiated in the RTL, because synthesis folds a pair of inverters into a wire and never chooses the larger inverters or the tie cell. A and B pass through scrl_inv_2 and scrl_inv_4 and then scrl_inv_1, and C and D through scrl_inv_1 and then a scrl_nand2_1 and a scrl_nor2_1 whose second input is tied by scrl_tie_1 to HI and LO. The block therefore uses every logic cell of the library.
 
-`make block` maps the rest onto the library against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from `make block gatesim JOBS=4` at commit 2fc6ba8 (`build/block/bbmca_pe/report.txt`, `synth.stat`, the flow's log) and `signoff run signoff/scrl.toml --only routed` on its result.
+`make block` maps the rest onto the library against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from `make block gatesim JOBS=4` at commit 2fc6ba8 (`build/block/bbmca_pe/report.txt`, `synth.stat`, the flow's log) and `signoff run signoff/scrl.toml --only routed` on its result. `make block gatesim JOBS=2` at commit 2a8058c gave the same size, rows and checks, and the track figures below come from that run.
 
 ## Size
 
@@ -38,23 +38,43 @@ The levels are unbalanced, so the upper rows are mostly fill. The core is as wid
 ## Checks on the block
 
 - `python -m scrl.bennett check` finds all 42 gates in the rows of their levels after placement.
-- `python -m scrl.routedtracks` finds all 135 met3 and met4 signal wires on the template's tracks. 42 short jogs across the layers' directions are counted and not held to a pitch.
+- `python -m scrl.routedtracks` finds all 91 met3 and met4 signal wires of the routed DEF on the template's tracks. 42 jogs across the layers' directions, 76 vias and 44 router patches are counted and not held to a pitch.
 - signoff's routed check: the block uses all nine row cells as now drawn (525 instances with taps and fills), Magic and KLayout find no DRC violation, and LVS matches 167 devices (netgen merges the fingers of scrl_inv_2 and scrl_inv_4 into one device each).
 - `make gatesim` passes 16 input vectors over 7 rows with 1552 checks.
 
 The block's timing, antennas and density are not checked, as signoff notes.
 
+## A block of your own
+
+A block is a combinational Verilog module `NAME` in `tests/cases/NAME.v`. Two commands build and judge it:
+
+```
+make block gatesim BLOCK=NAME
+signoff run signoff/scrl.toml -D block=NAME --only routed
+```
+
+`make block` synthesises the block against the tt Liberty, gives each gate its row, places and routes it, merges the GDS in `build/block/NAME/` and checks the met3 and met4 wires against the template's tracks. `make gatesim` runs the Bennett clock sequence over every input vector against the RTL, so it refuses a block of more than 16 input bits. signoff's routed check runs DRC and LVS on the result. It also expects the proof block to use every row cell, so its items `uses/CELL` fail for each cell that a block of your own leaves out, and for such a block only the `drc` and `lvs` items apply.
+
+- Two names of ports, nets or instances that differ only by case are refused by the row tool, which names both, because the SPICE netlist that LVS compares folds case. The names that synthesis generates never clash this way.
+- The inverter, fill, inverter row of design review R6 is placed where some level holds two scrl_inv_1. Otherwise the flow prints "no level of NAME holds two scrl_inv_1, so the inverter, fill, inverter row is left out" and goes on. `INV_FILL_INV=1` requires the row and `INV_FILL_INV=0` leaves it out.
+- A constant on a gate input must come from scrl_tie_1, and every output must be driven by a gate, because the row tool gives no level to a constant or to an input wired straight to an output.
+
 ## Other blocks
 
-`make block BLOCK=name` runs any block of `tests/cases/`. These runs used two OpenROAD threads at commit 9715603.
+`carry_lookahead` runs in every CI run beside `bbmca_pe`. Its ports (N0 to N3, G0 and G1) match the generated names n0 and g0 but for case, and no level holds two inverters. The other blocks are run by hand. The runs below used `make block gatesim BLOCK=name JOBS=2` at commit 2a8058c (`make block` alone for the two blocks of 24 input bits), with up to six flows at once on the machine, then `signoff run signoff/scrl.toml -D block=name --only routed`.
 
-| block | gates and levels | result |
-|---|---|---|
-| `nand_and_aoi` | 2 on one level, no two inverters | runs to its well bias grid in `tests/test_flow.py` with `INV_FILL_INV=0`, in a core widened to 24.0 um for the straps |
-| `wide_block` | 200 in five levels of 40 | routes with no violation, then `python -m scrl.routedtracks` finds 1 of 952 wires off the tracks (a met4 wire of n1_28 at x = 129.600 um). Listed miss, not run in CI |
-| `unbalanced_block` | 153 in levels of 150, 2 and 1 | routes with no violation in a core 977 um wide, then `python -m scrl.routedtracks` finds 9 of 928 wires off the tracks (seven met3 wires at y = 5.550 and 5.735 um among them). Listed miss, not run in CI |
+| block | gates, levels | die (um) | `make block` | gate-level simulation | signoff routed |
+|---|---|---|---|---|---|
+| `carry_lookahead` | 4 (2 scrl_aoi21_1, 1 scrl_nand2_1, 1 scrl_inv_1), 3, no inverter pair | 33.60 x 20.35 | 18 wires on the tracks, 3 jogs, 14 vias and 7 patches; the row left out | 32 vectors, 736 checks | DRC clean in Magic and KLayout, LVS matches 25 devices |
+| `ripple_adder4` | 44, 16 | 65.28 x 73.26 | 105 wires on the tracks, 37 jogs, 90 vias and 44 patches | 512 vectors, 40448 checks | DRC clean, LVS matches 175 devices |
+| `majority5` | 18, 9 | 38.88 x 44.77 | 29 wires on the tracks, 13 jogs, 28 vias and 18 patches | 32 vectors, 928 checks | DRC clean, LVS matches 75 devices |
+| `wide_block` | 200 in five levels of 40 | 291.84 x 28.49 | 1 of 699 wires off the tracks, a met4 wire of n1_28 at x = 129.600 um beside a strap | refused, 24 input bits | DRC clean, LVS matches 1043 devices |
+| `unbalanced_block` | 153 in levels of 150, 2 and 1 | 986.88 x 20.35 | 2 of 702 wires off the tracks, a met4 wire of i[7] at x = 684.000 um and a met3 wire of n1_38 at y = 2.775 um | refused, 24 input bits | DRC clean, LVS matches 792 devices |
+| `nand_and_aoi` | 2 on one level, no inverter pair | | runs to its well bias grid in `tests/test_flow.py`, in a core widened to 24.0 um for the straps | | |
 
-`wide_block` and `unbalanced_block` are written by `tests/cases/random_block.py` (`python3 random_block.py wide_block 40 40 40 40 40 --seed 1` and `python3 random_block.py unbalanced_block 150 2 1 --seed 2 --unbalanced`). The gate-level simulation refuses both, because they have 24 input bits and it runs every input vector up to 16.
+signoff's `uses/CELL` items fail for every block but `bbmca_pe`, as above. Built at commit deccb2c with `INV_FILL_INV=0`, `carry_lookahead` failed signoff's routed LVS, with its net n0 beside the port N0 (design review R28). The GDS-based track check of that commit, run on the GDS of the runs above, stopped `ripple_adder4` and `majority5` on a via's pad at y = 5.550 um (design review R29).
+
+The misses of `wide_block` and `unbalanced_block` are real met3 and met4 wires off their tracks, not pads or jogs, and are listed on `signoff/pending` as `plan:miss:wide_block` and `plan:miss:unbalanced_block` (design review R18). `wide_block` and `unbalanced_block` are written by `tests/cases/random_block.py` (`python3 random_block.py wide_block 40 40 40 40 40 --seed 1` and `python3 random_block.py unbalanced_block 150 2 1 --seed 2 --unbalanced`).
 
 ## Beside the kit
 

@@ -4,43 +4,47 @@ CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We m
 
 ## Measured
 
-The figures below come from one CI run at commit 110738d (nine cells with their Liberty at tt and ss, `scrl check` and `scrl stacks`, the routed `bbmca_pe` block with every logic cell, its gate-level simulation, six charge-recovery benches and the static bench at tt and ss, and nine planted faults), on a fresh clone with an empty HOME and `CI=true`, under `taskset -c 0,1`. `.ci/run` is `make check` with its checks of the tools around it, so the whole run is the `taskset -c 0,1 make check` time of design review R11. It took 28 min 0 s. The stage rows come from the file times of the same run and from signoff's report.
+The figures below come from one CI run at commit 706c039 (nine cells with their Liberty at tt and ss, `scrl check` and `scrl stacks`, the routed blocks `bbmca_pe` and `carry_lookahead` with their gate-level simulations, six charge-recovery benches and the static bench at tt and ss, and nine planted faults), on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`. `.ci/run` is `make check` with its checks of the tools around it, so the whole run is the `taskset -c 0,1 make check` time of design review R11. It took 39 min 0 s and ended with SIGNOFF OPEN. The stage rows come from the file times of the same run and from signoff's report.
 
 | stage | command | wall time |
 |---|---|---|
-| set-up of `.venv` | `make venv` | about 1 min 30 s |
-| pytest, layout, LEF, extraction and characterisation | `make test invariants verilog` | 5 min 48 s (pytest 63.6 s) |
-| block flow and gate-level Bennett simulation | `make block gatesim` | 1 min 32 s |
-| sign-off, whole | `signoff run signoff/scrl.toml` | 19 min 10 s |
-| of which the spec check (the benches, 14 runs on the two cores) | | 1009 s |
-| of which the arcs check, beside the spec check | | 645 s |
-| of which the faults check | | 139 s |
-| total | `taskset -c 0,1 bash .ci/run` | 1680 s |
+| set-up of `.venv` | `make venv` | 1 min 31 s |
+| pytest, layout, LEF, extraction and characterisation | `make test invariants verilog` | 7 min 47 s (pytest 83.7 s) |
+| block flow and gate-level simulation of `bbmca_pe` | `make block gatesim` | 2 min 12 s |
+| the same of `carry_lookahead` | `make block gatesim BLOCK=carry_lookahead` | 27 s |
+| sign-off, whole | `signoff run signoff/scrl.toml` | 26 min 43 s |
+| of which the spec check (the benches, 14 runs on the two cores) | | 1360 s |
+| of which the arcs check, beside the spec check | | 922 s |
+| of which the faults check | | 240 s |
+| total | `taskset -c 0,1 bash .ci/run` | 2340 s |
 
-The run at commit 6f58b3a, with the five central cells and three benches, took 1903 s. This one has four more cells and three more benches and took less. The first stage (5 min 48 s against 7 min 48 s), the block flow (1 min 32 s against 4 min 6 s) and the faults check (139 s against 260 s) were shorter, while the spec check (1009 s against 928 s) and the arcs check (645 s against 502 s) grew.
+The run at commit 110738d took 1680 s with the same cells, benches and faults and one block. Between the two commits no bench deck and no `[[bench]]` or `[spice]` setting changed, yet every bench took 1.2 to 1.9 times as long in this run, and the arcs check 1.4 times. We take that as the machine running slower, not as a cost of this change. The second block adds 27 s.
 
-Each bench run inside that spec check, as wall time from its deck to the end of its log, with the two cores shared by every run. The longest, aoi21 at ss 125 C, took 6 min 34 s, so every bench stays within the 10 minutes on one core of design review R12.
+Each bench run inside that spec check, as wall time from its deck to the end of its log, with the two cores shared by every run. The longest, aoi21 at ss 125 C, took 9 min 13 s, which is under the 10 minutes on one core of design review R12 even on this slower run.
 
-| bench | tt 27 C | ss 125 C |
-|---|---|---|
-| recovery (scrl_inv_1) | 62 s | 88 s |
-| recovery_inv_2 | 75 s | 111 s |
-| recovery_inv_4 | 94 s | 156 s |
-| recovery_nand2 | 102 s | 189 s |
-| recovery_nor2 | 112 s | 204 s |
-| recovery_aoi21 | 171 s | 394 s |
-| static | 15 s | 16 s |
+| bench | tt 27 C | ss 125 C | at 110738d, tt and ss |
+|---|---|---|---|
+| recovery (scrl_inv_1) | 106 s | 139 s | 62 s, 88 s |
+| recovery_inv_2 | 114 s | 156 s | 75 s, 111 s |
+| recovery_inv_4 | 158 s | 209 s | 94 s, 156 s |
+| recovery_nand2 | 131 s | 229 s | 102 s, 189 s |
+| recovery_nor2 | 139 s | 293 s | 112 s, 204 s |
+| recovery_aoi21 | 229 s | 553 s | 171 s, 394 s |
+| static | 29 s | 19 s | 15 s, 16 s |
 
 ## Block flow
 
 The block flow is a benchmark, not a timed test. `taskset -c 0,1 make block` from an empty `build/block/bbmca_pe` took 4 min 38 s at commit 879a49c, and the detailed router took about 4 minutes of it. At commit 22e9749, with the met4 straps off the met4 tracks, the same command took 1 min 46 s. The router then spent about 36 s in its stubborn-tile passes, against about 3 min since the straps moved. It ends with no violation in both cases. Routing the same database on two other cores took 4 min 12 s, and lowering the global router's met2 capacity to half took 4 min 15 s, so the time is the detailed router's and repeats.
 
-Other blocks, with two OpenROAD threads and another flow running beside them at commit 9715603:
+Other blocks, with two OpenROAD threads each and up to six flows at once on the machine, at commit 2a8058c (`make block gatesim`, or `make block` for the blocks of 24 input bits, until the track check):
 
-| block | gates | `make block` |
+| block | gates | time |
 |---|---|---|
-| `wide_block` | 200 | 8 min 22 s |
-| `unbalanced_block` | 153 | 14 min 35 s |
+| `carry_lookahead` | 4 | 38 s |
+| `majority5` | 18 | 51 s |
+| `ripple_adder4` | 44 | 1 min 55 s |
+| `wide_block` | 200 | 7 min 13 s |
+| `unbalanced_block` | 153 | 12 min 30 s |
 
 Characterisation time per cell and corner at commit 8f7e619, with two ngspice processes at once:
 

@@ -327,6 +327,8 @@ def test_tap_off_every_row_fails(tmp_path):
     (lambda text: text.replace("UNITS DISTANCE MICRONS 1000 ;", ""), "no UNITS"),
     (lambda text: text.replace("DO 20 BY 1 STEP 480 0", "DO 20 BY 1"), "ROW needs"),
     (lambda text: text.replace("END COMPONENTS", ""), "END COMPONENTS expected"),
+    (lambda text: text.replace("END COMPONENTS\n", "END COMPONENTS\nCOMPONENTS 0 ;\nEND COMPONENTS\n"),
+     "a second COMPONENTS section"),
 ])
 def test_garbled_def_is_refused(tmp_path, change, words):
     with pytest.raises(BennettError, match=words):

@@ -190,7 +190,7 @@ def test_unreadable_routing_is_refused(tmp_path, capsys, case):
     assert "routed tracks: routed DEF" in capsys.readouterr().err
 
 
-def test_a_missing_garbled_or_cut_def_or_another_design_is_refused(tmp_path, capsys):
+def test_a_missing_or_garbled_file_is_refused(tmp_path):
     with pytest.raises(RoutedTracksError, match="can't be read"):
         check(tmp_path / "none.def")
     garbled = tmp_path / "garbled.def"
@@ -200,21 +200,30 @@ def test_a_missing_garbled_or_cut_def_or_another_design_is_refused(tmp_path, cap
     garbled.write_bytes(b"\x00\xff\xfe layout")
     with pytest.raises(RoutedTracksError, match="is not text"):
         check(garbled)
+
+
+CUT = {
+    "cut inside a net": (lambda text: text[:text.index("    - n2")], "ends early"),
+    "net count": (lambda text: text.replace("NETS 2 ;", "NETS 3 ;"), "NETS announces 3 nets but lists 2"),
+    "no END NETS": (lambda text: text.replace("END NETS\n", ""), "END NETS expected"),
+    "no END DESIGN": (lambda text: text.replace("END DESIGN\n", ""), "no END DESIGN"),
+    "second NETS": (lambda text: text.replace("END NETS\n", "END NETS\nNETS 0 ;\nEND NETS\n"),
+                    "a second NETS section"),
+    "no UNITS": (lambda text: text.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""), "no UNITS DISTANCE MICRONS"),
+}
+
+
+@pytest.mark.parametrize("case", CUT)
+def test_a_cut_or_miscounted_def_is_refused(tmp_path, case):
+    change, message = CUT[case]
     path = routed(tmp_path, [net("n1", WIRE), net("n2", WIRE)])
-    text = path.read_text()
-    path.write_text(text[:text.index("    - n2")])
-    with pytest.raises(RoutedTracksError, match="ends early"):
+    path.write_text(change(path.read_text()))
+    with pytest.raises(RoutedTracksError, match=message):
         check(path)
-    path.write_text(text.replace("NETS 2 ;", "NETS 3 ;"))
-    with pytest.raises(RoutedTracksError, match="NETS announces 3 nets but lists 2"):
-        check(path)
-    path.write_text(text.replace("END NETS\n", ""))
-    with pytest.raises(RoutedTracksError, match="END NETS expected"):
-        check(path)
-    path.write_text(text.replace("END DESIGN\n", ""))
-    with pytest.raises(RoutedTracksError, match="no END DESIGN"):
-        check(path)
-    path.write_text(text)
+
+
+def test_another_design_is_refused(tmp_path, capsys):
+    path = routed(tmp_path, [net("n1", WIRE)])
     with pytest.raises(RoutedTracksError, match="holds design block, not other"):
         routedtracks.check(path, "other", [], template.get())
     assert routedtracks.main(["--def", str(path), "--top", "other"]) == 2

@@ -3,8 +3,16 @@
 from __future__ import annotations
 
 import re
+from pathlib import Path
+from typing import Callable
+
+from scrl.files import read_text
 
 INTEGER = re.compile(r"-?\d+")
+ORIENTATIONS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
+# Sections that a reader without a handler for them skips up to their END
+SECTIONS = {"PROPERTYDEFINITIONS", "VIAS", "STYLES", "NONDEFAULTRULES", "REGIONS", "COMPONENTS", "PINS",
+            "PINPROPERTIES", "BLOCKAGES", "SLOTS", "FILLS", "SPECIALNETS", "NETS", "SCANCHAINS", "GROUPS"}
 
 
 def unescape(name: str) -> str:
@@ -17,6 +25,10 @@ class DefTokens:
         self.index = 0
         self.where = where  # "DEF path", the start of every message
         self.error = error
+
+    @classmethod
+    def read(cls, path: Path, what: str, error: type[Exception]) -> DefTokens:
+        return cls(read_text(path, what, error), f"{what} {path}", error)
 
     def fail(self, why: str) -> Exception:
         near = " ".join(self.tokens[max(0, self.index - 5):self.index + 4])
@@ -57,3 +69,38 @@ class DefTokens:
         while not (self.take() == "END" and self.peek() == keyword):
             pass
         self.take()
+
+    def walk(self, handlers: dict[str, Callable[[], None]]) -> int:
+        """Database units per micron, read with every statement up to END DESIGN.
+
+        A keyword of handlers is handed to its handler once taken, a section at most once. Other
+        sections and statements are skipped.
+        """
+        units, seen = None, set()
+        while self.more():
+            keyword = self.take()
+            if keyword == "END":
+                self.expect("DESIGN")
+                break
+            if keyword in handlers:
+                if keyword in seen:
+                    raise self.fail(f"a second {keyword} section")
+                if keyword in SECTIONS:
+                    seen.add(keyword)
+                handlers[keyword]()
+            elif keyword == "UNITS":
+                self.expect("DISTANCE", "MICRONS")
+                units = self.integer("UNITS")
+                self.expect(";")
+            elif keyword in SECTIONS:
+                self.skip_section(keyword)
+            elif keyword == "BEGINEXT":
+                while self.take() != "ENDEXT":
+                    pass
+            else:
+                self.statement()
+        else:
+            raise self.error(f"{self.where} has no END DESIGN, so it is cut short")
+        if units is None or units <= 0:
+            raise self.error(f"{self.where} has no UNITS DISTANCE MICRONS")
+        return units

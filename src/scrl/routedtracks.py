@@ -7,19 +7,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from scrl import template
-from scrl.defread import INTEGER, DefTokens, unescape
-from scrl.files import read_text
+from scrl.defread import INTEGER, ORIENTATIONS, DefTokens, unescape
 from scrl.template import TemplateError
 
 UPPER = ("met3", "met4")
 VIA = re.compile(r"[A-Za-z_]\S*")
-ORIENTATIONS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
 WIRING = {"ROUTED", "FIXED", "COVER"}
 WIRE_OPTIONS = {"SHAPE", "STYLE", "MASK"}  # after "+" in a special wire's head
 SHAPES = {"SHIELD", "NOSHIELD", "SUBNET", "POLYGON", "RECT", "VIA"}  # net properties that hold metal
 ROUTING_WORDS = {"NEW", "RECT", "VIRTUAL", "MASK", "DO", "TAPER", "TAPERRULE", "STYLE", "+", ";", "(", ")"}
-SKIPPED = {"PROPERTYDEFINITIONS", "VIAS", "STYLES", "NONDEFAULTRULES", "REGIONS", "COMPONENTS", "PINS",
-           "PINPROPERTIES", "BLOCKAGES", "SLOTS", "FILLS", "SCANCHAINS", "GROUPS"}
 
 
 class RoutedTracksError(ValueError):
@@ -51,7 +47,7 @@ def on_grid(value: float, offset: float, pitch: float, grid: float) -> bool:
 # DEF
 def read_routing(path: Path, top: str) -> tuple[int, list[Shape]]:
     """Database units per micron, and the wire segments, vias and patches of every net."""
-    cursor = DefTokens(read_text(path, "routed DEF", RoutedTracksError), f"routed DEF {path}", RoutedTracksError)
+    cursor = DefTokens.read(path, "routed DEF", RoutedTracksError)
     fail, peek, take, integer, expect = cursor.fail, cursor.peek, cursor.take, cursor.integer, cursor.expect
     shapes: list[Shape] = []
 
@@ -155,43 +151,19 @@ def read_routing(path: Path, top: str) -> tuple[int, list[Shape]]:
         if listed != count:
             raise fail(f"{section} announces {count} nets but lists {listed}")
 
-    design = units = None
-    seen: set[str] = set()
-    ended = False
-    while cursor.more():
-        keyword = take()
-        if keyword == "END":
-            expect("DESIGN")
-            ended = True
-            break
-        if keyword == "DESIGN":
-            design = take()
-            expect(";")
-        elif keyword == "UNITS":
-            expect("DISTANCE", "MICRONS")
-            units = integer("UNITS")
-            expect(";")
-        elif keyword in ("NETS", "SPECIALNETS"):
-            if keyword in seen:
-                raise fail(f"a second {keyword} section")
-            seen.add(keyword)
-            nets(keyword)
-        elif keyword in SKIPPED:
-            cursor.skip_section(keyword)
-        elif keyword == "BEGINEXT":
-            while take() != "ENDEXT":
-                pass
-        else:
-            cursor.statement()
+    design = None
 
-    if not ended:
-        raise RoutedTracksError(f"routed DEF {path} has no END DESIGN, so it is cut short")
+    def read_design() -> None:
+        nonlocal design
+        design = take()
+        expect(";")
+
+    units = cursor.walk({"DESIGN": read_design, "NETS": lambda: nets("NETS"),
+                         "SPECIALNETS": lambda: nets("SPECIALNETS")})
     if design is None:
         raise RoutedTracksError(f"routed DEF {path} has no DESIGN")
     if design != top:
         raise RoutedTracksError(f"routed DEF {path} holds design {design}, not {top}")
-    if units is None or units <= 0:
-        raise RoutedTracksError(f"routed DEF {path} has no UNITS DISTANCE MICRONS")
     return units, shapes
 
 

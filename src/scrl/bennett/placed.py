@@ -7,13 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from scrl.bennett.netlist import BennettError
-from scrl.defread import INTEGER, DefTokens, unescape
+from scrl.defread import INTEGER, ORIENTATIONS, DefTokens, unescape
 from scrl.files import read_text
-
-ORIENTATIONS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
-# Sections whose contents the check does not need, skipped up to their END
-SECTIONS = {"PROPERTYDEFINITIONS", "VIAS", "STYLES", "NONDEFAULTRULES", "REGIONS", "PINS", "PINPROPERTIES",
-            "BLOCKAGES", "SLOTS", "FILLS", "SPECIALNETS", "NETS", "SCANCHAINS", "GROUPS"}
 
 
 @dataclass(frozen=True)
@@ -42,52 +37,25 @@ class Placement:
 
 # DEF
 def read_def(path: Path) -> Placement:
-    cursor = DefTokens(read_text(path, "DEF", BennettError), f"DEF {path}", BennettError)
+    cursor = DefTokens.read(path, "DEF", BennettError)
     fail, take, integer, expect, statement = cursor.fail, cursor.take, cursor.integer, cursor.expect, cursor.statement
-
-    units = None
     rows: list[Row] = []
     components: dict[str, Component] = {}
-    seen_components = ended = False
-    while cursor.more():
-        keyword = take()
-        if keyword == "END":
-            expect("DESIGN")
-            ended = True
-            break
-        if keyword == "UNITS":
-            expect("DISTANCE", "MICRONS")
-            units = integer("UNITS")
-            expect(";")
-        elif keyword == "ROW":
-            rows.append(_row(statement(), fail))
-        elif keyword == "COMPONENTS":
-            if seen_components:
-                raise fail("a second COMPONENTS section")
-            seen_components = True
-            count = integer("the component count")
-            expect(";")
-            while cursor.peek() == "-":
-                take()
-                component = _component(statement(), fail)
-                if component.name in components:
-                    raise fail(f"component {component.name} is listed twice")
-                components[component.name] = component
-            expect("END", "COMPONENTS")
-            if len(components) != count:
-                raise fail(f"COMPONENTS announces {count} components but lists {len(components)}")
-        elif keyword in SECTIONS:
-            cursor.skip_section(keyword)
-        elif keyword == "BEGINEXT":
-            while take() != "ENDEXT":
-                pass
-        else:
-            statement()
 
-    if not ended:
-        raise BennettError(f"DEF {path} has no END DESIGN, so it is cut short")
-    if units is None or units <= 0:
-        raise BennettError(f"DEF {path} has no UNITS DISTANCE MICRONS")
+    def read_components() -> None:
+        count = integer("the component count")
+        expect(";")
+        while cursor.peek() == "-":
+            take()
+            component = _component(statement(), fail)
+            if component.name in components:
+                raise fail(f"component {component.name} is listed twice")
+            components[component.name] = component
+        expect("END", "COMPONENTS")
+        if len(components) != count:
+            raise fail(f"COMPONENTS announces {count} components but lists {len(components)}")
+
+    units = cursor.walk({"ROW": lambda: rows.append(_row(statement(), fail)), "COMPONENTS": read_components})
     if not rows:
         raise BennettError(f"DEF {path} has no ROW")
     return Placement(units, sorted(rows, key=lambda row: (row.y, row.x)), components)

@@ -61,7 +61,7 @@ signoff run signoff/scrl.toml -D block=NAME --only routed
 
 ## Other blocks
 
-`carry_lookahead` runs in every CI run beside `bbmca_pe`. Its ports (N0 to N3, G0 and G1) match the generated names n0 and g0 but for case, and no level holds two inverters. The other blocks are run by hand. The runs below used `make block gatesim BLOCK=name JOBS=2` at commit 2a8058c (`make block` alone for the two blocks of 24 input bits), with up to six flows at once on the machine, then `signoff run signoff/scrl.toml -D block=name --only routed`.
+`carry_lookahead` runs in every CI run beside `bbmca_pe`. Its ports (N0 to N3, G0 and G1) match the generated names n0 and g0 but for case, and no level holds two inverters. The other blocks are not run in CI. The runs below used `make block gatesim BLOCK=name JOBS=2` at commit 2a8058c (`make block` alone for the two blocks of 24 input bits), with up to six flows at once on the machine, then `signoff run signoff/scrl.toml -D block=name --only routed`.
 
 | block | gates, levels | die (um) | `make block` | gate-level simulation | signoff routed |
 |---|---|---|---|---|---|

@@ -126,19 +126,23 @@ gatesim: $(BLOCK_DIR)/6_final.odb
 # DATASHEET
 # The charge-recovery benches at five ramps a decade, and the static bench, at each CI corner.
 # signoff sim exits non-zero when a figure misses its limit, and the datasheet shows such figures,
-# so only a bench without output stops the datasheet.
-RECOVERY_BENCHES := recovery recovery_inv_2 recovery_inv_4 recovery_nand2 recovery_nor2 recovery_aoi21
+# so only a bench without output stops the datasheet. fullscreen=1 makes each multi-input bench
+# screen every input vector, where CI screens only the candidates committed in its deck, and
+# scrl.datasheet fails when the worst vector of a level is not among them.
+RECOVERY_BENCHES := recovery recovery_inv_2 recovery_inv_4 recovery_nand2 recovery_nor2 recovery_aoi21 recovery_oai21 \
+  recovery_aoi22
 datasheet: venv
 	rm -rf build/datasheet
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) $(RECOVERY_BENCHES) --corner $$corner --at perdecade=5 -j $(JOBS) --out build/datasheet/$$corner \
+	  $(SIGNOFF) sim $(CONFIG) $(RECOVERY_BENCHES) --corner $$corner --at perdecade=5 --at fullscreen=1 -j $(JOBS) \
+	    --out build/datasheet/$$corner \
 	    || echo "datasheet: signoff sim of the recovery benches at $$corner reported a failure"; \
 	  $(SIGNOFF) sim $(CONFIG) static --corner $$corner --out build/datasheet/$${corner}_static \
 	    || echo "datasheet: signoff sim of the static bench at $$corner reported a failure"; \
 	done
 	$(PY) -m scrl.datasheet --runs $(foreach corner,$(CORNERS),build/datasheet/$(corner) build/datasheet/$(corner)_static) \
 	  --out doc/datasheet.md --plot doc/datasheet_energy.svg \
-	  --run-name "make datasheet at commit $$(git describe --always --dirty) (signoff sim --at perdecade=5)"
+	  --run-name "make datasheet at commit $$(git describe --always --dirty) (signoff sim --at perdecade=5 --at fullscreen=1)"
 
 # CHECKS
 test: venv

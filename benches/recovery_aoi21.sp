@@ -30,6 +30,11 @@ let levels[4] = 0
 let levels[5] = 0
 let levels[6] = 0
 let levels[7] = 0
+* CI screens only these candidates, the worst vectors of each level in the full screen of
+* signoff sim signoff/scrl.toml recovery_aoi21 --corner tt|ss --at fullscreen=1 at commit
+* 5f52276-dirty, on the extracted layout: 0 and 3 at tt 27 C, 2 and 3 at ss 125 C.
+set candidates1 = ( 0 2 )
+set candidates0 = ( 3 )
 let noise_floor = 0
 let xcheck = 0
 let chgtol_bench = 1e-16

@@ -26,6 +26,11 @@ let levels[0] = 1
 let levels[1] = 1
 let levels[2] = 1
 let levels[3] = 0
+* CI screens only these candidates, the worst vectors of each level in the full screen of
+* signoff sim signoff/scrl.toml recovery_nand2 --corner tt|ss --at fullscreen=1 at commit
+* 5f52276-dirty, on the extracted layout: 1 and 3 at tt 27 C and at ss 125 C.
+set candidates1 = ( 1 )
+set candidates0 = ( 3 )
 let noise_floor = 0
 let xcheck = 0
 let chgtol_bench = 1e-16

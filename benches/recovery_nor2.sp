@@ -26,6 +26,11 @@ let levels[0] = 1
 let levels[1] = 0
 let levels[2] = 0
 let levels[3] = 0
+* CI screens only these candidates, the worst vectors of each level in the full screen of
+* signoff sim signoff/scrl.toml recovery_nor2 --corner tt|ss --at fullscreen=1 at commit
+* 5f52276-dirty, on the extracted layout: 0 and 1 at tt 27 C and at ss 125 C.
+set candidates1 = ( 0 )
+set candidates0 = ( 1 )
 let noise_floor = 0
 let xcheck = 0
 * With the 1e-16 of the other decks the merge of a 10 ns ramp stopped with "timestep too small"

@@ -34,7 +34,7 @@ module scrl_inv_2 (
 
   // SPECIFY, written by scrl.specify from lib/scrl__tt_027C_3v30.lib, cell_rise and cell_fall at slew 0.2 ns and load 0.01 pF
   specify
-    (A => Y) = (0.1326, 0.1130);
+    (A => Y) = (0.1327, 0.1130);
   endspecify
 
 endmodule

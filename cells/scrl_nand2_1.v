@@ -37,7 +37,7 @@ module scrl_nand2_1 (
   // SPECIFY, written by scrl.specify from lib/scrl__tt_027C_3v30.lib, cell_rise and cell_fall at slew 0.2 ns and load 0.01 pF
   specify
     (A => Y) = (0.2009, 0.2481);
-    (B => Y) = (0.2270, 0.2925);
+    (B => Y) = (0.2271, 0.2925);
   endspecify
 
 endmodule

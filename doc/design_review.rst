@@ -484,3 +484,67 @@ majority), each run through the default flow with ``make block gatesim``.
        default and is refused with 1 or a wrong value, and the setting is 1
        for ``bbmca_pe`` only. ``make check`` builds ``carry_lookahead``,
        which has no inverter pair, and ``bbmca_pe``, which holds the row.
+   * - R31. No single pass device holds the stack nodes of scrl_aoi22_1
+     - Without pass devices ``scrl stacks`` finds nine weak nodes in eight
+       states. The device of section 6.6.4 that scrl_nand2_1 and
+       scrl_aoi21_1 use, a pfet from the inner node to Y or to the pull-up
+       node, fails here, because no single input being low makes Y high. A
+       pfet gated by A2 from xa to Y leaves xa following a low Y through a
+       pfet in state 0 0 1 1, and from xa to xp it joins PC_P to PC_N in
+       state 1 0 1 1.
+     - High
+     - The cell holds two inverters on its own clocks, na of A2 and nb of B2.
+       Pfets gated by B1 and B2 join xa to na, pfets gated by A1 and A2 join
+       xb to nb, and an nfet gated by A1 joins xp to na: 17 devices in 18
+       sites.
+     - ``make invariants`` (``scrl stacks`` on every schematic);
+       ``tests/test_stacks.py`` holds the nine findings of
+       ``tests/faults/aoi22_without_pass_devices.patch``, and
+       ``tests/test_inner_node.py`` runs states 1 0 1 0, 1 1 0 0 and 1 1 1 0
+       with and without the added devices.
+   * - R32. Pass devices cost energy in the states that do not need them
+     - Runs of the inner-node deck over every input state on the schematics
+       (outside the test, on the working tree of this change) gave, with and
+       without the pass devices: scrl_aoi22_1 in 0 0 0 0, 427.8 aJ against
+       101.0 aJ; scrl_oai21_1 in 0 0 0, 166.7 aJ against 51.3 aJ;
+       scrl_aoi21_1 in 0 0 0, 259.6 aJ against 114.4 aJ; scrl_nand2_1 in 0 0,
+       66.8 aJ against 15.0 aJ. The worst state of scrl_aoi22_1 with the
+       added devices costs more than its worst state without them.
+     - Medium
+     - No fix yet. The energy of the extra nodes does not fall with the
+       ramp as badly as a weak node's, but it adds to every cycle.
+     - ``tests/test_inner_node.py`` compares only the weak states. The
+       recovery benches pick each level's worst vector on the extracted
+       netlist and sweep it (``doc/datasheet.md``).
+   * - R33. ngspice stops in the characterisation of scrl_aoi22_1
+     - ``make liberty`` failed on scrl_aoi22_1 at tt and at ss with "Timestep
+       too small ... trouble with node v_b2#branch" at the edge of another
+       input, so the delay and slew measures of that point were out of
+       interval. The deck drove every input from an ideal source.
+       ``.options method=gear`` or a 1 ohm resistor in series with the held
+       inputs let the same point finish, with delays within 0.01 %.
+     - Medium
+     - The characteriser drives every input through 1 ohm, with the pin's
+       node measured, so that trapezoidal integration stays the simulator's
+       method everywhere. The change moved the Liberty figures of the other
+       cells in their last digits (for example the rise of scrl_inv_2 at
+       0.2 ns and 10 fF from 132.6 to 132.7 ps).
+     - ``make liberty`` in every CI run, which fails on any ngspice error,
+       and signoff's arcs check against it.
+   * - R34. A routed wire off its track in a library without scrl_aoi22_1
+     - With scrl_oai21_1 in the library and before scrl_aoi22_1 was, synthesis
+       chose four scrl_oai21_1 for ``bbmca_pe``, which routed with no
+       violation, but ``python -m scrl.routedtracks`` found 1 of 91 wires
+       off the tracks: a met3 wire of a_n at y = 7.200 um between two
+       wrong-way met3 jogs. The driver's pin lies at x = 28.56 um, 0.64 um
+       right of the edge of the met4 strap at x = 27.12 um, and the route
+       leaves it on met1 to x = 35.76 um before it rises. The same flow ran
+       twice with the same result.
+     - Medium
+     - No fix. With scrl_aoi22_1 in ``pass_a`` the committed block routes
+       with all 91 wires on the tracks. We have not found what makes the
+       router leave the track grid here, as in ``wide_block`` and
+       ``unbalanced_block`` (R18), and a block of a user's kind can meet the
+       same miss.
+     - ``make block`` checks the tracks of ``bbmca_pe`` and
+       ``carry_lookahead`` in every CI run.

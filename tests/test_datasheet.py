@@ -1,4 +1,6 @@
+import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -6,7 +8,8 @@ import pytest
 from scrl import datasheet
 from scrl.datasheet import Cycle, Row, lowest, read_runs
 
-SOURCES = Path(__file__).parent / "cases" / "datasheet"
+ROOT = Path(__file__).parent.parent
+SOURCES = ROOT / "tests" / "cases" / "datasheet"
 
 
 @pytest.fixture(scope="module")
@@ -148,3 +151,95 @@ def test_svg_is_the_same_on_every_run(tmp_path, runs):
     assert first[0] == second[0] == 0
     assert first[2].read_bytes() == second[2].read_bytes()
     assert first[1].read_text() == second[1].read_text()
+
+
+# COMMITTED CANDIDATES
+
+SCREENED = SOURCES / "tt" / "spec" / "recovery_aoi21" / "tt_perdecade_5.0"
+
+
+def screened_run(tmp_path, records):
+    """The fixture's aoi21 run, as a full screen would leave it, with these records in its run.log."""
+    run = tmp_path / "run" / "spec" / "recovery_aoi21" / "tt_fullscreen_1.0_perdecade_5.0"
+    shutil.copytree(SCREENED, run)
+    (run / "run.txt").unlink()
+    (run / "run.log").write_text("\n".join(["@settings cell=scrl_aoi21_1 per_decade=5", *records]) + "\n")
+    return tmp_path / "run"
+
+
+def candidates(level, *vectors):
+    return [f"@candidate cell=scrl_aoi21_1 level={level} vector={vector}" for vector in vectors]
+
+
+def worst(level1, level0, screen="full"):
+    return f"@worst cell=scrl_aoi21_1 level1={level1} level0={level0} screen={screen}"
+
+
+def test_worst_vector_outside_the_committed_candidates_fails(tmp_path, capsys):
+    folder = screened_run(tmp_path, candidates(1, 0) + candidates(0, 2, 3) + [worst(1, 2)])
+    code, out, plot = write(tmp_path, folder)
+    assert code == 1
+    err = capsys.readouterr().err
+    assert "recovery_aoi21 at tt: the worst vector of level 1 is 1, and the deck commits 0 for that level" in err
+    assert "level 0" not in err
+    assert not out.exists() and not plot.exists()
+
+
+@pytest.mark.parametrize("listed", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("found", [0, 1])
+def test_either_of_two_committed_candidates_in_either_order_passes(tmp_path, capsys, listed, found):
+    folder = screened_run(tmp_path, candidates(1, *listed) + candidates(0, 2) + [worst(found, 2)])
+    code, out, _ = write(tmp_path, folder)
+    assert code == 0, capsys.readouterr().err
+    assert f"recovery_aoi21 at tt: worst vector {found} at level 1 and 2 at level 0" in capsys.readouterr().out
+    assert f"| scrl_aoi21_1 | tt | {found} | 2 | {', '.join(map(str, listed))} | 2 |" in out.read_text()
+
+
+@pytest.mark.parametrize("record, message", [
+    (None, "lists committed candidates and holds no @worst record"),
+    ("@worst cell=scrl_aoi21_1 level1=1 screen=full", "@worst needs whole numbers level1 and level0"),
+    ("@worst cell=scrl_aoi21_1 level1=1 level0=2x screen=full", "@worst needs whole numbers level1 and level0"),
+    (worst(1, 2, screen="candidates"), "the screen was candidates, not full"),
+    ("@worst cell=scrl_aoi21_1 level1=1 level0=2", "the screen was not named, not full"),
+])
+def test_missing_or_garbled_worst_record_fails(tmp_path, capsys, record, message):
+    folder = screened_run(tmp_path, candidates(1, 1) + candidates(0, 2) + ([record] if record else []))
+    code, out, _ = write(tmp_path, folder)
+    assert code == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_garbled_candidate_record_fails(tmp_path, capsys):
+    folder = screened_run(tmp_path, ["@candidate cell=scrl_aoi21_1 level=1 vector=one", worst(1, 2)])
+    assert write(tmp_path, folder)[0] == 1
+    assert "@candidate needs whole numbers level and vector" in capsys.readouterr().err
+
+
+def test_deck_without_candidates_is_not_checked(tmp_path, capsys):
+    folder = screened_run(tmp_path, [worst(1, 2)])
+    assert write(tmp_path, folder)[0] == 0
+    assert "| scrl_aoi21_1 | tt | 1 | 2 | none | none |" in (tmp_path / "doc" / "datasheet.md").read_text()
+
+
+# BENCHES
+
+
+def test_every_recovery_bench_is_in_the_map_the_makefile_and_the_configuration():
+    configured = tomllib.loads((ROOT / "signoff" / "scrl.toml").read_text())
+    decks = {bench["name"]: ROOT / bench["deck"] for bench in configured["bench"]
+             if bench["deck"].startswith("benches/recovery")}
+    makefile = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    listed = re.search(r"^RECOVERY_BENCHES\s*:=(.*)$", makefile, re.M).group(1).split()
+    assert sorted(decks) == sorted(datasheet.RECOVERY) == sorted(listed)
+    rows = {row["name"]: {key: value for key, value in row.items() if key != "name"} for row in configured["spec"]}
+    for bench, deck in decks.items():
+        cell = datasheet.RECOVERY[bench]
+        assert f"set cellname = {cell}\n" in deck.read_text()
+        assert re.search(rf"^xd .* {cell}$", deck.read_text(), re.M)
+        if bench == "recovery":
+            continue
+        suffix = bench.removeprefix("recovery_")
+        for name in ("swing_high", "swing_low", "null_residual", "cycle_closure", "gmin_independence", "triode_slope"):
+            reference = dict(rows[f"{name}_nand2"], figure=rows[f"{name}_nand2"]["figure"].replace("nand2", suffix))
+            assert rows[f"{name}_{suffix}"] == reference

@@ -22,13 +22,18 @@ HOLD_END = CYCLE + 2 * RAMP + HOLD   # in the second cycle
 STEP = 0.05     # ns
 LOAD = "3f"
 CLOSE = 0.1     # V from the rail
+PROCESSES = 3   # ngspice runs at once
 
 # CELLS
-INPUTS = {"scrl_nand2_1": ("A", "B"), "scrl_nor2_1": ("A", "B"), "scrl_aoi21_1": ("A1", "A2", "B1")}
-INNER = {"scrl_nand2_1": ("xn",), "scrl_nor2_1": ("xp",), "scrl_aoi21_1": ("xn", "xp")}
+INPUTS = {"scrl_nand2_1": ("A", "B"), "scrl_nor2_1": ("A", "B"), "scrl_aoi21_1": ("A1", "A2", "B1"),
+          "scrl_oai21_1": ("A1", "A2", "B1"), "scrl_aoi22_1": ("A1", "A2", "B1", "B2")}
+INNER = {"scrl_nand2_1": ("xn",), "scrl_nor2_1": ("xp",), "scrl_aoi21_1": ("xn", "xp"),
+         "scrl_oai21_1": ("xn", "xp"), "scrl_aoi22_1": ("xa", "xb", "xp")}
 LOGIC = {"scrl_nand2_1": lambda a, b: not (a and b),
          "scrl_nor2_1": lambda a, b: not (a or b),
-         "scrl_aoi21_1": lambda a1, a2, b1: not ((a1 and a2) or b1)}
+         "scrl_aoi21_1": lambda a1, a2, b1: not ((a1 and a2) or b1),
+         "scrl_oai21_1": lambda a1, a2, b1: not ((a1 or a2) and b1),
+         "scrl_aoi22_1": lambda a1, a2, b1, b2: not ((a1 and a2) or (b1 and b2))}
 RAILS = ("Y", "PC_P", "PC_N", "VNW", "VSUB")
 
 # Each variant is the schematic as written or a patched copy, with the devices the patch removes
@@ -46,11 +51,24 @@ VARIANTS = {
         "without": ("aoi21_without_pass_devices", ("MP3", "MN3", "MN4")),
         "without_mn4": ("aoi21_without_mn4", ("MN4",)),
     },
+    "scrl_oai21_1": {
+        "with": (None, ()),
+        "without": ("oai21_without_pass_devices", ("MP3", "MP4", "MN3")),
+        "without_mp4": ("oai21_without_mp4", ("MP4",)),
+    },
+    "scrl_aoi22_1": {
+        "with": (None, ()),
+        "without": ("aoi22_without_pass_devices", ("MP4", "MP5", "MP6", "MP7", "MP8", "MP9", "MN4", "MN5", "MN6")),
+    },
 }
 VECTORS = {
     "scrl_nand2_1": {"with": ("10",), "without": ("10",)},
     "scrl_nor2_1": {"with": ("01",), "without": ("01",)},
     "scrl_aoi21_1": {"with": ("100", "001"), "without": ("100", "001"), "without_mn4": ("001",)},
+    # Where the weak state of most energy is not the one furthest from the rail, both are run, the
+    # state of most energy first
+    "scrl_oai21_1": {"with": ("110", "010", "011"), "without": ("110", "010", "011"), "without_mp4": ("110",)},
+    "scrl_aoi22_1": {"with": ("1010", "1100", "1110"), "without": ("1010", "1100", "1110")},
 }
 
 
@@ -201,7 +219,7 @@ def results(tmp_path_factory) -> dict[str, dict[str, dict[str, float]]]:
         return run(deck(cell, folder / cell / "patched"), folder / cell)
 
     cells = list(INPUTS)
-    with ThreadPoolExecutor(max_workers=len(cells)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(cells), PROCESSES)) as pool:
         printed = list(pool.map(simulate, cells))
     return {cell: parse(cell, text) for cell, text in zip(cells, printed)}
 
@@ -213,6 +231,14 @@ FOLLOWS = [
     ("scrl_aoi21_1", "with", "100", "xn", VDD),
     ("scrl_aoi21_1", "with", "001", "xp", 0.0),
     ("scrl_aoi21_1", "with", "001", "xn", 0.0),
+    ("scrl_oai21_1", "with", "110", "xn", VDD),
+    ("scrl_oai21_1", "with", "110", "xp", VDD),
+    ("scrl_oai21_1", "with", "010", "xn", VDD),
+    ("scrl_oai21_1", "with", "011", "xp", 0.0),
+    ("scrl_aoi22_1", "with", "1010", "xa", VDD),
+    ("scrl_aoi22_1", "with", "1010", "xb", VDD),
+    ("scrl_aoi22_1", "with", "1100", "xp", 0.0),
+    ("scrl_aoi22_1", "with", "1110", "xp", 0.0),
 ]
 STOPS_SHORT = [
     ("scrl_nand2_1", "without", "10", "xn", VDD),
@@ -220,6 +246,14 @@ STOPS_SHORT = [
     ("scrl_aoi21_1", "without", "100", "xn", VDD),
     ("scrl_aoi21_1", "without", "001", "xp", 0.0),
     ("scrl_aoi21_1", "without_mn4", "001", "xn", 0.0),
+    ("scrl_oai21_1", "without", "110", "xn", VDD),
+    ("scrl_oai21_1", "without", "010", "xn", VDD),
+    ("scrl_oai21_1", "without", "011", "xp", 0.0),
+    ("scrl_oai21_1", "without_mp4", "110", "xp", VDD),
+    ("scrl_aoi22_1", "without", "1010", "xa", VDD),
+    ("scrl_aoi22_1", "without", "1010", "xb", VDD),
+    ("scrl_aoi22_1", "without", "1100", "xp", 0.0),
+    ("scrl_aoi22_1", "without", "1110", "xp", 0.0),
 ]
 
 
@@ -252,7 +286,10 @@ def test_output_reaches_its_level_in_every_case(results, cell):
 
 # ENERGY OVER THE SECOND CYCLE
 @pytest.mark.parametrize("cell, vector", [("scrl_nand2_1", "10"), ("scrl_nor2_1", "01"),
-                                          ("scrl_aoi21_1", "100")])
+                                          ("scrl_aoi21_1", "100"), ("scrl_oai21_1", "110"),
+                                          ("scrl_oai21_1", "010"), ("scrl_oai21_1", "011"),
+                                          ("scrl_aoi22_1", "1010"), ("scrl_aoi22_1", "1100"),
+                                          ("scrl_aoi22_1", "1110")])
 def test_pass_devices_lower_the_cycle_energy(results, cell, vector):
     with_pass = results[cell][f"with_{vector}"]
     without = results[cell][f"without_{vector}"]

@@ -1,9 +1,12 @@
+import itertools
 import os
 from pathlib import Path
 
 import pytest
 
 from scrl import libtable
+from scrl.cells import FUNCTIONS
+from scrl.characterise.logic import parse
 from scrl.libread import read_liberty
 
 ROOT = Path(__file__).parent.parent
@@ -196,3 +199,25 @@ def test_the_kit_liberty_is_read_in_place(capsys, monkeypatch):
     assert cells[3] == "3.7536" and cells[6] == "155.5"
     assert row(out, "scrl_tie_1", "sky130_fd_sc_hd__conb_1")[6].startswith("no arc[^kit")
     assert "sky130_fd_sc_hd__conb_1 has no input pin and so no timing arc." in out
+    assert row(out, "scrl_oai21_1", "sky130_fd_sc_hd__o21ai_1")[3] == "5.0048"
+    assert row(out, "scrl_aoi22_1", "sky130_fd_sc_hd__a22oi_1")[3] == "7.5072"
+
+
+@pytest.fixture(scope="module")
+def kit() -> libtable.Library:
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set: the kit comparison reads the kit's Liberty there"
+    return libtable.read_library(Path(os.environ["PDK_ROOT"]) / libtable.KIT)
+
+
+@pytest.mark.parametrize("cell, kit_cell", libtable.PAIRS)
+def test_each_kit_cell_has_the_function_of_our_cell(kit, cell, kit_cell):
+    ours = {output: parse(text) for output, text in FUNCTIONS[cell].items()}
+    pins = {pin.args[0]: pin.attributes for pin in kit.cells[kit_cell].find("pin")}
+    inputs = sorted(name for name, attributes in pins.items() if attributes.get("direction") == "input")
+    outputs = sorted(name for name, attributes in pins.items() if attributes.get("direction") == "output")
+    assert outputs == sorted(ours)
+    assert inputs == sorted(set().union(*(function.names for function in ours.values())))
+    for values in itertools.product((False, True), repeat=len(inputs)):
+        state = dict(zip(inputs, values))
+        for output, function in ours.items():
+            assert parse(pins[output]["function"])(state) == function(state), (output, state)

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -7,7 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scrl import recovery
+from scrl import datasheet, recovery
+from scrl.cells import FUNCTIONS
+from scrl.characterise.logic import parse
+from scrl.lef import read_pininfo
 from scrl.recovery import BenchError, Minimum
 
 CASES = Path(__file__).parent / "cases" / "recovery"
@@ -318,3 +322,128 @@ def test_triode_probe_recovers_a_triode_device(tmp_path):
     assert path.v_dr == pytest.approx(v_dr, rel=1e-3)
     assert path.c_load == pytest.approx(4e-15, rel=1e-3)
     assert math.isclose(recovery.triode.rc_time(path.c_load, path.k, path.v_dr), 4e-15 / (k * v_dr), rel_tol=1e-3)
+
+
+# DECKS
+
+
+def deck_settings(bench: str) -> tuple[str, dict[int, int], dict[int, list[int]], str]:
+    """The cell, the level of each vector, the committed candidates and the whole text of a recovery deck."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    cell = re.search(r"^set cellname = (\S+)$", text, re.M).group(1)
+    count = int(re.search(r"^let nvectors = (\d+)$", text, re.M).group(1))
+    levels = {int(vector): int(level) for vector, level in re.findall(r"^let levels\[(\d+)\] = (\d)$", text, re.M)}
+    assert sorted(levels) == list(range(count))
+    listed = {int(level): [int(word) for word in words.split()]
+              for level, words in re.findall(r"^set candidates([01]) = \(([\d ]*)\)$", text, re.M)}
+    return cell, levels, listed, text
+
+
+@pytest.mark.parametrize("bench", list(datasheet.RECOVERY))
+def test_deck_levels_follow_the_cell_function(bench):
+    cell, levels, _, _ = deck_settings(bench)
+    assert cell == datasheet.RECOVERY[bench]
+    inputs = [name for name, kind in read_pininfo(ROOT / "cells" / f"{cell}.cdl", cell) if kind == "I"]
+    function = parse(FUNCTIONS[cell]["Y"])
+    assert len(levels) == 2 ** len(inputs)
+    for vector, level in levels.items():
+        assert function({name: bool(vector >> bit & 1) for bit, name in enumerate(inputs)}) == bool(level), vector
+
+
+@pytest.mark.parametrize("bench", list(datasheet.RECOVERY))
+def test_committed_candidates_sit_on_their_level(bench):
+    _, levels, listed, _ = deck_settings(bench)
+    assert sorted(listed) in ([], [0, 1])
+    for level, vectors in listed.items():
+        assert vectors and all(levels.get(vector) == level for vector in vectors), (level, vectors)
+
+
+@pytest.mark.parametrize("bench", list(datasheet.RECOVERY))
+def test_floating_nodes_have_initial_conditions_of_the_circuit(bench):
+    text = deck_settings(bench)[3]
+    floating = re.search(r"^set floating = \((.*)\)$", text, re.M).group(1).split()
+    forced = re.findall(r"v\((\S+?)\)=\{ic(\d+)\}", re.search(r"^\.ic (.*)$", text, re.M).group(1))
+    assert forced == [(node, str(number)) for number, node in enumerate(floating, 1)]
+    circuit = (ROOT / "benches" / "recovery_circuit.inc").read_text()
+    sweep = (ROOT / "benches" / "recovery_sweep.inc").read_text()
+    slots = int(re.search(r"^let nic = (\d+)$", sweep, re.M).group(1))
+    assert len(floating) <= slots
+    assert all(re.search(rf"\bic{number}=1\.65\b", circuit) for number in range(1, slots + 1))
+
+
+# SCREEN
+
+STAND_IN = """* recovery sweep on a resistor stand-in
+.include "{root}/benches/recovery_circuit.inc"
+.param vdd=3.3
+r1 pcp y 10k
+r2 y pcn 10k
+r3 y yl 10k
+r4 yl rp 10k
+r5 yl yll 10k
+r6 yll rn 10k
+.ic v(yl)={{ic1}} v(yll)={{ic2}}
+itri y 0 pwl(0 0 1 0)
+.control
+set cellname = stand_in
+set nodes = ( y yl yll )
+set floating = ( yl yll )
+let nvectors = 4
+let levels = 0*vector(4)
+let levels[0] = 1
+let levels[1] = 1
+let levels[2] = 1
+let levels[3] = 0
+{candidates}
+let noise_floor = 0
+let xcheck = 0
+let chgtol_bench = 1e-16
+.endc
+.include "{root}/benches/recovery_sweep.inc"
+.control
+quit
+.endc
+{fullscreen}
+.end
+"""
+
+
+def screen_records(tmp_path: Path, candidates: str, fullscreen: bool = False) -> list[str]:
+    """The sweep's records up to its first batch of jobs, which is where the process is stopped."""
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text(STAND_IN.format(root=ROOT, candidates=candidates,
+                                    fullscreen=".param fullscreen=1" if fullscreen else ""))
+    records = []
+    with subprocess.Popen(["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.DEVNULL,
+                          text=True, cwd=tmp_path) as process:
+        try:
+            for line in process.stdout:
+                if line.startswith("@"):
+                    records.append(line.split(" ", 1)[0] + " " + line.split(" ", 2)[-1].strip())
+                if line.startswith("@phase "):
+                    break
+        finally:
+            process.kill()
+    return records
+
+
+@pytest.mark.parametrize("fullscreen, jobs", [(False, 9), (True, 12)])
+def test_ci_screen_runs_only_the_committed_candidates(tmp_path, fullscreen, jobs):
+    records = screen_records(tmp_path, "set candidates1 = ( 2 0 )\nset candidates0 = ( 3 )", fullscreen)
+    assert records[1:] == ["@candidate level=1 vector=2", "@candidate level=1 vector=0",
+                           "@candidate level=0 vector=3", f"@phase phase=0 jobs={jobs}"]
+
+
+def test_deck_without_candidates_screens_every_vector(tmp_path):
+    assert screen_records(tmp_path, "")[1:] == ["@phase phase=0 jobs=12"]
+
+
+@pytest.mark.parametrize("candidates, message", [
+    ("set candidates1 = ( 3 )\nset candidates0 = ( 3 )", "candidate 3 is listed under level 1, and its output is"),
+    ("set candidates1 = ( 0 )\nset candidates0 = ( 4 )", "candidate 4 of level 0 is not an input vector"),
+    ("set candidates1 = ( 0 )", "the deck commits candidates of one output level only"),
+])
+def test_misplaced_candidates_stop_the_sweep(tmp_path, candidates, message):
+    records = screen_records(tmp_path, candidates)
+    assert f"@error {message}" in " ".join(records)
+    assert not any(record.startswith(("@phase", "@point")) for record in records)

@@ -54,7 +54,7 @@ def test_committed_cells_are_each_reported(capsys):
 
 
 # PLANTED FAULTS
-# The weak states of doc/cells.md, "Series stacks and pass devices" and the scrl_aoi21_1 table
+# The weak states of doc/cells.md, "Series stacks and pass devices" and the tables of the gates
 @pytest.mark.parametrize("cell, patch, expected", [
     ("scrl_nand2_1", "nand2_without_pass_device", [
         "scrl_nand2_1: node xn in state A=1 B=0 is joined to PC_P through the nfet MN0"]),
@@ -67,6 +67,23 @@ def test_committed_cells_are_each_reported(capsys):
         "scrl_aoi21_1: node xp in state A1=1 A2=0 B1=1 is joined to PC_N through the pfet MP2"]),
     ("scrl_aoi21_1", "aoi21_without_mn4", [
         "scrl_aoi21_1: node xn in state A1=0 A2=0 B1=1 is joined to PC_N through the pfet MP3"]),
+    ("scrl_oai21_1", "oai21_without_pass_devices", [
+        "scrl_oai21_1: node xn in state A1=0 A2=1 B1=0 is joined to PC_P through the nfet MN2",
+        "scrl_oai21_1: node xp in state A1=0 A2=1 B1=1 is joined to PC_N through the pfet MP1",
+        "scrl_oai21_1: node xn in state A1=1 A2=0 B1=0 is joined to PC_P through the nfet MN1",
+        "scrl_oai21_1: node xn in state A1=1 A2=1 B1=0 is joined to PC_P through the nfets MN1 and MN2"]),
+    ("scrl_oai21_1", "oai21_without_mp4", [
+        "scrl_oai21_1: node xp in state A1=1 A2=1 B1=0 is joined to PC_P through the nfet MN3"]),
+    ("scrl_aoi22_1", "aoi22_without_pass_devices", [
+        "scrl_aoi22_1: node xb in state A1=0 A2=0 B1=1 B2=0 is joined to PC_P through the nfet MN2",
+        "scrl_aoi22_1: node xb in state A1=0 A2=1 B1=1 B2=0 is joined to PC_P through the nfet MN2",
+        "scrl_aoi22_1: node xa in state A1=1 A2=0 B1=0 B2=0 is joined to PC_P through the nfet MN0",
+        "scrl_aoi22_1: node xa in state A1=1 A2=0 B1=0 B2=1 is joined to PC_P through the nfet MN0",
+        "scrl_aoi22_1: node xa in state A1=1 A2=0 B1=1 B2=0 is joined to PC_P through the nfet MN0",
+        "scrl_aoi22_1: node xb in state A1=1 A2=0 B1=1 B2=0 is joined to PC_P through the nfet MN2",
+        "scrl_aoi22_1: node xp in state A1=1 A2=1 B1=0 B2=0 is joined to PC_N through the pfets MP2 and MP3",
+        "scrl_aoi22_1: node xp in state A1=1 A2=1 B1=0 B2=1 is joined to PC_N through the pfet MP2",
+        "scrl_aoi22_1: node xp in state A1=1 A2=1 B1=1 B2=0 is joined to PC_N through the pfet MP3"]),
 ])
 def test_patch_without_pass_devices_fails(capsys, tmp_path, cell, patch, expected):
     code, findings, _ = run(capsys, patched(cell, patch, tmp_path / "copy"))

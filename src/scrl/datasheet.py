@@ -14,7 +14,8 @@ from pathlib import Path
 from scrl.recovery import DRIFT_LIMIT_PCT, NODE_LIMIT_MV, closes
 
 RECOVERY = {"recovery": "scrl_inv_1", "recovery_inv_2": "scrl_inv_2", "recovery_inv_4": "scrl_inv_4",
-            "recovery_nand2": "scrl_nand2_1", "recovery_nor2": "scrl_nor2_1", "recovery_aoi21": "scrl_aoi21_1"}
+            "recovery_nand2": "scrl_nand2_1", "recovery_nor2": "scrl_nor2_1", "recovery_aoi21": "scrl_aoi21_1",
+            "recovery_oai21": "scrl_oai21_1", "recovery_aoi22": "scrl_aoi22_1"}
 STATIC = "static"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 CORNER_ORDER = ("tt", "ss")
@@ -69,6 +70,15 @@ class Cycle:
 
 
 @dataclass
+class Screen:
+    """The @worst record of a run.log and the candidates that the deck commits, by output level."""
+
+    worst: dict[int, int] = field(default_factory=dict)
+    kind: str = ""
+    candidates: dict[int, list[int]] = field(default_factory=dict)
+
+
+@dataclass
 class Sweep:
     bench: str
     corner: str
@@ -76,6 +86,7 @@ class Sweep:
     worst: dict[int, int]
     cycles: list[Cycle]
     figures: dict[str, float] = field(default_factory=dict)
+    screen: Screen = field(default_factory=Screen)
 
     @property
     def minimum(self) -> Cycle | None:
@@ -176,22 +187,40 @@ def read_rows(path: Path) -> list[Row]:
     return rows
 
 
-def read_worst(path: Path, cell: str) -> dict[int, int]:
-    """The worst vector of each level from the @worst record of run.log, if it has one."""
+def read_screen(path: Path, cell: str) -> Screen:
+    """The @worst and @candidate records of run.log, if it has any."""
+    screen = Screen()
     if not path.is_file():
-        return {}
-    worst = {}
+        return screen
     for number, line in enumerate(read_lines(path), 1):
-        if not line.startswith("@worst "):
+        if not line.startswith(("@worst ", "@candidate ")):
             continue
         pairs = dict(word.partition("=")[::2] for word in line.split()[1:])
         if pairs.get("cell", cell) != cell:
             continue
+        if line.startswith("@candidate "):
+            try:
+                level, vector = int(pairs["level"]), int(pairs["vector"])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{path}:{number}: @candidate needs whole numbers level and vector") from None
+            if level not in (0, 1):
+                raise DatasheetError(f"{path}:{number}: candidate level {level} is neither 1 nor 0")
+            screen.candidates.setdefault(level, []).append(vector)
+            continue
         try:
-            worst = {1: int(pairs["level1"]), 0: int(pairs["level0"])}
+            screen.worst = {1: int(pairs["level1"]), 0: int(pairs["level0"])}
         except (KeyError, ValueError):
             raise DatasheetError(f"{path}:{number}: @worst needs whole numbers level1 and level0") from None
-    return worst
+        screen.kind = pairs.get("screen", "")
+
+    # A run that screened only the committed candidates can't show that they hold the worst vectors
+    if screen.candidates:
+        if not screen.worst:
+            raise DatasheetError(f"{path} lists committed candidates and holds no @worst record")
+        if screen.kind != "full":
+            raise DatasheetError(f"{path}: the screen was {screen.kind or 'not named'}, not full; "
+                                 "make datasheet runs the benches with --at fullscreen=1")
+    return screen
 
 
 def worst_vectors(rows: list[Row], declared: dict[int, int], path: Path) -> dict[int, int]:
@@ -258,11 +287,29 @@ def read_sweep(run: Path, bench: str) -> Sweep:
     if run.name != corner and not run.name.startswith(corner + "_"):
         raise DatasheetError(f"{path} records the corner {corner}, but its run folder is {run.name}")
 
-    worst = worst_vectors(rows, read_worst(run / "run.log", RECOVERY[bench]), path)
-    sweep = Sweep(bench, corner, RECOVERY[bench], worst, sweep_cycles(rows, worst, path))
+    screen = read_screen(run / "run.log", RECOVERY[bench])
+    worst = worst_vectors(rows, screen.worst, path)
+    sweep = Sweep(bench, corner, RECOVERY[bench], worst, sweep_cycles(rows, worst, path), screen=screen)
     if (run / "figures.txt").is_file():
         sweep.figures = read_figures(run / "figures.txt")
     return sweep
+
+
+def candidate_misses(runs: Runs) -> list[str]:
+    """A line for each worst vector of the full screen that is not among its deck's committed candidates."""
+    misses = []
+    for corner in runs.corners:
+        for bench in RECOVERY:
+            sweep = runs.sweeps.get((bench, corner))
+            if sweep is None or not sweep.screen.candidates:
+                continue
+            for level in (1, 0):
+                listed = sweep.screen.candidates.get(level, [])
+                vector = sweep.screen.worst[level]
+                if vector not in listed:
+                    misses.append(f"{bench} at {corner}: the worst vector of level {level} is {vector}, and the deck "
+                                  f"commits {', '.join(map(str, listed)) or 'none'} for that level")
+    return misses
 
 
 def corner_rank(corner: str) -> tuple[int, str]:
@@ -371,6 +418,23 @@ def ramp_table(runs: Runs) -> list[str]:
     return table(["Ramp (ns)"] + [f"{sweep.cell} {sweep.corner}" for sweep in columns], rows)
 
 
+def screened(runs: Runs) -> list[Sweep]:
+    """The sweeps that chose their vectors by a screen, by corner and bench."""
+    found = [runs.sweeps.get((bench, corner)) for corner in runs.corners for bench in RECOVERY]
+    return [sweep for sweep in found if sweep is not None and sweep.screen.worst]
+
+
+def vector_list(vectors: list[int] | None) -> str:
+    return ", ".join(map(str, vectors)) if vectors else "none"
+
+
+def worst_table(runs: Runs) -> list[str]:
+    rows = [[sweep.cell, sweep.corner, str(sweep.screen.worst[1]), str(sweep.screen.worst[0]),
+             vector_list(sweep.screen.candidates.get(1)), vector_list(sweep.screen.candidates.get(0))]
+            for sweep in screened(runs)]
+    return table(["Cell", "Corner", "Worst at 1", "Worst at 0", "Committed at 1", "Committed at 0"], rows)
+
+
 def static_table(runs: Runs) -> list[str]:
     rows = [
         ["scrl_inv_1, FO1 chain at 3.3 V (aJ)"],
@@ -444,6 +508,15 @@ def markdown(runs: Runs, plot: str, run_name: str) -> str:
               "the column's sweep did not run at both levels.", ""]
     lines += ramp_table(runs) if runs.sweeps else ["No recovery testbench has output."]
     lines += ["", f"![Energy per cycle against ramp time, closed points only]({plot})"]
+
+    if screened(runs):
+        lines += ["", "## Worst input vectors", "",
+                  "Each multi-input testbench screens every input vector at ramps of 10 ns, 1 us and 10 us, and "
+                  "sweeps the vector of each output level that takes the most energy at 1 us. A vector holds the "
+                  "inputs in pin order from bit 0 (A1, or A of the two-input cells). CI screens only the "
+                  "candidates committed in each deck, and `make datasheet` fails when a worst vector here is "
+                  "not among them.", ""]
+        lines += worst_table(runs)
 
     lines += ["", "## Static comparison", "",
               "The static references are the FO1 chain of scrl_inv_1 with its power clocks held at 3.3 V and 0 V, "
@@ -523,6 +596,16 @@ def main(argv: list[str] | None = None) -> int:
         runs = read_runs(args.runs)
     except DatasheetError as error:
         print(f"scrl.datasheet: {error}", file=sys.stderr)
+        return 1
+    for sweep in screened(runs):
+        print(f"scrl.datasheet: {sweep.bench} at {sweep.corner}: worst vector {sweep.screen.worst[1]} at level 1 "
+              f"and {sweep.screen.worst[0]} at level 0")
+    misses = candidate_misses(runs)
+    if misses:
+        for miss in misses:
+            print(f"scrl.datasheet: {miss}", file=sys.stderr)
+        print("scrl.datasheet: add each such vector to candidates1 or candidates0 of its deck, with the run that "
+              "found it; the datasheet is not written", file=sys.stderr)
         return 1
     link = Path(os.path.relpath(args.plot.resolve(), args.out.resolve().parent)).as_posix()
     try:

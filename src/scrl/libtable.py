@@ -24,6 +24,8 @@ PAIRS = (
     ("scrl_nand2_1", "sky130_fd_sc_hd__nand2_1"),
     ("scrl_nor2_1", "sky130_fd_sc_hd__nor2_1"),
     ("scrl_aoi21_1", "sky130_fd_sc_hd__a21oi_1"),
+    ("scrl_oai21_1", "sky130_fd_sc_hd__o21ai_1"),
+    ("scrl_aoi22_1", "sky130_fd_sc_hd__a22oi_1"),
     ("scrl_tie_1", "sky130_fd_sc_hd__conb_1"),
 )
 REQUIRED = ("scrl_inv_1", "scrl_nand2_1", "scrl_aoi21_1")  # the central logic cells

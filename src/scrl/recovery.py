@@ -139,7 +139,7 @@ def read_log(path: Path) -> Log:
         elif line.startswith("@worst "):
             pairs = _pairs(line, where)
             log.worst = {1: int(_number(pairs, "level1", where)), 0: int(_number(pairs, "level0", where))}
-        elif line.startswith(("@minimum ", "@settings ")):
+        elif line.startswith(("@minimum ", "@settings ", "@phase ", "@candidate ")):
             _pairs(line, where)
         elif line.startswith("@error "):
             log.errors.append(line[len("@error "):])

@@ -24,15 +24,15 @@ module bbmca_pe (
 
   // PASS-THROUGH
   // Library cells are instantiated here, because synthesis would fold each pair into a wire and
-  // chooses neither the larger inverters nor the tie cell. c and d pass through gates whose
-  // second input is tied, so that the block uses every cell of the library.
+  // chooses neither the larger inverters, the tie cell nor scrl_aoi22_1. a, c and d pass through
+  // gates whose other inputs are tied, so that the block uses every cell of the library.
   wire a_n, b_n, c_n, d_n, one, zero;
   scrl_inv_2   pass_a_n (.A(a), .Y(a_n));
   scrl_inv_4   pass_b_n (.A(b), .Y(b_n));
   scrl_inv_1   pass_c_n (.A(c), .Y(c_n));
   scrl_inv_1   pass_d_n (.A(d), .Y(d_n));
   scrl_tie_1   pass_tie (.HI(one), .LO(zero));
-  scrl_inv_1   pass_a   (.A(a_n), .Y(a_pass));
+  scrl_aoi22_1 pass_a   (.A1(a_n), .A2(one), .B1(zero), .B2(zero), .Y(a_pass));
   scrl_inv_1   pass_b   (.A(b_n), .Y(b_pass));
   scrl_nand2_1 pass_c   (.A(c_n), .B(one), .Y(c_pass));
   scrl_nor2_1  pass_d   (.A(d_n), .B(zero), .Y(d_pass));

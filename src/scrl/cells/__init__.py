@@ -1,7 +1,9 @@
 """Row cells, by name, with the Liberty function of each output."""
 
+from scrl.cells.aoi22 import scrl_aoi22_1
 from scrl.cells.gates import scrl_aoi21_1, scrl_nand2_1, scrl_nor2_1
 from scrl.cells.inv import scrl_inv_1, scrl_inv_2, scrl_inv_4
+from scrl.cells.oai21 import scrl_oai21_1
 from scrl.cells.physical import scrl_fill_1, scrl_tap_1
 from scrl.cells.tie import scrl_tie_1
 
@@ -12,6 +14,8 @@ CELLS = {
     "scrl_nand2_1": scrl_nand2_1,
     "scrl_nor2_1": scrl_nor2_1,
     "scrl_aoi21_1": scrl_aoi21_1,
+    "scrl_oai21_1": scrl_oai21_1,
+    "scrl_aoi22_1": scrl_aoi22_1,
     "scrl_tie_1": scrl_tie_1,
     "scrl_tap_1": scrl_tap_1,
     "scrl_fill_1": scrl_fill_1,
@@ -24,6 +28,8 @@ FUNCTIONS = {
     "scrl_nand2_1": {"Y": "!(A & B)"},
     "scrl_nor2_1": {"Y": "!(A | B)"},
     "scrl_aoi21_1": {"Y": "!((A1 & A2) | B1)"},
+    "scrl_oai21_1": {"Y": "!((A1 | A2) & B1)"},
+    "scrl_aoi22_1": {"Y": "!((A1 & A2) | (B1 & B2))"},
     "scrl_tie_1": {"HI": "1", "LO": "0"},
     "scrl_tap_1": {},
     "scrl_fill_1": {},

@@ -12,6 +12,7 @@ START = 0.2      # ns before the first input edge
 SETTLE = 5.0     # ns of hold past the ramp, and more with the load
 SETTLE_PER_PF = 400.0
 SLEW_SPAN = 0.6  # share of the swing between the 20 % and 80 % points
+INPUT_OHMS = 1.0
 
 
 @dataclass(frozen=True)
@@ -64,9 +65,12 @@ def write(cell: Cell, corner: Corner, grid: Grid, netlist: Path, header: str, op
              f'.include "{netlist.resolve()}"', "", "* SUPPLIES"]
     for port in cell.supplies:
         lines.append(f"v_{port} {port} 0 {cell.level(port, vdd):g}")
+    # Each input is driven through 1 ohm. With ideal sources on all four gates of scrl_aoi22_1,
+    # ngspice stopped with "timestep too small" on the branch of a held input at an edge of another.
     lines += ["", "* INPUTS AND LOADS"]
     for port in cell.inputs:
-        lines.append(f"v_{port} {port} 0 pwl(0 0 1 0)")
+        lines.append(f"v_{port} {port}_source 0 pwl(0 0 1 0)")
+        lines.append(f"r_{port} {port}_source {port} {INPUT_OHMS:g}")
     for port in cell.outputs:
         lines.append(f"c_{port} {port} 0 {grid.loads[0]:g}p")
     lines += ["", f"x_dut {' '.join(name for name, _ in cell.ports)} {cell.name}", "",

@@ -12,11 +12,13 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | scrl_nand2_1 | Y = !(A & B) | 3.36 | 13.6752 |
 | scrl_nor2_1 | Y = !(A \| B) | 3.36 | 13.6752 |
 | scrl_aoi21_1 | Y = !((A1 & A2) \| B1) | 4.80 | 19.536 |
+| scrl_oai21_1 | Y = !((A1 \| A2) & B1) | 4.80 | 19.536 |
+| scrl_aoi22_1 | Y = !((A1 & A2) \| (B1 & B2)) | 8.64 | 35.1648 |
 | scrl_tie_1 | HI = 1, LO = 0 | 1.92 | 7.8144 |
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-scrl_nand2_1, scrl_nor2_1 and scrl_aoi21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than a plain gate of the same function. `doc/cells.md` gives the devices, the reasoning and the widths. scrl_oai21_1, scrl_aoi22_1 and scrl_nand2dr_1 are not built yet, and `signoff/pending` lists each of them.
+scrl_nand2_1, scrl_nor2_1, scrl_aoi21_1 and scrl_oai21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than a plain gate of the same function. No single pass device serves the stacks of scrl_aoi22_1, so it holds them through two inverters of its own, with 17 devices where a plain aoi22 has eight. `doc/cells.md` gives the devices, the reasoning and the widths. scrl_nand2dr_1 is not built yet, and `signoff/pending` lists it.
 
 ## Set-up
 
@@ -108,15 +110,19 @@ The energy of a cell is measured in the test circuit of "Adiabatic CMOS: Limits 
 | recovery_nand2 | `benches/recovery_nand2.sp` | scrl_nand2_1 | the sweep of the worst vector of each output level, with the same figures but the cross-check, noise floor and saving |
 | recovery_nor2 | `benches/recovery_nor2.sp` | scrl_nor2_1 | as recovery_nand2 |
 | recovery_aoi21 | `benches/recovery_aoi21.sp` | scrl_aoi21_1 | as recovery_nand2 |
+| recovery_oai21 | `benches/recovery_oai21.sp` | scrl_oai21_1 | as recovery_nand2 |
+| recovery_aoi22 | `benches/recovery_aoi22.sp` | scrl_aoi22_1 | as recovery_nand2 |
 | static | `benches/static.sp` | scrl_inv_1 and `sky130_fd_sc_hd__inv_1` | 12-stage FO1 chain and 11-stage ring oscillator of each, energized statically (the kit's inverter at 1.8 V): stage delay, edge rate, ring frequency, energy per transition |
 
 scrl_tie_1 has no recovery bench. It has no input, and each of its outputs follows its clock through one device whose gate sits on a rail, the same path as that of scrl_inv_1 with its input held at "0" (HI) or "1" (LO). No bench of the tie itself has been run.
 
-The six recovery decks share their sources, `benches/recovery_circuit.inc`, and their control section, `benches/recovery_sweep.inc`. ngspice cannot select parts of a deck with `.if` when the deck reads the kit's models (the kit's capacitor and resistor files then report undefined parameters), so each cell has a deck of its own. signoff reads `sky130_fd_sc_hd__inv_1` from the kit's layout, extracted like our cells, in place of the kit's netlist.
+The recovery decks share their sources, `benches/recovery_circuit.inc`, and their control section, `benches/recovery_sweep.inc`. ngspice cannot select parts of a deck with `.if` when the deck reads the kit's models (the kit's capacitor and resistor files then report undefined parameters), so each cell has a deck of its own. signoff reads `sky130_fd_sc_hd__inv_1` from the kit's layout, extracted like our cells, in place of the kit's netlist.
 
 The power clocks are linear ramps with parabolic ends over the first and last tenth of t_r, sampled at 100 breakpoints, so the step inside a ramp stays under t_r/100 while the 5 ns holds are stepped freely. A point runs an energized lead-in and three identical cycles, and the energy of the last cycle is integrated from every source of the circuit. A point is closed when every node returns within 0.1 mV over the last cycle and the last two cycles agree within 1 %. The nodes of the relaxed cells float, with leakage as their only path, so the operating point does not settle them. They are forced at time zero, to null or to where the last closed point of the same level left them, and when a point does not close, the bench searches for the start of each node that gives no drift over the last cycle (up to eight attempts). Refused points are printed and never used.
 
-The sweep runs from 10 ps to 100 us at two ramps a decade in CI (`perdecade=5` in `make datasheet`), then four ramps a quarter and an eighth of a grid step either side of the lowest closed point, and two ramps a half and three quarters of a grid step under a tenth of it, so that the slope window holds points where it spans under a decade. A minimum is accepted only when closed points on both sides of it are higher. If they are not closed, the bench runs six cycles at them, and if the minimum is still not bracketed the bench prints an error and fails. Multi-input cells run every input vector at 10 ns, 1 us and 10 us, and only the worst vector of each output level, by energy at 1 us, is swept. Each bench runs in one ngspice session with one thread.
+The sweep runs from 10 ps to 100 us at two ramps a decade in CI (`perdecade=5` in `make datasheet`), then four ramps a quarter and an eighth of a grid step either side of the lowest closed point, and two ramps a half and three quarters of a grid step under a tenth of it, so that the slope window holds points where it spans under a decade. A minimum is accepted only when closed points on both sides of it are higher. If they are not closed, the bench runs six cycles at them, and if the minimum is still not bracketed the bench prints an error and fails. Multi-input cells screen their input vectors at 10 ns, 1 us and 10 us, and only the worst screened vector of each output level, by energy at 1 us, is swept. Each bench runs in one ngspice session with one thread.
+
+In CI a multi-input deck screens only the candidate vectors it commits beside `levels` (`candidates1` and `candidates0`), which are the worst vectors that a full screen found at tt and ss, and its comment names that run. The swing and null figures of CI then come from the candidates and the swept vectors alone. `make datasheet` sets the deck parameter `fullscreen=1`, so that every vector is screened, and `python -m scrl.datasheet` prints the worst vector of each level for every bench and corner. It exits 1, naming the bench, corner, level and vector, when one of them is not among the deck's candidates, and then writes no datasheet. A deck without candidates, such as an inverter's, screens every vector in both.
 
 `python -m scrl.recovery post` reads the session's records and prints the figures. The triode estimate of "Reversibility for Efficient Computing", section 6.6.2, uses k and V_dr fitted to a slow current ramp drawn through the on path of the driver with its clocks at mid-ramp, and C_L from the charge the on clock passes in a split at 10 ns. `slope_error` compares the log-log slopes of the simulated and estimated energy from 10 RC to a tenth of the minimum-energy ramp. The cross-check sums, step by step, the charge each clock of the inverter passes times the voltage across its device, against the source integral at 10 ns.
 
@@ -132,7 +138,7 @@ Settings that differ from `[spice]` of `signoff/scrl.toml`, and their reasons, a
 
 The static bench was checked once against second estimates, in runs outside CI. Its ring stage delay agrees with its chain stage delay within 0.02 % for both libraries at tt and ss. The energy per transition of a middle stage of the scrl_inv_1 chain (30.1 fJ at tt) lies between C V^2/2 with C from the charge PC_P passes in a rising edge (35.7 fJ, high because the gate-to-clock charge of the stage returns each cycle) and with C from an AC run at the node (25.1 fJ).
 
-`make datasheet` runs the six recovery benches and the static bench at five ramps a decade at tt and ss and writes `doc/datasheet.md` and `doc/datasheet_energy.svg` with `python -m scrl.datasheet`.
+`make datasheet` runs the recovery benches and the static bench at five ramps a decade at tt and ss and writes `doc/datasheet.md` and `doc/datasheet_energy.svg` with `python -m scrl.datasheet`.
 
 ## Sign-off
 
@@ -148,7 +154,7 @@ The library is judged by `signoff`, the machine's sign-off command, which the pr
 | the row tool puts one gate a row below its level | `gate_one_row_low.patch` | `make gatesim` |
 | the gate-level simulation relaxes the rows in level order | `bennett_relax_in_level_order.patch` | `make gatesim` |
 
-The other patches under `tests/faults/` are applied by pytest to copies. Four remove the pass devices from a schematic. `tests/test_inner_node.py` shows the inner nodes stopping short without them, and `tests/test_stacks.py` holds `scrl stacks` to the weak node and state of each. `recovery_e1_e0_swapped.patch` swaps E1 and E0 where `scrl.recovery` reads the source integrals, for `tests/test_recovery.py`, which sees the cross-check ratio rise past its limit. It has no signoff entry, because the cross-check already misses its limit at ss 125 C (`signoff/pending`), so the patch could not turn a passing item into a failing one.
+The other patches under `tests/faults/` are applied by pytest to copies. Seven remove pass devices from a schematic, all or some of them. `tests/test_inner_node.py` shows the inner nodes stopping short without them, and `tests/test_stacks.py` holds `scrl stacks` to the weak node and state of each. `recovery_e1_e0_swapped.patch` swaps E1 and E0 where `scrl.recovery` reads the source integrals, for `tests/test_recovery.py`, which sees the cross-check ratio rise past its limit. It has no signoff entry, because the cross-check already misses its limit at ss 125 C (`signoff/pending`), so the patch could not turn a passing item into a failing one.
 
 ## Layout
 

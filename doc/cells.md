@@ -111,7 +111,17 @@ scrl stacks: scrl_aoi21_1: node xp in state A1=1 A2=0 B1=1 is joined to PC_N thr
 scrl stacks: 1 cells, 4 findings
 ```
 
-Where a node has several paths to a clock, the devices named are those on the paths with the fewest devices of the wrong kind. `tests/test_stacks.py` applies the three patches under `tests/faults/` that remove pass devices and holds the command to the node and state that this note gives for each.
+Where a node has several paths to a clock, the devices named are those on the paths with the fewest devices of the wrong kind. `tests/test_stacks.py` applies the patches under `tests/faults/` that remove pass devices and holds the command to the findings that this note gives for each:
+
+| patch | devices removed | findings |
+|---|---|---|
+| `nand2_without_pass_device.patch` | MP2 of scrl_nand2_1 | xn in A B = 1 0 |
+| `nor2_without_pass_device.patch` | MN2 of scrl_nor2_1 | xp in A B = 0 1 |
+| `aoi21_without_pass_devices.patch` | MP3, MN3 and MN4 of scrl_aoi21_1 | the four weak states of its table |
+| `aoi21_without_mn4.patch` | MN4 of scrl_aoi21_1 | xn in A1 A2 B1 = 0 0 1 |
+| `oai21_without_pass_devices.patch` | MP3, MP4 and MN3 of scrl_oai21_1 | the four weak states of its table |
+| `oai21_without_mp4.patch` | MP4 of scrl_oai21_1 | xp in A1 A2 B1 = 1 1 0 |
+| `aoi22_without_pass_devices.patch` | MP4 to MP9 and MN4 to MN6 of scrl_aoi22_1 | the nine weak nodes of its table |
 
 ## scrl_nand2_1
 
@@ -191,9 +201,96 @@ The cell is ten sites wide (4.80 um by 4.07 um, 19.536 um2). It has nine devices
 
 B1, A1 and A2 each cross both rows on one poly column. The nfet gates of MN3 and MN4 join B1 under the nfets, and the gate of MP3 joins A2 over the pfets. The B1 pin is on met1 track 4 in the gap. A1 and A2 have their poly contacts above the pfets, with their pins on met1 track 9 (y = 3.515 um), because the gap between the rows carries Y and xp across the A columns. The two pfet strips of xp are joined on met1 under the PC_P track, where the clock's met2 already keeps the router out.
 
+## scrl_oai21_1
+
+| device | kind | from | to | gate |
+|---|---|---|---|---|
+| MP0 | pfet_g5v0d10v5 | Y | PC_P | B1 |
+| MP1 | pfet_g5v0d10v5 | Y | xp | A1 |
+| MP2 | pfet_g5v0d10v5 | xp | PC_P | A2 |
+| MP3 | pfet_g5v0d10v5, pass device | xn | PC_P | B1 |
+| MP4 | pfet_g5v0d10v5, pass device | xp | xn | B1 |
+| MN0 | nfet_g5v0d10v5 | xn | PC_N | B1 |
+| MN1 | nfet_g5v0d10v5 | Y | xn | A1 |
+| MN2 | nfet_g5v0d10v5 | Y | xn | A2 |
+| MN3 | nfet_g5v0d10v5, pass device | xp | xn | A2 |
+
+W and L are as in scrl_nand2_1. The cell is the dual of scrl_aoi21_1. The pull-down has B1 next to PC_N (MN0), so that xn is held at PC_N whenever B1 is high. Without pass devices the cell has four weak states (A1 A2 B1):
+
+| state | Y | weak node | joined through |
+|---|---|---|---|
+| 0 1 0 | 1 | xn | MN2 (nfet) to Y, going high |
+| 1 0 0 | 1 | xn | MN1 (nfet) to Y, going high |
+| 1 1 0 | 1 | xn | MN1 and MN2 (nfets) to Y, going high |
+| 0 1 1 | 0 | xp | MP1 (pfet) to Y, going low |
+
+The pass devices were worked out from this table:
+
+- xn, the three states with B1 low. B1 low always pulls Y high through MP0, so a pfet gated by B1 can tie xn to PC_P without changing the function. That is MP3. It never joins PC_P to PC_N, because MN0, the only device between xn and PC_N, is off whenever MP3 is on.
+- xp, state 0 1 1. Y is low and xp follows it down through MP1. An nfet gated by A2 is on there, and xn sits at PC_N through MN0, so MN3 from xp to xn takes xp down through nfets alone.
+- xp, state 1 1 0. MN3 has a cost: with A1 and A2 high and B1 low, xp was isolated (MP1 and MP2 off), and MN3 now joins it to xn, which is going high, through an nfet. MP4, gated by B1 from xp to xn, carries xp up with xn in that state.
+
+With all three, every node in every state is isolated or held through devices of the right kind, and PC_P never meets PC_N. MP3, MN3 and MP4 are the duals of MN3, MP3 and MN4 of scrl_aoi21_1. The inner-node runs below show state 1 1 0 with MP4 removed.
+
+The cell is ten sites wide (4.80 um by 4.07 um, 19.536 um2), the same as scrl_aoi21_1. It has nine devices where a plain oai21 has six. The pfet row (PC_P, A2, xp, A1, Y, B1, PC_P, B1, xn, B1, xp) has five gates in one diffusion, 4.19 um long, and 4.49 um with the edge spacing. The nfet row (xp, A2, xn, A1, Y, A2, xn, B1, PC_N) has four, and is 3.41 um long.
+
+Gates 0 (A2), 1 (A1) and 3 (B1) each cross both rows on one poly column. Gate 2 is A2 in the nfet row (MN2) and B1 in the pfet row (MP0), so it is cut in the gap. The nfet gate 2 joins gate 0 below the nfets, and the pfet gates 2 to 4 are joined above the pfets. A1, A2 and B1 have their poly contacts above the pfets, with their pins on met1 track 9, because the gap carries Y, xn and xp. Y is one straight column through both rows. The two nfet strips of xn meet on met1 under the PC_N track, and the second of them rises into the gap to the pfet strip of column 4. xp joins the nfet strip of column 0 to the pfet strip of column 1 in the gap, and runs under the nfets to column 5, which rises past the end of the nfet row to the last pfet strip.
+
+## scrl_aoi22_1
+
+| device | kind | from | to | gate |
+|---|---|---|---|---|
+| MP0 | pfet_g5v0d10v5 | xp | PC_P | A1 |
+| MP1 | pfet_g5v0d10v5 | xp | PC_P | A2 |
+| MP2 | pfet_g5v0d10v5 | Y | xp | B1 |
+| MP3 | pfet_g5v0d10v5 | Y | xp | B2 |
+| MP4 | pfet_g5v0d10v5, inverter na | na | PC_P | A2 |
+| MP5 | pfet_g5v0d10v5, inverter nb | nb | PC_P | B2 |
+| MP6 | pfet_g5v0d10v5, pass device | xa | na | B1 |
+| MP7 | pfet_g5v0d10v5, pass device | xa | na | B2 |
+| MP8 | pfet_g5v0d10v5, pass device | xb | nb | A1 |
+| MP9 | pfet_g5v0d10v5, pass device | xb | nb | A2 |
+| MN0 | nfet_g5v0d10v5 | Y | xa | A1 |
+| MN1 | nfet_g5v0d10v5 | xa | PC_N | A2 |
+| MN2 | nfet_g5v0d10v5 | Y | xb | B1 |
+| MN3 | nfet_g5v0d10v5 | xb | PC_N | B2 |
+| MN4 | nfet_g5v0d10v5, inverter na | na | PC_N | A2 |
+| MN5 | nfet_g5v0d10v5, inverter nb | nb | PC_N | B2 |
+| MN6 | nfet_g5v0d10v5, pass device | xp | na | A1 |
+
+W and L are as in scrl_nand2_1. The pull-up has A1 and A2 next to PC_P, at xp, and B1 and B2 from xp to Y. The pull-down is two stacks, Y, A1, xa, A2, PC_N and Y, B1, xb, B2, PC_N. Without the nine added devices the cell has eight weak states, with nine weak nodes (A1 A2 B1 B2):
+
+| state | Y | weak node | joined through |
+|---|---|---|---|
+| 1 0 0 0 | 1 | xa | MN0 (nfet) to Y, going high |
+| 1 0 0 1 | 1 | xa | MN0 (nfet) to Y, going high |
+| 1 0 1 0 | 1 | xa and xb | MN0 and MN2 (nfets) to Y, going high |
+| 0 0 1 0 | 1 | xb | MN2 (nfet) to Y, going high |
+| 0 1 1 0 | 1 | xb | MN2 (nfet) to Y, going high |
+| 1 1 0 0 | 0 | xp | MP2 and MP3 (pfets) to Y, going low |
+| 1 1 0 1 | 0 | xp | MP2 (pfet) to Y, going low |
+| 1 1 1 0 | 0 | xp | MP3 (pfet) to Y, going low |
+
+The added devices were worked out from this table:
+
+- xa, the three states with A1 high, A2 low and B1, B2 not both high. A single pass pfet from xa to Y or xp, as in scrl_nand2_1 and scrl_aoi21_1, does not work here, because no single input being low makes Y high. A2 is the only input that is low in all three states. A pfet gated by A2 from xa to Y leaves xa following a low Y through a pfet in state 0 0 1 1, where MN0 and MN1 are off. From xa to xp it joins PC_P to PC_N in state 1 0 1 1, through MP1, itself, MN0, MN2 and MN3.
+- A device that holds xa must therefore lead to a node that is high in the three states and low whenever A2 is high, which is when MN1 holds xa at PC_N. No node of the plain gate is low exactly when A2 is high, so the cell makes one, na, an inverter of A2 on the clocks (MP4 and MN4). MP6 and MP7, gated by B1 and B2, join xa to na whenever B1 or B2 is low, which covers the three states. Both are off in the only states where Y is low while na is high, those with A2 low and B1 and B2 high. A single pfet gated by A2 from xa to na would join PC_P to PC_N in state 1 0 1 1, through MP4, itself, MN0, MN2 and MN3.
+- xb, the three states with B1 high, B2 low and A1, A2 not both high. These are held in the same way, through nb, an inverter of B2 (MP5 and MN5), and MP8 and MP9, gated by A1 and A2 from xb to nb.
+- xp, the three states with A1 and A2 high and B1, B2 not both high. Y is low and xp follows it down through MP2 or MP3. MN6, gated by A1 from xp to na, takes xp down through nfets alone, because na is low whenever A2 is high. With A1 high and A2 low it joins xp to na while MP1 and MP4 hold both at PC_P. Gated by A2 instead, it would join PC_P to PC_N through MP0 and MN4 in the states with A1 low and A2 high.
+
+With all nine, every node in every state, na and nb included, is isolated or held through devices of the right kind, and PC_P never meets PC_N.
+
+We looked for a cheaper set before taking this one. A search of every set of up to seven single devices and series pairs between the cell's nets, each gated by an input and branching only on devices that touch a weak node and are on in its state, found none that passes `scrl stacks`. A series pair brings a node of its own, which is weak in turn whenever one of its devices is on and the other off. The search was a script outside the repository, run with the switch-level check of `scrl.stacks`, so this note does not count it as a proof.
+
+The two inverters cost energy in every cycle, not only in the weak states. In the schematic runs of `tests/test_inner_node.py`'s deck, state 0 0 0 0 cost 427.8 aJ with the added devices and 101.0 aJ without them, and state 1 1 1 1 397.3 aJ against 158.7 aJ. The pass devices of scrl_oai21_1 do the same on a smaller scale (state 0 0 0, 166.7 aJ against 51.3 aJ), as do those of scrl_aoi21_1 (0 0 0, 259.6 aJ against 114.4 aJ) and scrl_nand2_1 (0 0, 66.8 aJ against 15.0 aJ). These runs were made outside the test with its deck, on the working tree of this change, and the test itself compares only the weak states (design review R32).
+
+The cell is eighteen sites wide (8.64 um by 4.07 um, 35.1648 um2). It has 17 devices, ten of them pfets, so the pfet row (na, B2, xa, B1, na, A2, PC_P, A1, xp, B1, Y, B2, xp, A2, PC_P, B2, nb, A2, xb, A1, nb) has ten gates in one diffusion, 8.09 um long, and 8.39 um with half the diffusion spacing at each side edge. The nfet row (xp, A1, na, A2, PC_N, A2, xa, A1, Y, B1, xb, B2, PC_N, B2, nb) has seven and starts at the same x.
+
+Gates 2 (A2), 3 (A1), 4 (B1) and 5 (B2) cross both rows; gates 0, 1 and 6 are cut in the gap. A1 joins the nfet gate 0, gate 3 and the pfet gate 9 with a poly bar under the nfets, and gate 9 runs down past the end of the nfet row to a contact in the gap, which carries the A1 pin on met1 track 4. Poly bars just above the nfets join the nfet gate 1 to gate 2 (A2), and the nfet gate 6 and the pfet gate 7 to gate 5 (B2). Over the pfets, one bar joins the pfet gates 1 and 4 (B1) and another the pfet gates 6 and 8 (A2). B1, B2 and A2 have their pins over the pfets on met1 track 9. The pfet gate 0 (B2) reaches the rest of B2 on met1 under the PC_P track and on li1 over the pfets, and the A2 contact on gate 2 in the gap reaches the pfet gate 6 on met1 under the PC_N track, between the two PC_N stacks. Y, na and nb meet their pfet strips on a lower li1 level in the gap, and xp crosses on an upper level. xp runs under the nfets to gate 3 and up that gate's column, 0.22 um from the strips on either side. xb runs under the nfets to column 9, past the end of the nfet row. xa hops over na on met1 in the gap, from column 1 to column 3, because an li1 jog there would cross the A2 contact and the route over the pfets is taken by B1 and B2. That hop is the only met1 of the cell outside the clock tracks, and it keeps the router off met1 tracks 4 and 5 over 1.85 um.
+
 ## Inner nodes at a 100 ns ramp
 
-`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Y carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c.
+`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Y carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c. The rows of scrl_oai21_1 and scrl_aoi22_1 are from `.venv/bin/python -m pytest -q tests/test_inner_node.py tests/test_stacks.py` on the working tree of commit 5f52276 (5f52276-dirty), with their schematics and patches not yet committed, and that run gave the other rows as printed here.
 
 | cell | state | schematic | xn (V) | xp (V) | energy per cycle (aJ) |
 |---|---|---|---|---|---|
@@ -206,8 +303,28 @@ B1, A1 and A2 each cross both rows on one poly column. The nfet gates of MN3 and
 | scrl_aoi21_1 | 0 0 1 | with pass devices | 0.000 | 0.000 | 22.2 |
 | scrl_aoi21_1 | 0 0 1 | without MP3, MN3, MN4 | 0.137 | 1.027 | 141.2 |
 | scrl_aoi21_1 | 0 0 1 | without MN4 | 1.036 | 0.000 | 127.2 |
+| scrl_oai21_1 | 1 1 0 | with pass devices | 3.300 | 3.300 | 48.7 |
+| scrl_oai21_1 | 1 1 0 | without MP3, MP4, MN3 | 2.450 | 2.720 | 153.5 |
+| scrl_oai21_1 | 1 1 0 | without MP4 | 3.300 | 2.407 | 204.6 |
+| scrl_oai21_1 | 0 1 0 | with pass devices | 3.300 | 3.300 | 60.5 |
+| scrl_oai21_1 | 0 1 0 | without MP3, MP4, MN3 | 2.430 | 3.300 | 134.8 |
+| scrl_oai21_1 | 0 1 1 | with pass devices | 0.000 | 0.000 | 90.9 |
+| scrl_oai21_1 | 0 1 1 | without MP3, MP4, MN3 | 0.000 | 1.035 | 117.0 |
 
-Without MP3, xn floats in state 0 0 1, so its 0.137 V is leakage, not a level. The test holds each inner node within 0.1 V of its rail with the pass devices and more than 0.1 V away without them. The nodes start at null by an initial condition, because every device is off at null and the operating point alone leaves them where leakage balances. These runs are on the schematic. The recovery benches measure the energy against ramp time on the extracted netlist, for every input vector at three ramps and for the worst vector of each output level over the whole sweep (`doc/datasheet.md`).
+scrl_aoi22_1 has three inner nodes in its stacks, so its rows have a table of their own (A1 A2 B1 B2):
+
+| state | schematic | xa (V) | xb (V) | xp (V) | energy per cycle (aJ) |
+|---|---|---|---|---|---|
+| 1 0 1 0 | with the added devices | 3.300 | 3.300 | 3.300 | 115.5 |
+| 1 0 1 0 | without MP4 to MP9, MN4 to MN6 | 2.442 | 2.442 | 3.300 | 220.7 |
+| 1 1 0 0 | with the added devices | 0.000 | 1.932 | 0.000 | 48.7 |
+| 1 1 0 0 | without MP4 to MP9, MN4 to MN6 | 0.000 | 0.137 | 1.035 | 277.3 |
+| 1 1 1 0 | with the added devices | 0.000 | 0.000 | 0.000 | 99.3 |
+| 1 1 1 0 | without MP4 to MP9, MN4 to MN6 | 0.000 | 0.000 | 1.056 | 268.1 |
+
+For each node of scrl_oai21_1 and scrl_aoi22_1 the test runs the weak state that costs the most energy without pass devices, and also the weak state that leaves the node furthest from its rail where that is another state. State 0 1 0 of scrl_oai21_1 leaves xn 20 mV further from PC_P than 1 1 0 does, and 1 1 1 0 of scrl_aoi22_1 leaves xp 21 mV further from PC_N than 1 1 0 0. Without MP4, state 1 1 0 of scrl_oai21_1 costs 204.6 aJ, more than the 153.5 aJ without all three pass devices, because MN3 then takes xp up with xn through an nfet in every cycle, while without MN3 xp is isolated.
+
+Without MP3, xn of scrl_aoi21_1 floats in state 0 0 1, so its 0.137 V is leakage, not a level. In the same way xp of scrl_oai21_1 floats in state 1 1 0 without MP3, MP4 and MN3 (2.720 V), and xb of scrl_aoi22_1 floats in state 1 1 0 0 with and without the added devices (1.932 V and 0.137 V). The test holds the weak node of each state within 0.1 V of its rail with the pass devices and more than 0.1 V away without them. The nodes start at null by an initial condition, because every device is off at null and the operating point alone leaves them where leakage balances. These runs are on the schematic. The recovery benches measure the energy against ramp time on the extracted netlist, for every input vector at three ramps and for the worst vector of each output level over the whole sweep (`doc/datasheet.md`).
 
 ## Liberty figures of the gates
 

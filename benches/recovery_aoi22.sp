@@ -10,6 +10,13 @@ xl y y y y yl rp rn vnw vsub scrl_aoi22_1
 xll yl yll rp2 rn2 vnw vsub scrl_inv_1
 .ic v(yl)={ic1} v(yll)={ic2} v(xl.xa)={ic3} v(xl.xb)={ic4} v(xl.xp)={ic5} v(xl.na)={ic6} v(xl.nb)={ic7}
 
+* FOURTH INPUT
+* It stays out of benches/recovery_circuit.inc, so that the three-input decks keep their matrix
+* order. At commit 271828f, with vin4 there, the recovery_inv_2 run of make datasheet at tt 27 C
+* stopped with "timestep too small".
+vin4 in4s 0 pwl(0 0 1 0)
+rin4 in4s in4 100
+
 * TRIODE PROBE
 * Draws a slow current ramp through the on path of the driver for the triode estimate, and
 * stays at zero otherwise.
@@ -39,12 +46,11 @@ let levels[13] = 0
 let levels[14] = 0
 let levels[15] = 0
 * CI screens only these candidates, the worst vectors of each level in the full screens of
-* signoff sim signoff/scrl.toml recovery_aoi22 --corner tt|ss --at fullscreen=1 at commit
-* 5f52276-dirty: 5 and 13 at tt 27 C and at ss 125 C on the layout as drawn then, and 1 and 7 at
-* both corners with --schematic. The layout was still being drawn and each pair lies within 2 %
-* at 1 us, so both vectors of each level are kept.
-set candidates1 = ( 1 5 )
-set candidates0 = ( 7 13 )
+* make datasheet at commit 271828f (signoff sim --at perdecade=5 --at fullscreen=1), at tt 27 C and
+* at ss 125 C alike.
+set candidates1 = ( 5 )
+set candidates0 = ( 13 )
+set fourth_input
 let noise_floor = 0
 let xcheck = 0
 let chgtol_bench = 1e-16

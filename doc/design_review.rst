@@ -504,7 +504,8 @@ majority), each run through the default flow with ``make block gatesim``.
        with and without the added devices.
    * - R32. Pass devices cost energy in the states that do not need them
      - Runs of the inner-node deck over every input state on the schematics
-       (outside the test, on the working tree of this change) gave, with and
+       (outside the test, on the working tree of commit 5f52276 with the
+       schematics of commit 271828f) gave, with and
        without the pass devices: scrl_aoi22_1 in 0 0 0 0, 427.8 aJ against
        101.0 aJ; scrl_oai21_1 in 0 0 0, 166.7 aJ against 51.3 aJ;
        scrl_aoi21_1 in 0 0 0, 259.6 aJ against 114.4 aJ; scrl_nand2_1 in 0 0,

@@ -408,8 +408,8 @@ quit
 """
 
 
-def screen_records(tmp_path: Path, candidates: str, fullscreen: bool = False) -> list[str]:
-    """The sweep's records up to its first batch of jobs, which is where the process is stopped."""
+def screen_records(tmp_path: Path, candidates: str, fullscreen: bool = False, until: str = "@phase ") -> list[str]:
+    """The sweep's records up to the first record that starts with until, where the process is stopped."""
     deck = tmp_path / "stand_in.sp"
     deck.write_text(STAND_IN.format(root=ROOT, candidates=candidates,
                                     fullscreen=".param fullscreen=1" if fullscreen else ""))
@@ -420,18 +420,30 @@ def screen_records(tmp_path: Path, candidates: str, fullscreen: bool = False) ->
             for line in process.stdout:
                 if line.startswith("@"):
                     records.append(line.split(" ", 1)[0] + " " + line.split(" ", 2)[-1].strip())
-                if line.startswith("@phase "):
+                if line.startswith(until):
                     break
         finally:
             process.kill()
     return records
 
 
-@pytest.mark.parametrize("fullscreen, jobs", [(False, 9), (True, 12)])
+# Two candidates of level 1 are compared at the middle ramp, and the one of level 0 is not screened
+@pytest.mark.parametrize("fullscreen, jobs", [(False, 2), (True, 12)])
 def test_ci_screen_runs_only_the_committed_candidates(tmp_path, fullscreen, jobs):
     records = screen_records(tmp_path, "set candidates1 = ( 2 0 )\nset candidates0 = ( 3 )", fullscreen)
     assert records[1:] == ["@candidate level=1 vector=2", "@candidate level=1 vector=0",
                            "@candidate level=0 vector=3", f"@phase phase=0 jobs={jobs}"]
+
+
+# One candidate a level is swept without a screening job, in either order of the lists
+@pytest.mark.parametrize("candidates, worst", [
+    ("set candidates1 = ( 2 )\nset candidates0 = ( 3 )", "level1=2 level0=3"),
+    ("set candidates0 = ( 3 )\nset candidates1 = ( 1 )", "level1=1 level0=3"),
+])
+def test_single_candidates_are_swept_unscreened(tmp_path, candidates, worst):
+    records = screen_records(tmp_path, candidates, until="@worst ")
+    assert "@phase phase=0 jobs=0" in records
+    assert records[-1] == f"@worst {worst} screen=candidates"
 
 
 def test_deck_without_candidates_screens_every_vector(tmp_path):

@@ -58,6 +58,19 @@ def cells_command(args: argparse.Namespace) -> int:
     headers = {corner.name: spice.models(corner.process) for corner in corners}
     jobs = [(name, corner) for corner in corners for name in names]
 
+    # LONGEST FIRST
+    # A cell's run time grows with its timing groups, and scrl_aoi22_1 has twelve. Started last, its
+    # two corners left one process running alone for minutes.
+    def points(name: str) -> int:
+        try:
+            cell = setup.cell(name, FUNCTIONS[name], args.cdl / f"{name}.cdl", args.lef / f"{name}.lef")
+        except setup.SetupError:
+            return 0    # the job itself reports the error
+        return len(deck.plan(cell, setup.GRID)[1])
+
+    cost = {name: points(name) for name in names}
+    order = sorted(range(len(jobs)), key=lambda index: (-cost[jobs[index][0]], index))
+
     def work(job: tuple[str, setup.Corner]) -> str:
         name, corner = job
         started = time.monotonic()
@@ -70,7 +83,8 @@ def cells_command(args: argparse.Namespace) -> int:
         return f"wrote {target} in {time.monotonic() - started:.1f} s"
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        lines = list(pool.map(work, jobs))
+        done = dict(zip(order, pool.map(work, [jobs[index] for index in order])))
+    lines = [done[index] for index in range(len(jobs))]
     for line in lines:
         print(f"scrl.characterise: {line}")
     return 1 if any(line.startswith("FAIL") for line in lines) else 0

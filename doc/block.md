@@ -1,46 +1,45 @@
 # Routed block
 
-The proof block is the processing element of the billiard-ball model cellular automaton ("Reversibility for Efficient Computing", section 6.7.3), written in `tests/cases/bbmca_pe.v`. It computes S = (A + C)(B + D) and the four updates A' = S A + !S !A (C + B D) and their rotations, and passes A to D through two stages each, so the pass-through outputs come from real gates. The pass-through stage is instantiated in the RTL, because synthesis folds a pair of inverters into a wire and never chooses the larger inverters or the tie cell. A and B pass through scrl_inv_2 and scrl_inv_4 and then scrl_inv_1, and C and D through scrl_inv_1 and then a scrl_nand2_1 and a scrl_nor2_1 whose second input is tied by scrl_tie_1 to HI and LO. The block therefore uses every logic cell of the library.
+The proof block is the processing element of the billiard-ball model cellular automaton ("Reversibility for Efficient Computing", section 6.7.3), written in `tests/cases/bbmca_pe.v`. It computes S = (A + C)(B + D) and the four updates A' = S A + !S !A (C + B D) and their rotations, and passes A to D through two stages each, so the pass-through outputs come from real gates. The pass-through stage is instantiated in the RTL, because synthesis folds a pair of inverters into a wire and never chooses the larger inverters, the tie cell or scrl_aoi22_1. A and B pass through scrl_inv_2 and scrl_inv_4, B then through scrl_inv_1 and A through a scrl_aoi22_1 whose other inputs are tied, and C and D through scrl_inv_1 and then a scrl_nand2_1 and a scrl_nor2_1 whose second input is tied by scrl_tie_1 to HI and LO. Synthesis chooses scrl_oai21_1 by itself. The block therefore uses every logic cell of the library.
 
-`make block` maps the rest onto the library against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from `make block gatesim JOBS=4` at commit 2fc6ba8 (`build/block/bbmca_pe/report.txt`, `synth.stat`, the flow's log) and `signoff run signoff/scrl.toml --only routed` on its result. `make block gatesim JOBS=2` at commit 2a8058c gave the same size, rows and checks, and the track figures below come from that run.
+`make block` maps the rest onto the library against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from the CI run at commit 271828f (`make block gatesim` on two cores, `build/block/bbmca_pe/report.txt`, `synth.stat`, the flow's log) and the routed check of the `signoff run` in the same run. `make block gatesim JOBS=2` on the working tree of that commit, before it was committed, gave the same size, rows and checks, and `signoff run signoff/scrl.toml --only routed` on its result the same items.
 
 ## Size
 
 | item | value |
 |---|---|
-| gates | 42 (14 scrl_inv_1, 1 scrl_inv_2, 1 scrl_inv_4, 15 scrl_nand2_1, 8 scrl_nor2_1, 2 scrl_aoi21_1, 1 scrl_tie_1) |
-| logic levels and rows | 7 |
-| die | 62.88 x 36.63 um (2303.3 um2) |
-| core | 53.28 x 28.49 um (1518.0 um2) |
-| logic cell area | 468.9 um2, 30.9 % of the core |
+| gates | 36 (11 scrl_inv_1, 1 scrl_inv_2, 1 scrl_inv_4, 5 scrl_nand2_1, 10 scrl_nor2_1, 2 scrl_aoi21_1, 4 scrl_oai21_1, 1 scrl_aoi22_1, 1 scrl_tie_1) |
+| logic levels and rows | 6 |
+| die | 76.32 x 32.56 um (2485.0 um2) |
+| core | 66.72 x 24.42 um (1629.3 um2) |
+| logic cell area | 455.2 um2, 27.9 % of the core |
 | utilisation set for the widest row | 0.5 (`flow/config.mk`) |
 
-With scrl_nor2_1 in the library, synthesis chooses it for seven gates (the driver of S among them), and the block has two scrl_aoi21_1 where the block of the central cells alone had five.
+With scrl_oai21_1 in the library, synthesis takes it for four gates, scrl_nand2_1 falls from 15 gates to 5, and the block needs six levels where it needed seven at commit 2a8058c, so one row and one clock pair fewer.
 
 ## Rows
 
 Rows are counted from the bottom of the core, and row k carries PC_P_k and PC_N_k.
 
-| row | orientation | inv_1 | inv_2 | inv_4 | nand2_1 | nor2_1 | aoi21_1 | tie_1 | tap_1 | fill_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | R0 | 6 | 1 | 1 | 0 | 2 | 0 | 1 | 5 | 47 |
-| 2 | MX | 4 | 0 | 0 | 1 | 4 | 0 | 0 | 3 | 55 |
-| 3 | R0 | 2 | 0 | 0 | 4 | 2 | 0 | 0 | 4 | 51 |
-| 4 | MX | 2 | 0 | 0 | 2 | 0 | 0 | 0 | 3 | 82 |
-| 5 | R0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 | 4 | 71 |
-| 6 | MX | 0 | 0 | 0 | 2 | 0 | 2 | 0 | 3 | 68 |
-| 7 | R0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 5 | 82 |
+| row | orientation | inv_1 | inv_2 | inv_4 | nand2_1 | nor2_1 | aoi21_1 | oai21_1 | aoi22_1 | tie_1 | tap_1 | fill_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | R0 | 6 | 1 | 1 | 0 | 2 | 0 | 0 | 0 | 1 | 6 | 72 |
+| 2 | MX | 3 | 0 | 0 | 1 | 4 | 0 | 0 | 1 | 0 | 4 | 65 |
+| 3 | R0 | 2 | 0 | 0 | 2 | 2 | 0 | 0 | 0 | 0 | 4 | 93 |
+| 4 | MX | 0 | 0 | 0 | 0 | 2 | 0 | 2 | 0 | 0 | 4 | 93 |
+| 5 | R0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 | 0 | 0 | 4 | 87 |
+| 6 | MX | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 6 | 107 |
 
-The tie cell has level 1 and sits in row 1. The outputs come from several rows. S and the four pass-through outputs are driven from row 2, c_next and d_next from row 6, and a_next and b_next from row 7. Row 1 holds the inverter, one-site fill and inverter of design review R6 (g0, scrl_fill_1, g1).
+The tie cell has level 1 and sits in row 1. The outputs come from several rows. S and the four pass-through outputs are driven from row 2, c_next and d_next from row 5, and a_next and b_next from row 6. Row 1 holds the inverter, one-site fill and inverter of design review R6 (g0, scrl_fill_1, g1).
 
 The levels are unbalanced, so the upper rows are mostly fill. The core is as wide as the fullest level (row 1) needs, and every row takes that width. Gate-count balancing across rows is planned for the next release.
 
 ## Checks on the block
 
-- `python -m scrl.bennett check` finds all 42 gates in the rows of their levels after placement.
-- `python -m scrl.routedtracks` finds all 91 met3 and met4 signal wires of the routed DEF on the template's tracks. 42 jogs across the layers' directions, 76 vias and 44 router patches are counted and not held to a pitch.
-- signoff's routed check: the block uses all nine row cells as now drawn (525 instances with taps and fills), Magic and KLayout find no DRC violation, and LVS matches 167 devices (netgen merges the fingers of scrl_inv_2 and scrl_inv_4 into one device each).
-- `make gatesim` passes 16 input vectors over 7 rows with 1552 checks.
+- `python -m scrl.bennett check` finds all 36 gates in the rows of their levels after placement.
+- `python -m scrl.routedtracks` finds all 91 met3 and met4 signal wires of the routed DEF on the template's tracks. 34 jogs across the layers' directions, 74 vias and 38 router patches are counted and not held to a pitch. With scrl_oai21_1 in the library and before scrl_aoi22_1 was, one met3 wire of the block was off its track (design review R34).
+- signoff's routed check: the block uses all eleven row cells as now drawn (581 instances with taps and fills), Magic and KLayout find no DRC violation, and LVS matches 174 devices (netgen merges the fingers of scrl_inv_2 and scrl_inv_4 into one device each).
+- `make gatesim` passes 16 input vectors over 6 rows with 1488 checks.
 
 The block's timing, antennas and density are not checked, as signoff notes.
 

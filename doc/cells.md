@@ -282,7 +282,7 @@ With all nine, every node in every state, na and nb included, is isolated or hel
 
 We looked for a cheaper set before taking this one. A search of every set of up to seven single devices and series pairs between the cell's nets, each gated by an input and branching only on devices that touch a weak node and are on in its state, found none that passes `scrl stacks`. A series pair brings a node of its own, which is weak in turn whenever one of its devices is on and the other off. The search was a script outside the repository, run with the switch-level check of `scrl.stacks`, so this note does not count it as a proof.
 
-The two inverters cost energy in every cycle, not only in the weak states. In the schematic runs of `tests/test_inner_node.py`'s deck, state 0 0 0 0 cost 427.8 aJ with the added devices and 101.0 aJ without them, and state 1 1 1 1 397.3 aJ against 158.7 aJ. The pass devices of scrl_oai21_1 do the same on a smaller scale (state 0 0 0, 166.7 aJ against 51.3 aJ), as do those of scrl_aoi21_1 (0 0 0, 259.6 aJ against 114.4 aJ) and scrl_nand2_1 (0 0, 66.8 aJ against 15.0 aJ). These runs were made outside the test with its deck, on the working tree of this change, and the test itself compares only the weak states (design review R32).
+The two inverters cost energy in every cycle, not only in the weak states. In the schematic runs of `tests/test_inner_node.py`'s deck, state 0 0 0 0 cost 427.8 aJ with the added devices and 101.0 aJ without them, and state 1 1 1 1 397.3 aJ against 158.7 aJ. The pass devices of scrl_oai21_1 do the same on a smaller scale (state 0 0 0, 166.7 aJ against 51.3 aJ), as do those of scrl_aoi21_1 (0 0 0, 259.6 aJ against 114.4 aJ) and scrl_nand2_1 (0 0, 66.8 aJ against 15.0 aJ). These runs were made outside the test with its deck, on the working tree of commit 5f52276 with the schematics that commit 271828f holds, and the test itself compares only the weak states (design review R32).
 
 The cell is eighteen sites wide (8.64 um by 4.07 um, 35.1648 um2). It has 17 devices, ten of them pfets, so the pfet row (na, B2, xa, B1, na, A2, PC_P, A1, xp, B1, Y, B2, xp, A2, PC_P, B2, nb, A2, xb, A1, nb) has ten gates in one diffusion, 8.09 um long, and 8.39 um with half the diffusion spacing at each side edge. The nfet row (xp, A1, na, A2, PC_N, A2, xa, A1, Y, B1, xb, B2, PC_N, B2, nb) has seven and starts at the same x.
 
@@ -290,7 +290,7 @@ Gates 2 (A2), 3 (A1), 4 (B1) and 5 (B2) cross both rows; gates 0, 1 and 6 are cu
 
 ## Inner nodes at a 100 ns ramp
 
-`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Y carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c. The rows of scrl_oai21_1 and scrl_aoi22_1 are from `.venv/bin/python -m pytest -q tests/test_inner_node.py tests/test_stacks.py` on the working tree of commit 5f52276 (5f52276-dirty), with their schematics and patches not yet committed, and that run gave the other rows as printed here.
+`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Y carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c. The rows of scrl_oai21_1 and scrl_aoi22_1 are from the same test's deck, run by `.venv/bin/python -m pytest -q tests/test_inner_node.py tests/test_stacks.py` on the working tree of commit 5f52276 with the schematics and patches that commit 271828f holds, and that run gave the other rows as printed here.
 
 | cell | state | schematic | xn (V) | xp (V) | energy per cycle (aJ) |
 |---|---|---|---|---|---|
@@ -354,6 +354,40 @@ From the Liberty files of commit 3b32fab, which `make liberty` wrote, with delay
 
 The B1 arc has three timing groups, one for each state of A1 and A2 that lets B1 through, with `when` conditions. The series stacks make the falls of scrl_nand2_1 (two nfets) and the rises of scrl_nor2_1 and scrl_aoi21_1 (two pfets) slower than those of scrl_inv_1, which are 169.0 ps and 186.8 ps at tt. The B rise of scrl_nor2_1 is its slowest arc, because MN2 has left xp low, and MP0 charges xp as well as Y.
 
+The rows of scrl_oai21_1 and scrl_aoi22_1 are from the Liberty files of commit 271828f, which `make views` wrote after the characteriser began to drive its inputs through 1 ohm (design review R33), at the same slew and load. An input with more than one sensitising state has a timing group for each, with its `when` condition, so scrl_aoi22_1 has twelve.
+
+| cell | arc | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|---|
+| scrl_oai21_1 | A1 to Y | 291.2 | 237.3 | 350.6 | 320.3 |
+| scrl_oai21_1 | A2 to Y | 367.3 | 251.1 | 449.7 | 345.2 |
+| scrl_oai21_1 | B1 to Y, when !A1&A2 | 175.6 | 331.3 | 201.9 | 454.2 |
+| scrl_oai21_1 | B1 to Y, when A1&!A2 | 147.9 | 293.9 | 172.0 | 401.9 |
+| scrl_oai21_1 | B1 to Y, when A1&A2 | 174.8 | 298.9 | 199.7 | 404.7 |
+| scrl_aoi22_1 | A1 to Y, when A2&!B1&!B2 | 318.5 | 205.1 | 384.9 | 272.8 |
+| scrl_aoi22_1 | A1 to Y, when A2&!B1&B2 | 371.4 | 199.3 | 453.0 | 264.8 |
+| scrl_aoi22_1 | A1 to Y, when A2&B1&!B2 | 265.5 | 205.3 | 322.4 | 272.8 |
+| scrl_aoi22_1 | A2 to Y, when A1&!B1&!B2 | 261.9 | 268.7 | 317.0 | 366.1 |
+| scrl_aoi22_1 | A2 to Y, when A1&!B1&B2 | 293.6 | 253.2 | 358.2 | 344.7 |
+| scrl_aoi22_1 | A2 to Y, when A1&B1&!B2 | 243.7 | 259.2 | 295.3 | 352.8 |
+| scrl_aoi22_1 | B1 to Y, when !A1&!A2&B2 | 243.3 | 238.3 | 287.8 | 322.1 |
+| scrl_aoi22_1 | B1 to Y, when !A1&A2&B2 | 292.7 | 240.5 | 352.4 | 325.2 |
+| scrl_aoi22_1 | B1 to Y, when A1&!A2&B2 | 222.4 | 248.5 | 267.3 | 336.9 |
+| scrl_aoi22_1 | B2 to Y, when !A1&!A2&B1 | 220.6 | 295.4 | 262.5 | 407.9 |
+| scrl_aoi22_1 | B2 to Y, when !A1&A2&B1 | 251.7 | 286.4 | 304.0 | 396.4 |
+| scrl_aoi22_1 | B2 to Y, when A1&!A2&B1 | 214.9 | 294.5 | 258.1 | 408.1 |
+
+| cell | pin | capacitance at tt (fF) |
+|---|---|---|
+| scrl_oai21_1 | A1 | 3.60 |
+| scrl_oai21_1 | A2 | 5.30 |
+| scrl_oai21_1 | B1 | 8.29 |
+| scrl_aoi22_1 | A1 | 8.68 |
+| scrl_aoi22_1 | A2 | 11.24 |
+| scrl_aoi22_1 | B1 | 6.28 |
+| scrl_aoi22_1 | B2 | 10.57 |
+
+The A2 rise of scrl_oai21_1 is its slowest arc, through MP2 and MP1 in series. A2 loads MN3 as well as MN2 and MP2, and B1 the four devices MP0, MP3, MP4 and MN0. The pins of scrl_aoi22_1 carry the gates of the inverters and pass devices besides those of the gate itself, so A2 and B2, which drive the inverters, load their drivers with 11.24 and 10.57 fF, three times the input of scrl_inv_1.
+
 ## scrl_tie_1
 
 | device | kind | from | to | gate | W (um) | L (um) |
@@ -400,16 +434,20 @@ scrl_fill_1 is one site wide and holds the rails, clock tracks, n-well, thick-ox
 
 The kit's thick-oxide cell library, sky130_fd_sc_hvl, is not installed on this machine. `ls $PDK_ROOT/sky130A/libs.ref` lists sky130_fd_io, sky130_fd_pr, sky130_fd_sc_hd and sky130_sram_macros, and no sky130_fd_sc_hvl Liberty file lies anywhere under PDK_ROOT (only its qflow and OpenLane settings). We therefore compare with the 1.8 V thin-oxide cells of sky130_fd_sc_hd, read in place from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` (tt 25 C), against ours at 3.3 V and tt 27 C. The ratios show what the thick-oxide devices, the higher supply and the pass devices cost against the kit's thin-oxide logic. They do not compare our cells with a thick-oxide cell of the kit.
 
-Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as `make views` wrote it at commit 809d072.
+scrl_oai21_1 and scrl_aoi22_1 stand beside `sky130_fd_sc_hd__o21ai_1` and `sky130_fd_sc_hd__a22oi_1`. scrl_aoi22_1 is 4.68 times the kit's area, more than any other cell, because of its two inverters and five pass devices, while its slowest rise is only 1.12 times the kit's. Its slowest rise, from A1 with B1 low and B2 high, passes through one pfet of each pair in series.
+
+Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as `make views` wrote it for commit 271828f.
 
 | cell | kit cell | area (um2) | kit area (um2) | area ratio | rise (ps) | kit rise (ps) | rise ratio | fall (ps) | kit fall (ps) | fall ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | scrl_inv_1 | sky130_fd_sc_hd__inv_1 | 5.8608 | 3.7536 | 1.56 | 186.8 | 155.5 | 1.20 | 169.0 | 107.6 | 1.57 |
-| scrl_inv_2 | sky130_fd_sc_hd__inv_2 | 9.768 | 3.7536 | 2.60 | 132.6 | 122.3 | 1.08 | 113.0 | 71.2 | 1.59 |
+| scrl_inv_2 | sky130_fd_sc_hd__inv_2 | 9.768 | 3.7536 | 2.60 | 132.7 | 122.3 | 1.09 | 113.0 | 71.2 | 1.59 |
 | scrl_inv_4 | sky130_fd_sc_hd__inv_4 | 15.6288 | 6.256 | 2.50 | 101.2 | 106.5 | 0.95 | 81.0 | 51.3 | 1.58 |
-| scrl_nand2_1 | sky130_fd_sc_hd__nand2_1 | 13.6752 | 3.7536 | 3.64 | 227.0 (B) | 175.0 (B) | 1.30 | 292.5 (B) | 129.2 (A) | 2.26 |
+| scrl_nand2_1 | sky130_fd_sc_hd__nand2_1 | 13.6752 | 3.7536 | 3.64 | 227.1 (B) | 175.0 (B) | 1.30 | 292.5 (B) | 129.2 (A) | 2.26 |
 | scrl_nor2_1 | sky130_fd_sc_hd__nor2_1 | 13.6752 | 3.7536 | 3.64 | 347.5 (B) | 241.6 (A) | 1.44 | 208.3 (B) | 111.9 (A) | 1.86 |
-| scrl_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | 19.536 | 5.0048 | 3.90 | 372.9 (B1 when A1&!A2) | 296.7 (A2) | 1.26 | 292.1 (A2) | 141.8 (A2) | 2.06 |
+| scrl_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | 19.536 | 5.0048 | 3.90 | 372.8 (B1 when A1&!A2) | 296.7 (A2) | 1.26 | 292.1 (A2) | 141.8 (A2) | 2.06 |
+| scrl_oai21_1 | sky130_fd_sc_hd__o21ai_1 | 19.536 | 5.0048 | 3.90 | 367.3 (A2) | 275.2 (A1) | 1.33 | 331.3 (B1 when !A1&A2) | 147.3 (B1) | 2.25 |
+| scrl_aoi22_1 | sky130_fd_sc_hd__a22oi_1 | 35.1648 | 7.5072 | 4.68 | 371.4 (A1 when A2&!B1&B2) | 332.9 (A2) | 1.12 | 295.4 (B2 when !A1&!A2&B1) | 161.9 (A1) | 1.82 |
 | scrl_tie_1 | sky130_fd_sc_hd__conb_1 | 7.8144 | 3.7536 | 2.08 | no arc[^kit1] | no arc[^kit2] | —[^kit1] | no arc[^kit1] | no arc[^kit2] | —[^kit1] |
 
 [^kit1]: scrl_tie_1 has no input pin and so no timing arc.

@@ -549,3 +549,39 @@ majority), each run through the default flow with ``make block gatesim``.
        same miss.
      - ``make block`` checks the tracks of ``bbmca_pe`` and
        ``carry_lookahead`` in every CI run.
+   * - R35. A fourth source in the shared bench circuit stops the scrl_inv_2
+       bench
+     - At commit 271828f ``benches/recovery_circuit.inc`` held the source and
+       resistor of a fourth input for scrl_aoi22_1, between the third input's
+       source and its resistor. No three-input deck used them, but they
+       changed the order of every deck's matrix, and the recovery_inv_2 run
+       at tt 27 C stopped with "Timestep too small ... trouble with node
+       vsub#branch" at 30.5 ns, both in CI (perdecade=2) and in ``make
+       datasheet`` (perdecade=5). signoff voids a run on any ngspice error,
+       so five rows of scrl_inv_2 had no value.
+     - High
+     - The fourth input's source and resistor stand in
+       ``benches/recovery_aoi22.sp`` after its cells, the deck sets
+       ``fourth_input``, and the sweep alters the source and adds its power
+       only then. The three-input decks are as they were before commit
+       271828f.
+     - The CI run at commit e1b90b9 and ``make datasheet`` at the same
+       commit (``doc/ci_budget.md``, ``doc/datasheet.md``). Before them,
+       ``signoff sim`` of recovery_inv_2 at tt ran without an error at
+       perdecade=2 and at perdecade=5 with fullscreen=1.
+   * - R36. The full sweep of scrl_aoi22_1 stops in ngspice
+     - At commit e1b90b9 the recovery_aoi22 run of ``make datasheet`` at
+       tt 27 C (perdecade=5, fullscreen=1) stopped with "Timestep too small
+       ... trouble with node vsub#branch" at 42.3 ns, in the sweep of vector
+       5 at a 251 ps ramp, and signoff voided the run. At commit 271828f,
+       before the fourth input moved into the deck (R35), the same run at
+       tt finished and the one at ss 125 C stopped the same way. Copies of
+       the deck with chgtol 1e-15 and 1e-17 in place of 1e-16 stopped 8 and
+       96 times in about their first 200 points at tt. The CI runs, at two ramps a
+       decade and with the committed candidates, finished at both corners.
+     - High
+     - No fix yet. ``doc/datasheet.md`` is written from the runs of that
+       ``make datasheet`` without recovery_aoi22 and marks its figures
+       missing. The row ``plan:miss:datasheet_aoi22`` of
+       ``signoff/pending`` holds it open.
+     - ``make datasheet``, outside CI.

@@ -427,22 +427,22 @@ def screen_records(tmp_path: Path, candidates: str, fullscreen: bool = False, un
     return records
 
 
-# Two candidates of level 1 are compared at the middle ramp, and the one of level 0 is not screened
-@pytest.mark.parametrize("fullscreen, jobs", [(False, 2), (True, 12)])
+# Each candidate is screened at the three ramps, and only the candidates in CI
+@pytest.mark.parametrize("fullscreen, jobs", [(False, 9), (True, 12)])
 def test_ci_screen_runs_only_the_committed_candidates(tmp_path, fullscreen, jobs):
     records = screen_records(tmp_path, "set candidates1 = ( 2 0 )\nset candidates0 = ( 3 )", fullscreen)
     assert records[1:] == ["@candidate level=1 vector=2", "@candidate level=1 vector=0",
                            "@candidate level=0 vector=3", f"@phase phase=0 jobs={jobs}"]
 
 
-# One candidate a level is swept without a screening job, in either order of the lists
+# The worst screened candidate of each level is swept, in either order of the lists
 @pytest.mark.parametrize("candidates, worst", [
     ("set candidates1 = ( 2 )\nset candidates0 = ( 3 )", "level1=2 level0=3"),
     ("set candidates0 = ( 3 )\nset candidates1 = ( 1 )", "level1=1 level0=3"),
 ])
-def test_single_candidates_are_swept_unscreened(tmp_path, candidates, worst):
+def test_single_candidates_are_swept(tmp_path, candidates, worst):
     records = screen_records(tmp_path, candidates, until="@worst ")
-    assert "@phase phase=0 jobs=0" in records
+    assert "@phase phase=0 jobs=6" in records
     assert records[-1] == f"@worst {worst} screen=candidates"
 
 

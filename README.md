@@ -122,7 +122,7 @@ The power clocks are linear ramps with parabolic ends over the first and last te
 
 The sweep runs from 10 ps to 100 us at two ramps a decade in CI (`perdecade=5` in `make datasheet`), then four ramps a quarter and an eighth of a grid step either side of the lowest closed point, and two ramps a half and three quarters of a grid step under a tenth of it, so that the slope window holds points where it spans under a decade. A minimum is accepted only when closed points on both sides of it are higher. If they are not closed, the bench runs six cycles at them, and if the minimum is still not bracketed the bench prints an error and fails. Multi-input cells screen their input vectors at 10 ns, 1 us and 10 us, and only the worst screened vector of each output level, by energy at 1 us, is swept. Each bench runs in one ngspice session with one thread.
 
-In CI a multi-input deck screens only the candidate vectors it commits beside `levels` (`candidates1` and `candidates0`), which are the worst vectors that a full screen found at tt and ss, and its comment names that run. A level with one candidate sweeps it without screening, and the candidates of a level with two are compared at 1 us alone. The swing and null figures of CI then come from the candidates and the swept vectors alone. `make datasheet` sets the deck parameter `fullscreen=1`, so that every vector is screened, and `python -m scrl.datasheet` prints the worst vector of each level for every bench and corner. It exits 1, naming the bench, corner, level and vector, when one of them is not among the deck's candidates, and then writes no datasheet. A deck without candidates, such as an inverter's, screens every vector in both.
+In CI a multi-input deck screens only the candidate vectors it commits beside `levels` (`candidates1` and `candidates0`), which are the worst vectors that a full screen found at tt and ss, and its comment names that run. The swing and null figures of CI then come from the candidates and the swept vectors alone. `make datasheet` sets the deck parameter `fullscreen=1`, so that every vector is screened, and `python -m scrl.datasheet` prints the worst vector of each level for every bench and corner. It exits 1, naming the bench, corner, level and vector, when one of them is not among the deck's candidates, and then writes no datasheet. A deck without candidates, such as an inverter's, screens every vector in both.
 
 `python -m scrl.recovery post` reads the session's records and prints the figures. The triode estimate of "Reversibility for Efficient Computing", section 6.6.2, uses k and V_dr fitted to a slow current ramp drawn through the on path of the driver with its clocks at mid-ramp, and C_L from the charge the on clock passes in a split at 10 ns. `slope_error` compares the log-log slopes of the simulated and estimated energy from 10 RC to a tenth of the minimum-energy ramp. The cross-check sums, step by step, the charge each clock of the inverter passes times the voltage across its device, against the source integral at 10 ns.
 

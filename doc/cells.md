@@ -236,6 +236,8 @@ The cell is ten sites wide (4.80 um by 4.07 um, 19.536 um2), the same as scrl_ao
 
 Gates 0 (A2), 1 (A1) and 3 (B1) each cross both rows on one poly column. Gate 2 is A2 in the nfet row (MN2) and B1 in the pfet row (MP0), so it is cut in the gap. The nfet gate 2 joins gate 0 below the nfets, and the pfet gates 2 to 4 are joined above the pfets. A1, A2 and B1 have their poly contacts above the pfets, with their pins on met1 track 9, because the gap carries Y, xn and xp. Y is one straight column through both rows. The two nfet strips of xn meet on met1 under the PC_N track, and the second of them rises into the gap to the pfet strip of column 4. xp joins the nfet strip of column 0 to the pfet strip of column 1 in the gap, and runs under the nfets to column 5, which rises past the end of the nfet row to the last pfet strip.
 
+In the CI runs of `doc/ci_budget.md`, scrl_oai21_1 and scrl_aoi22_1 pass the drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs and rebuilt checks of `signoff run signoff/scrl.toml` at tt 27 C and ss 125 C, and `scrl check` and `scrl stacks` pass on both. LVS matches 9 devices and 8 ports of scrl_oai21_1 and 17 devices and 9 ports of scrl_aoi22_1. The recovery bench of scrl_oai21_1 misses the triode slope at tt 27 C (0.384 against 0.15), as the other multi-input cells do (`signoff/pending`, design review R25), and its CI run at ss failed to bracket its minimum when its candidates were not screened (`doc/ci_budget.md`).
+
 ## scrl_aoi22_1
 
 | device | kind | from | to | gate |
@@ -287,6 +289,8 @@ The two inverters cost energy in every cycle, not only in the weak states. In th
 The cell is eighteen sites wide (8.64 um by 4.07 um, 35.1648 um2). It has 17 devices, ten of them pfets, so the pfet row (na, B2, xa, B1, na, A2, PC_P, A1, xp, B1, Y, B2, xp, A2, PC_P, B2, nb, A2, xb, A1, nb) has ten gates in one diffusion, 8.09 um long, and 8.39 um with half the diffusion spacing at each side edge. The nfet row (xp, A1, na, A2, PC_N, A2, xa, A1, Y, B1, xb, B2, PC_N, B2, nb) has seven and starts at the same x.
 
 Gates 2 (A2), 3 (A1), 4 (B1) and 5 (B2) cross both rows; gates 0, 1 and 6 are cut in the gap. A1 joins the nfet gate 0, gate 3 and the pfet gate 9 with a poly bar under the nfets, and gate 9 runs down past the end of the nfet row to a contact in the gap, which carries the A1 pin on met1 track 4. Poly bars just above the nfets join the nfet gate 1 to gate 2 (A2), and the nfet gate 6 and the pfet gate 7 to gate 5 (B2). Over the pfets, one bar joins the pfet gates 1 and 4 (B1) and another the pfet gates 6 and 8 (A2). B1, B2 and A2 have their pins over the pfets on met1 track 9. The pfet gate 0 (B2) reaches the rest of B2 on met1 under the PC_P track and on li1 over the pfets, and the A2 contact on gate 2 in the gap reaches the pfet gate 6 on met1 under the PC_N track, between the two PC_N stacks. Y, na and nb meet their pfet strips on a lower li1 level in the gap, and xp crosses on an upper level. xp runs under the nfets to gate 3 and up that gate's column, 0.22 um from the strips on either side. xb runs under the nfets to column 9, past the end of the nfet row. xa hops over na on met1 in the gap, from column 1 to column 3, because an li1 jog there would cross the A2 contact and the route over the pfets is taken by B1 and B2. That hop is the only met1 of the cell outside the clock tracks, and it keeps the router off met1 tracks 4 and 5 over 1.85 um.
+
+The recovery bench of scrl_aoi22_1 misses the triode slope at tt 27 C (0.350) and, by a hair, at ss 125 C (0.1509 against 0.15) in CI's mode. Its full sweep of `make datasheet` stopped in ngspice, so `doc/datasheet.md` has no figures of it (design review R36).
 
 ## Inner nodes at a 100 ns ramp
 

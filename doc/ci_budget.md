@@ -2,7 +2,26 @@
 
 CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We measure each stage on two cores with `taskset -c 0,1`, on a fresh clone beside the project.
 
-## Measured
+## With scrl_oai21_1 and scrl_aoi22_1
+
+Two CI runs were made with the eleven cells, each on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`. In both, other work ran on the machine's other six cores: `make datasheet` with four ngspice processes, and single bench runs. Neither run is a clean measurement of the final commit.
+
+| stage | run at 271828f | run at e1b90b9 |
+|---|---|---|
+| set-up of `.venv` | 2 min 1 s | 1 min 50 s |
+| pytest | 136.6 s | 131.6 s |
+| characterisation of eleven cells at tt and ss | 22 min 32 s | 20 min 27 s |
+| `make block gatesim` of `bbmca_pe` and `carry_lookahead` | about 2 min | 2 min 9 s |
+| signoff's spec check (the benches) | 2450 s | 1923 s |
+| signoff's arcs check, beside the spec check | 1365 s | 1075 s |
+| signoff's logic check, beside both | 674 s | 384 s |
+| whole run | stopped in the faults check at 73 min, when the run at e1b90b9 began | 59 min to the end of the spec check |
+
+Both runs failed in the spec check. At 271828f the recovery_inv_2 run at tt stopped in ngspice (design review R35). At e1b90b9, where CI swept a single candidate without screening it and compared two at 1 us alone, the recovery_oai21 run at ss found no bracketed minimum, and the triode slope of scrl_nor2_1 at ss rose from 0.120 to 0.151. Every candidate is screened at the three ramps again in the commit after e1b90b9, as at 271828f. For that commit no whole CI run was made. Its benches of scrl_aoi22_1 at tt and ss, scrl_oai21_1 at tt and ss, scrl_aoi21_1 at ss and scrl_nor2_1 at ss were run by `signoff sim` in CI's mode, and pytest was run (see the closing figures below).
+
+The new cells cost CI about 25 minutes against the run at 706c039, so CI misses the 45-minute budget and, on this machine, the 60-minute limit. The characterisation of scrl_aoi22_1, twelve timing groups of 64 points, takes about 11 minutes a corner, against about 3.5 for scrl_aoi21_1 and scrl_oai21_1, and the two new benches add about 15 minutes of ngspice to the spec check. We lightened CI by count where it did not change a figure's definition: each multi-input bench screens only its committed candidates in CI (2 fewer vectors for scrl_nand2_1 and scrl_nor2_1, 5 fewer for scrl_aoi21_1 and scrl_oai21_1, 14 fewer for scrl_aoi22_1 at each corner, 3 screening jobs each), and the characteriser starts its longest cells first. On the run of recovery_aoi21 at ss, screening the candidates alone took 389 s against 528 s for every vector. Dropping the screening of the candidates too broke the ss sweep of scrl_oai21_1, as above. The miss is the row `plan:miss:ci_budget` of `signoff/pending`.
+
+## Measured before the new cells
 
 The figures below come from one CI run at commit 706c039 (nine cells with their Liberty at tt and ss, `scrl check` and `scrl stacks`, the routed blocks `bbmca_pe` and `carry_lookahead` with their gate-level simulations, six charge-recovery benches and the static bench at tt and ss, and nine planted faults), on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`. `.ci/run` is `make check` with its checks of the tools around it, so the whole run is the `taskset -c 0,1 make check` time of design review R11. It took 39 min 0 s and ended with SIGNOFF OPEN. The stage rows come from the file times of the same run and from signoff's report.
 

@@ -290,7 +290,7 @@ The cell is eighteen sites wide (8.64 um by 4.07 um, 35.1648 um2). It has 17 dev
 
 Gates 2 (A2), 3 (A1), 4 (B1) and 5 (B2) cross both rows; gates 0, 1 and 6 are cut in the gap. A1 joins the nfet gate 0, gate 3 and the pfet gate 9 with a poly bar under the nfets, and gate 9 runs down past the end of the nfet row to a contact in the gap, which carries the A1 pin on met1 track 4. Poly bars just above the nfets join the nfet gate 1 to gate 2 (A2), and the nfet gate 6 and the pfet gate 7 to gate 5 (B2). Over the pfets, one bar joins the pfet gates 1 and 4 (B1) and another the pfet gates 6 and 8 (A2). B1, B2 and A2 have their pins over the pfets on met1 track 9. The pfet gate 0 (B2) reaches the rest of B2 on met1 under the PC_P track and on li1 over the pfets, and the A2 contact on gate 2 in the gap reaches the pfet gate 6 on met1 under the PC_N track, between the two PC_N stacks. Y, na and nb meet their pfet strips on a lower li1 level in the gap, and xp crosses on an upper level. xp runs under the nfets to gate 3 and up that gate's column, 0.22 um from the strips on either side. xb runs under the nfets to column 9, past the end of the nfet row. xa hops over na on met1 in the gap, from column 1 to column 3, because an li1 jog there would cross the A2 contact and the route over the pfets is taken by B1 and B2. That hop is the only met1 of the cell outside the clock tracks, and it keeps the router off met1 tracks 4 and 5 over 1.85 um.
 
-The recovery bench of scrl_aoi22_1 misses the triode slope at tt 27 C (0.350) and, by a hair, at ss 125 C (0.1509 against 0.15) in CI's mode. Its full sweep of `make datasheet` stopped in ngspice, so `doc/datasheet.md` has no figures of it (design review R36).
+The recovery bench of scrl_aoi22_1 misses the triode slope at tt 27 C (0.350) and, by a hair, at ss 125 C (0.1507 against 0.15) in CI's mode. Its full sweep of `make datasheet` stopped in ngspice, so `doc/datasheet.md` has no figures of it (design review R36).
 
 ## Inner nodes at a 100 ns ramp
 

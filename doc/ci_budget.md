@@ -15,11 +15,21 @@ Two CI runs were made with the eleven cells, each on a fresh clone beside the pr
 | signoff's spec check (the benches) | 2450 s | 1923 s |
 | signoff's arcs check, beside the spec check | 1365 s | 1075 s |
 | signoff's logic check, beside both | 674 s | 384 s |
-| whole run | stopped in the faults check at 73 min, when the run at e1b90b9 began | 59 min to the end of the spec check |
+| signoff's faults check, after them | not finished | 324 s, 9 of 9 |
+| whole run | stopped in the faults check at 73 min, when the run at e1b90b9 began | 64 min 40 s, SIGNOFF FAIL in the spec check |
 
-Both runs failed in the spec check. At 271828f the recovery_inv_2 run at tt stopped in ngspice (design review R35). At e1b90b9, where CI swept a single candidate without screening it and compared two at 1 us alone, the recovery_oai21 run at ss found no bracketed minimum, and the triode slope of scrl_nor2_1 at ss rose from 0.120 to 0.151. Every candidate is screened at the three ramps again in the commit after e1b90b9, as at 271828f. For that commit no whole CI run was made. Its benches of scrl_aoi22_1 at tt and ss, scrl_oai21_1 at tt and ss, scrl_aoi21_1 at ss and scrl_nor2_1 at ss were run by `signoff sim` in CI's mode, and pytest was run (see the closing figures below).
+Both runs failed in the spec check. At 271828f the recovery_inv_2 run at tt stopped in ngspice (design review R35). At e1b90b9, where CI swept a single candidate without screening it and compared two at 1 us alone, the recovery_oai21 run at ss found no bracketed minimum, and the triode slope of scrl_nor2_1 at ss rose from 0.120 to 0.151. Every candidate is screened at the three ramps again at commit af8fe6a, as at 271828f. No whole CI run of that commit was finished in this session. Its benches that the change touches were run by `signoff sim signoff/scrl.toml BENCH --corner CORNER` in CI's mode, each on one core of the machine while the run at e1b90b9 held two others: every row passed but the triode slopes of `signoff/pending`.
 
-The new cells cost CI about 25 minutes against the run at 706c039, so CI misses the 45-minute budget and, on this machine, the 60-minute limit. The characterisation of scrl_aoi22_1, twelve timing groups of 64 points, takes about 11 minutes a corner, against about 3.5 for scrl_aoi21_1 and scrl_oai21_1, and the two new benches add about 15 minutes of ngspice to the spec check. We lightened CI by count where it did not change a figure's definition: each multi-input bench screens only its committed candidates in CI (2 fewer vectors for scrl_nand2_1 and scrl_nor2_1, 5 fewer for scrl_aoi21_1 and scrl_oai21_1, 14 fewer for scrl_aoi22_1 at each corner, 3 screening jobs each), and the characteriser starts its longest cells first. On the run of recovery_aoi21 at ss, screening the candidates alone took 389 s against 528 s for every vector. Dropping the screening of the candidates too broke the ss sweep of scrl_oai21_1, as above. The miss is the row `plan:miss:ci_budget` of `signoff/pending`.
+| bench | corner | wall time | triode slope |
+|---|---|---|---|
+| recovery_oai21 | tt | 214 s | 0.384 |
+| recovery_oai21 | ss | 485 s | 0.143 |
+| recovery_aoi22 | tt | 367 s | 0.350 |
+| recovery_aoi22 | ss | 658 s | 0.1507 |
+| recovery_aoi21 | ss | 453 s | 0.164 |
+| recovery_nor2 | ss | 282 s | 0.120 |
+
+The new cells cost CI about 25 minutes against the run at 706c039, so CI misses the 45-minute budget and, on this machine, the 60-minute limit. The characterisation of scrl_aoi22_1, twelve timing groups of 64 points, takes about 11 minutes a corner, against about 3.5 for scrl_aoi21_1 and scrl_oai21_1, and the two new benches add 1724 s of ngspice to the spec check (the four runs in the table above). We lightened CI by count where it did not change a figure's definition: each multi-input bench screens only its committed candidates in CI (2 fewer vectors for scrl_nand2_1 and scrl_nor2_1, 5 fewer for scrl_aoi21_1 and scrl_oai21_1, 14 fewer for scrl_aoi22_1 at each corner, 3 screening jobs each), and the characteriser starts its longest cells first. On the run of recovery_aoi21 at ss, screening the candidates alone took 389 s against 528 s for every vector. Dropping the screening of the candidates too broke the ss sweep of scrl_oai21_1, as above. The miss is the row `plan:miss:ci_budget` of `signoff/pending`.
 
 ## Measured before the new cells
 

@@ -7,7 +7,7 @@ import gdsfactory as gf
 from scrl import template
 from scrl.cells.frame import add_pin, clock_y, finish, frame
 from scrl.cells.gates import (POLY_BRIDGE, Rows, below_nfets, cell_width, clock_stack, gate_poly, input_pin, li_bar,
-                              poly_bar, strip_column, track_at_or_left)
+                              poly_bar, strip_column, top_contact_y, track_at_or_left)
 from scrl.cells.inv import nearest_track
 from scrl.geometry import rect
 from scrl.layers import LAYER
@@ -92,9 +92,7 @@ def aoi22(name: str, wn: float, wp: float, l: float) -> gf.Component:
     # TOP CONTACTS
     # The contacts keep licon.9 from the pfet's psdm, as in scrl_aoi21_1. The B1 and A2 bridges sit one
     # poly space above the ends of the gates they pass.
-    psdm_top = max(top for bottom, top in row["bands"]["psdm"] if bottom < p_bottom)
-    licon_bottom = max(p_top + rules["implant_enclosure"], psdm_top) + rules["poly_licon_psdm_space"]
-    top_y = licon_bottom + rules["licon_size"] / 2
+    top_y = top_contact_y(rows)
     top_bridge = p_top + rules["poly_extension"] + rules["poly_space"]
     for index in (1, 4, 6, 8):
         gate_poly(c, rows, index, p_top, top_bridge + POLY_BRIDGE)

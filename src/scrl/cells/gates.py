@@ -65,6 +65,16 @@ class Rows:
         return max(ref.dbbox(LAYER.DIFF).right for ref in (self.p_ref, self.n_ref))
 
 
+def top_contact_y(rows: Rows) -> float:
+    """Centre y of a poly contact above the pfets, clear by licon.9 of the pfet's psdm, both the
+    drawn band and the implant that must reach past the diffusion."""
+    row = template.get()
+    rules = row.rules
+    psdm_top = max(top for bottom, top in row["bands"]["psdm"] if bottom < rows.p_diffusion[0])
+    licon_bottom = max(rows.p_diffusion[1] + rules["implant_enclosure"], psdm_top) + rules["poly_licon_psdm_space"]
+    return licon_bottom + rules["licon_size"] / 2
+
+
 def li_bar(c: gf.Component, x0: float, y0: float, x1: float, y1: float) -> None:
     rect(c, LAYER.LI1, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
@@ -268,9 +278,7 @@ def aoi21(name: str, wn: float, wp: float, l: float) -> gf.Component:
     # the rows stays free for the output and xp.
     # The poly contacts keep licon.9 from the pfet's psdm, both the drawn band and the 0.125 um that
     # psdm must reach past the diffusion.
-    psdm_top = max(top for bottom, top in row["bands"]["psdm"] if bottom < rows.p_diffusion[0])
-    licon_bottom = max(rows.p_diffusion[1] + rules["implant_enclosure"], psdm_top) + rules["poly_licon_psdm_space"]
-    top_y = licon_bottom + rules["licon_size"] / 2
+    top_y = top_contact_y(rows)
     bridge = rows.p_diffusion[1] + rules["poly_extension"]
     poly_bar(c, rows.gate(2) - l / 2, bridge, rows.gate(3) + l / 2, bridge + POLY_BRIDGE)
     a2_x = track_at_or_right(rows.gate(2) - l / 2 + poly_pad_half())

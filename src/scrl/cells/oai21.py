@@ -7,8 +7,8 @@ import gdsfactory as gf
 from scrl import template
 from scrl.cells.frame import add_pin, clock_y, finish, frame
 from scrl.cells.gates import (POLY_BRIDGE, Rows, below_nfets, cell_width, clock_stack, contact_pad, gate_poly,
-                              input_pin, li_bar, poly_bar, poly_pad_half, strip_column, track_at_or_left,
-                              track_at_or_right)
+                              input_pin, li_bar, poly_bar, poly_pad_half, strip_column, top_contact_y,
+                              track_at_or_left, track_at_or_right)
 from scrl.geometry import rect
 from scrl.layers import LAYER
 from scrl.pcells import via_stack
@@ -61,9 +61,7 @@ def oai21(name: str, wn: float, wp: float, l: float) -> gf.Component:
     # All three contacts sit above the pfets, with their pins on one met1 track, because the gap
     # between the rows carries Y, xn and xp. The contacts keep licon.9 from the pfet's psdm, as in
     # scrl_aoi21_1.
-    psdm_top = max(top for bottom, top in row["bands"]["psdm"] if bottom < rows.p_diffusion[0])
-    licon_bottom = max(rows.p_diffusion[1] + rules["implant_enclosure"], psdm_top) + rules["poly_licon_psdm_space"]
-    top_y = licon_bottom + rules["licon_size"] / 2
+    top_y = top_contact_y(rows)
     for index in (0, 1):
         gate_poly(c, rows, index, bridge, top_y)
     input_pin(c, "A2", rows.gate(0), track_at_or_right(rows.gate(0)), top_y)

@@ -168,5 +168,5 @@ These benches have no output, so their figures are marked missing:
 
 Every figure in this note comes from the run `the runs of make datasheet at commit e1b90b9 (signoff sim --at perdecade=5 --at fullscreen=1) without recovery_aoi22, whose run at tt 27 C stopped with timestep too small (design review R36), and the static bench at ss 125 C run by the same signoff sim command at that commit`.
 
-- tt: `/tmp/dsx/tt, /tmp/dsx/tt_static`
-- ss: `/tmp/dsx/ss, /tmp/dsx/ss_static`
+- tt: `build/datasheet/tt, build/datasheet/tt_static`
+- ss: `build/datasheet/ss, build/datasheet/ss_static`

@@ -130,7 +130,7 @@ gatesim: $(BLOCK_DIR)/6_final.odb
 # screen every input vector, where CI screens only the candidates committed in its deck, and
 # scrl.datasheet fails when the worst vector of a level is not among them.
 RECOVERY_BENCHES := recovery recovery_inv_2 recovery_inv_4 recovery_nand2 recovery_nor2 recovery_aoi21 recovery_oai21 \
-  recovery_aoi22
+  recovery_aoi22 recovery_nand2dr
 datasheet: venv
 	rm -rf build/datasheet
 	for corner in $(CORNERS); do \

@@ -17,7 +17,9 @@ were found while building and running the charge-recovery benches, and R26 and
 R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them. R28 to R30
 come from four small combinational blocks of a user's kind (a six-gate NAND
 circuit, an 8-bit parity tree, a 4-bit ripple-carry adder and a 5-input
-majority), each run through the default flow with ``make block gatesim``.
+majority), each run through the default flow with ``make block gatesim``. R31
+to R36 were found while adding scrl_oai21_1 and scrl_aoi22_1, and R37 to R39
+while adding scrl_nand2dr_1.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +40,13 @@ majority), each run through the default flow with ``make block gatesim``.
      - Dual-rail inputs A, A_N, B and B_N. ``Y = !(A & B)`` and
        ``Y_N = !(A_N | B_N)`` are each a single stage on the row's clock pair,
        and the cell declares ``legal = "(A ^ A_N) & (B ^ B_N)"``.
-     - Recovery bench printing the null residual of Y and Y_N for each legal
-       input vector, held to ``null_residual`` at every corner. Not built yet
-       (pending row ``plan:cell:scrl_nand2dr_1``).
+     - ``benches/recovery_nand2dr.sp`` prints the null residual of Y and Y_N,
+       held to ``null_residual`` at tt 27 C and ss 125 C. ``make datasheet``
+       screens all four legal vectors. CI screens the committed candidates,
+       vectors 1, 2 and 3 (A B = 1 0, 0 1 and 1 1), and not vector 0. In the
+       full screens at COMMIT both residuals of every vector were at most
+       8e-5 V. The other corners wait for ``make corners``
+       (``plan:part:corners``).
    * - R2. Series stacks lose energy that does not fall with ramp time
      - A nand2 with "1" on the output-side nfet and "0" on the lower one. The
        inner node follows the output only to about 2.5 V while the output is at
@@ -585,3 +591,44 @@ majority), each run through the default flow with ``make block gatesim``.
        missing. The row ``plan:miss:datasheet_aoi22`` of
        ``signoff/pending`` holds it open.
      - ``make datasheet``, outside CI.
+   * - R37. The characteriser drives inputs outside the function low
+     - At commit 9dcc55b the characteriser held every input that an arc's
+       output function does not name at 0. For the arc from A_N to Y_N of
+       scrl_nand2dr_1 that holds B low while B_N, on the side of the arc, is
+       low too, a state the cell is not specified for, and the partner A did
+       not move with A_N.
+     - High
+     - A cell with an entry in ``scrl.cells.LEGAL`` takes its complementary
+       pairs from the legal expression. The partner of the switching input
+       moves the other way at the same instant, every other input is held at
+       a legal level, and leakage is taken in the legal states only.
+       ``scrl stacks`` also checks only the legal states.
+     - ``tests/test_characterise.py`` (side states, partner edges and legal
+       leakage of scrl_nand2dr_1), ``tests/test_characterise_runs.py`` (a
+       dual-rail toy cell in ngspice, whose outputs cross half the supply only
+       when the partner moves), ``tests/test_stacks.py``, and signoff's logic
+       and arcs checks with the cell's ``legal`` key.
+   * - R38. A Verilog model can lose the delays of an output
+     - ``scrl.specify`` wrote each model's ``specify`` block from the arcs that
+       the Liberty file held. A Liberty file without the arcs of Y_N would have
+       given a model of scrl_nand2dr_1 with no delay on Y_N, and no error.
+     - Medium
+     - ``scrl.specify`` requires, for every output, an arc from each pin that
+       its function reads and from no other pin, and stops ``make verilog``
+       otherwise.
+     - ``tests/test_specify.py`` (both outputs of a two-output Liberty case,
+       and refusals of missing arcs and of an arc from the other rail).
+   * - R39. Synthesis never chooses scrl_nand2dr_1
+     - ABC does not map onto a cell with two outputs, and says so in the
+       synthesis log of ``bbmca_pe``. A user's block gets the cell only by
+       instantiating it, and the complementary inputs are then the user's to
+       wire. ``make gatesim`` compares the block with its RTL but does not
+       check that each pair is complementary. The Verilog model computes both
+       functions for any inputs, as the schematic does, so a block fed an
+       illegal pair still simulates alike in both.
+     - Low
+     - The proof block instantiates the cell in its pass-through stage, and
+       ``doc/block.md`` says so. No check of the pairs in a user's block.
+     - ``tests/test_gatesim.py`` checks, for ``bbmca_pe`` only, that both
+       pairs of scrl_nand2dr_1 are complementary in every input vector of the
+       RTL.

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = ROOT / "lib" / "scrl__tt_027C_3v30.lib"
 TIE_LIBERTY = CASES / "bennett_tie.lib"
+DUAL_RAIL_LIBERTY = CASES / "bennett_dual_rail.lib"
 PLACE_ROWS = CASES / "bennett_place_rows.json"
 PLACED = CASES / "bennett_placed.def.txt"
 
@@ -95,6 +96,50 @@ def test_tie_cell_with_no_inputs_is_level_one(tmp_path):
     assert netlist.levels == {"tie": 1, "after_tie": 2, "tie_only": 2, "mixed": 3}
 
 
+# Levels labelled by reading each gate of bennett_dual_rail.v
+DUAL_RAIL_LEVELS = {
+    "tie": 1,
+    "invert_a": 1,
+    "invert_b": 1,
+    "again_a": 2,
+    "pair": 3,
+    "after_y": 4,
+    "after_y_n": 4,
+    "tied": 4,
+}
+
+
+def test_loads_of_either_output_of_a_dual_rail_gate_are_one_level_above_it(tmp_path):
+    netlist = load("bennett_dual_rail", tmp_path, DUAL_RAIL_LIBERTY)
+    assert netlist.levels == DUAL_RAIL_LEVELS
+    pair = netlist.gates["pair"]
+    assert set(pair.outputs) == {"Y", "Y_N"} and pair.outputs["Y"] != pair.outputs["Y_N"]
+    assert netlist.gates["after_y"].inputs == {"A": pair.outputs["Y"]}
+    assert netlist.gates["after_y_n"].inputs == {"A": pair.outputs["Y_N"]}
+    assert set(netlist.graph.successors("pair")) == {"after_y", "after_y_n", "tied"}
+    assert set(netlist.graph.predecessors("tied")) == {"pair", "tie"}
+    assert set(netlist.gates["tied"].outputs) == {"Y", "Y_N"}
+
+
+def test_rows_command_gives_a_dual_rail_gate_one_row(tmp_path, capsys):
+    path = synthesise("bennett_dual_rail", tmp_path, DUAL_RAIL_LIBERTY)
+    out = tmp_path / "out"
+    assert main(["rows", "--netlist", str(path), "--top", "bennett_dual_rail", "--liberty", str(DUAL_RAIL_LIBERTY),
+                 "--out", str(out)]) == 0
+    document = json.loads((out / "rows.json").read_text())
+    assert (document["rows"], document["levels"]) == (4, DUAL_RAIL_LEVELS)
+    assert document["cells"]["pair"] == "scrl_nand2dr_1"
+    lines = (out / "rows.tcl").read_text().splitlines()
+    assert "set bennett_level(3) {{pair}}" in lines
+    assert "set bennett_level(4) {{after_y} {after_y_n} {tied}}" in lines
+    assert "row 4 (PC_P_4, PC_N_4): 3 gates" in capsys.readouterr().out
+
+
+def test_dual_rail_gate_with_both_outputs_on_one_net_is_refused(tmp_path):
+    with pytest.raises(BennettError, match="net y has two drivers: pair pin Y and pair pin Y_N"):
+        load("bennett_dual_rail_joined", tmp_path, DUAL_RAIL_LIBERTY)
+
+
 # ERRORS
 @pytest.mark.parametrize("case, words", [
     ("bennett_loop", ["combinational loop", "upper", "lower"]),
@@ -152,9 +197,9 @@ def test_rows_command_prints_one_line_and_exits_2(tmp_path, capsys, case):
 
 
 # NAMES
-def synthesise_block(case: str, out: Path) -> Path:
+def synthesise_block(case: str, out: Path, liberty: Path = LIBERTY) -> Path:
     """Yosys JSON of an RTL case, written by the block flow's synthesis script."""
-    environment = {**os.environ, "TOP": case, "RTL": str(CASES / f"{case}.v"), "LIBERTY": str(LIBERTY),
+    environment = {**os.environ, "TOP": case, "RTL": str(CASES / f"{case}.v"), "LIBERTY": str(liberty),
                    "OUT": str(out), "TMPDIR": "/tmp"}
     subprocess.run(["yosys", "-q", "-c", str(ROOT / "flow/synth.tcl")], env=environment, check=True,
                    capture_output=True)
@@ -175,6 +220,23 @@ def test_generated_names_miss_the_ports_by_case(tmp_path, case, gate_prefix, net
     assert main(["rows", "--netlist", str(path), "--top", case, "--liberty", str(LIBERTY),
                  "--out", str(tmp_path / "rows")]) == 0
     assert (tmp_path / "rows" / "rows.tcl").exists()
+
+
+def test_proof_block_gives_both_outputs_of_its_dual_rail_gate_the_next_level(tmp_path):
+    netlist = read_netlist(synthesise_block("bbmca_pe", tmp_path), "bbmca_pe", read_pins(LIBERTY))
+    logic = {name for name, pins in read_pins(LIBERTY).items() if pins}
+    assert {gate.cell for gate in netlist.gates.values()} == logic
+    assert [name for name, gate in netlist.gates.items() if gate.cell == "scrl_nand2dr_1"] == ["pass_c_rail"]
+
+    pair = netlist.gates["pass_c_rail"]
+    driver = {bit: (name, pin) for name, gate in netlist.gates.items() for pin, bit in gate.outputs.items()}
+    assert {pin: driver.get(bit, "input") for pin, bit in pair.inputs.items()} == {
+        "A": ("pass_c_n", "Y"), "A_N": "input", "B": ("pass_tie", "HI"), "B_N": ("pass_tie", "LO")}
+    assert netlist.levels["pass_c_rail"] == 2
+    loads = {(name, pin): driver[bit][1] for name, gate in netlist.gates.items() for pin, bit in gate.inputs.items()
+             if driver.get(bit, ("",))[0] == "pass_c_rail"}
+    assert loads == {("pass_c", "A1"): "Y_N", ("pass_c", "B1"): "Y"}
+    assert netlist.levels["pass_c"] == 3
 
 
 # ROWS

@@ -1,8 +1,10 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from scrl.cells import LEGAL
 from scrl.characterise import deck, liberty, logic, ngspice, setup, tables
 from scrl.characterise.deck import POINT_FIGURES
 from scrl.libread import read_liberty
@@ -391,3 +393,191 @@ def test_a_failed_job_fails_the_command_and_names_the_cell(tmp_path, capsys, mon
     assert status == 1
     assert "FAIL scrl_inv_1 at tt: extracted netlist" in capsys.readouterr().out
     assert not (tmp_path / "lib").exists()
+
+
+# DUAL-RAIL INPUTS
+SUPPLIES = (("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"), ("VSUB", "G"))
+DUAL_PORTS = (("A", "I"), ("A_N", "I"), ("B", "I"), ("B_N", "I"), ("Y", "O"), ("Y_N", "O")) + SUPPLIES
+DUAL_LEGAL = "(A ^ A_N) & (B ^ B_N)"
+
+
+def dual_rail_cell(ports=DUAL_PORTS, legal: str = DUAL_LEGAL) -> setup.Cell:
+    inputs = [name for name, kind in ports if kind == "I"]
+    functions = {"Y": logic.parse("!(A & B)"), "Y_N": logic.parse("!(A_N | B_N)")}
+    return setup.Cell("nand2dr", ports, functions, 1.0, logic.legal(legal, inputs))
+
+
+def dual_rail_printed(cell: setup.Cell, figures=None, leakage=None) -> tuple[str, list, list]:
+    """ngspice's output for the dual-rail deck: settled outputs and each legal state at its function."""
+    arcs, points = deck.plan(cell, GRID)
+    lines = []
+    for point in points:
+        key = (point.arc, point.slew, point.load)
+        values = dict(zip(POINT_FIGURES, [1e-10, 5e-11, 1.2e-10, 6e-11, 1e-14, 2e-14, -1e-14, 1e-14, 0.0, 3.3]))
+        values.update((figures or {}).get(key, {}))
+        lines.append("scrl point {} {} {} ".format(*key) + " ".join(f"{values[name]:.6e}" for name in POINT_FIGURES))
+    for number, vector in enumerate(cell.states):
+        levels = " ".join(f"{3.3 if cell.functions[port](dict(vector)) else 0.0:.6e}" for port in cell.outputs)
+        power = (leakage or {}).get(number, 1e-12)
+        lines.append(f"scrl leakage {number} {power:.6e} {levels}")
+    lines.append("scrl done")
+    return "\n".join(lines) + "\n", arcs, points
+
+
+@pytest.mark.parametrize("order, legal", [
+    (("A", "A_N", "B", "B_N"), "(A ^ A_N) & (B ^ B_N)"),
+    (("A_N", "A", "B_N", "B"), "(B_N ^ B) & (A_N ^ A)"),
+    (("B_N", "A", "B", "A_N"), "(A | A_N) & !(A & A_N) & (B' ^ B_N')"),
+])
+def test_dual_rail_arcs_switch_each_pin_with_its_partner(order, legal):
+    ports = tuple((name, "I") for name in order) + (("Y", "O"), ("Y_N", "O")) + SUPPLIES
+    cell = dual_rail_cell(ports, legal)
+    assert dict(cell.legal.partners) == {"A": "A_N", "A_N": "A", "B": "B_N", "B_N": "B"}
+    assert len(cell.states) == 4
+
+    found = logic.arcs(cell.functions, cell.inputs, cell.legal)
+    summary = {(arc.pin, arc.output): (arc.partner, dict(arc.side), arc.sense, arc.when) for arc in found}
+    assert len(found) == len(summary) == 4
+    assert summary == {
+        ("A", "Y"): ("A_N", {"B": True, "B_N": False}, "negative_unate", ""),
+        ("B", "Y"): ("B_N", {"A": True, "A_N": False}, "negative_unate", ""),
+        ("A_N", "Y_N"): ("A", {"B": True, "B_N": False}, "negative_unate", ""),
+        ("B_N", "Y_N"): ("B", {"A": True, "A_N": False}, "negative_unate", ""),
+    }
+
+
+def test_a_legal_side_state_that_is_one_of_several_gets_a_condition():
+    # C is paired with nothing, so A reaches Y with C at either level.
+    found = logic.arcs({"Y": logic.parse("!A")}, ["A", "A_N", "C"], logic.legal("A ^ A_N", ["A", "A_N", "C"]))
+    assert [(arc.pin, arc.partner, arc.when) for arc in found] == [("A", "A_N", "!C"), ("A", "A_N", "C")]
+
+
+def pwl(text: str, arc: int, port: str) -> str:
+    section = text.split(f"* arc {arc} point 0 0\n")[1].split("* arc")[0]
+    return re.search(rf"^alter @v_{port}\[pwl\] = \[ (.*) \]$", section, re.M).group(1)
+
+
+def test_the_partner_switches_the_other_way_and_every_other_input_is_held_legal():
+    cell = dual_rail_cell()
+    text, found, points = deck.write(cell, CORNER, GRID, Path("nand2dr.spice"), header="", options="")
+    by_arc = {(arc.pin, arc.output): number for number, arc in enumerate(found)}
+    point = next(point for point in points if (point.arc, point.slew, point.load) == (0, 0, 0))
+    times = [f"{value:.6g}n" for value in (point.rise_at, point.rise_at + point.ramp, point.fall_at,
+                                           point.fall_at + point.ramp)]
+
+    a_to_y = by_arc[("A", "Y")]
+    assert pwl(text, a_to_y, "A") == f"0 0 {times[0]} 0 {times[1]} 3.3 {times[2]} 3.3 {times[3]} 0"
+    assert pwl(text, a_to_y, "A_N") == f"0 3.3 {times[0]} 3.3 {times[1]} 0 {times[2]} 0 {times[3]} 3.3"
+    assert (pwl(text, a_to_y, "B"), pwl(text, a_to_y, "B_N")) == ("0 3.3 1 3.3", "0 0 1 0")
+
+    # B is held high for A_N to reach Y_N, where a missing side input would sit at 0 with B_N.
+    a_n_to_y_n = by_arc[("A_N", "Y_N")]
+    assert pwl(text, a_n_to_y_n, "A_N") == f"0 0 {times[0]} 0 {times[1]} 3.3 {times[2]} 3.3 {times[3]} 0"
+    assert pwl(text, a_n_to_y_n, "A") == f"0 3.3 {times[0]} 3.3 {times[1]} 0 {times[2]} 0 {times[3]} 3.3"
+    assert (pwl(text, a_n_to_y_n, "B"), pwl(text, a_n_to_y_n, "B_N")) == ("0 3.3 1 3.3", "0 0 1 0")
+    assert "meas tran m6 integ i(v_A_N)" in text.split(f"* arc {a_n_to_y_n} point 0 0\n")[1].split("* arc")[0]
+
+
+def test_dual_rail_leakage_holds_the_legal_states_only(tmp_path):
+    cell = dual_rail_cell()
+    text, arcs, points = deck.write(cell, CORNER, GRID, Path("nand2dr.spice"), header="", options="")
+    leakage = text.split("* LEAKAGE\n")[1]
+    assert re.findall(r"echo scrl leakage (\d+)", leakage) == ["0", "1", "2", "3"]
+    held = [re.findall(r"alter @v_(\w+)\[pwl\] = \[ 0 (\S+) 1 \S+ \]", part) for part in leakage.split("\nop\n")[:4]]
+    assert [dict(levels) for levels in held] == [
+        {"A": "0", "A_N": "3.3", "B": "0", "B_N": "3.3"}, {"A": "0", "A_N": "3.3", "B": "3.3", "B_N": "0"},
+        {"A": "3.3", "A_N": "0", "B": "0", "B_N": "3.3"}, {"A": "3.3", "A_N": "0", "B": "3.3", "B_N": "0"}]
+
+    # Each arc's energy drops the leakage of its own legal states, told apart by their powers.
+    printed_text, arcs, points = dual_rail_printed(cell, {(0, 0, 0): {"energy_in_rise": 50e-15}},
+                                                   leakage={number: (number + 1) * 1e-9 for number in range(4)})
+    output = ngspice.parse(printed_text, points, len(cell.states), 2)
+    result = tables.build(cell, CORNER, GRID, arcs, points, output, ABSTOL)
+    assert [when for when, _ in result.leakage] == ["!A&A_N&!B&B_N", "!A&A_N&B&!B_N", "A&!A_N&!B&B_N",
+                                                    "A&!A_N&B&!B_N"]
+    assert (arcs[0].pin, arcs[0].positive) == ("A", False)
+    point = next(point for point in points if (point.arc, point.slew, point.load) == (0, 0, 0))
+    hold_rise = (point.fall_at - point.rise_at) * 1e-9
+    assert result.arcs[0].fall_power[0][0] == pytest.approx((50e-15 - 4e-9 * hold_rise) / 1e-12)
+
+    path = tmp_path / "nand2dr.lib"
+    path.write_text('library ("one") {\n' + liberty.cell_group(result, GRID) + "}\n")
+    (group,) = read_liberty(path).find("cell", "nand2dr")
+    assert [item.attributes["when"] for item in group.find("leakage_power")] == [when for when, _ in result.leakage]
+    assert float(group.attributes["cell_leakage_power"]) == pytest.approx(2500.0)
+    for pin in group.find("pin"):
+        for arc in pin.find("timing") + pin.find("internal_power"):
+            assert "when" not in arc.attributes and "sdf_cond" not in arc.attributes
+    assert sorted(pin.args[0] for pin in group.find("pin") if pin.attributes["direction"] == "input") == \
+        ["A", "A_N", "B", "B_N"]
+
+
+def test_dual_rail_output_must_give_the_legal_states_only():
+    cell = dual_rail_cell()
+    text, arcs, points = dual_rail_printed(cell)
+    with pytest.raises(ngspice.RunError, match=r"leakage was printed for states \[0, 1, 2, 3\] of 16"):
+        ngspice.parse(text, points, 16, 2)
+
+
+@pytest.mark.parametrize("legal, message", [
+    ("(A ^ A_N) & (B ^", "legal: function .* ends early"),
+    ("(A ^ A_N) & (B $ B_N)", "legal: function .* can't read"),
+    ("(A ^ A_N) & (B ^ C_N)", "legal .* names C_N, which is no input"),
+    ("(A ^ A_N) & (Y ^ B_N)", "legal .* names Y, which is no input"),
+])
+def test_a_garbled_legal_function_or_one_naming_no_input_is_refused(legal, message):
+    # The legal function is read before the LEF, so none is needed here.
+    with pytest.raises(setup.SetupError, match=f"scrl_nand2dr_1: {message}"):
+        setup.cell("scrl_nand2dr_1", {"Y": "!(A & B)", "Y_N": "!(A_N | B_N)"}, ROOT / "cells" / "scrl_nand2dr_1.cdl",
+                   ROOT / "lef" / "missing.lef", legal)
+
+
+@pytest.mark.parametrize("legal, message", [
+    ("0", "allows no input state"),
+    ("A & !A_N & (B ^ B_N)", "A, A_N can't switch, with a partner or alone, without leaving the legal states"),
+    ("A ^ A_N ^ B ^ B_N", "A, A_N, B, B_N can't switch"),
+    ("(A ^ A_N) & (B ^ B_N) & (A ^ B)", "makes A the complement of each of A_N, B"),
+    ("(A & A_N) ^ (B & B_N)", "A&A_N&!B&!B_N can't be reached from !A&!A_N&B&B_N by switching pins with their partners"),
+])
+def test_legal_states_that_a_partner_switch_cannot_reach_are_refused(legal, message):
+    with pytest.raises(logic.FunctionError, match=re.escape(message)):
+        logic.legal(legal, ["A", "A_N", "B", "B_N"])
+
+
+def test_inputs_without_a_partner_switch_alone_between_legal_states():
+    # No input has a partner, and a side state counts where the switch starts and ends in a legal state.
+    allowed = logic.legal("!(B & C)", ["B", "C", "D"])
+    assert allowed.partners == () and len(allowed.states) == 6
+    found = logic.arcs({"Y": logic.parse("!(B | D)")}, ["B", "C", "D"], allowed)
+    assert [(arc.pin, arc.partner, arc.when) for arc in found] == [("B", "", ""), ("D", "", "!B&!C"), ("D", "", "!B&C")]
+
+
+def test_the_legal_functions_match_the_sign_off_configuration():
+    config = tomllib.loads((ROOT / "signoff" / "scrl.toml").read_text())
+    entries = list(config.get("cell", []))
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        entries += tomllib.loads((ROOT / name).read_text()).get("cell", [])
+    assert "legal" not in config.get("library", {})
+    assert {entry["name"]: entry["legal"] for entry in entries if "legal" in entry} == LEGAL
+
+
+def test_the_command_line_hands_the_legal_function_to_the_cell(tmp_path, capsys, monkeypatch):
+    from scrl.characterise import __main__ as command
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    (lef / "scrl_nand2dr_1.lef").write_text((ROOT / "lef" / "scrl_nand2_1.lef").read_text()
+                                            .replace("scrl_nand2_1", "scrl_nand2dr_1"))
+    seen = []
+
+    def characterise(cell, *args, **kwargs):
+        seen.append(cell)
+        raise command.JobError(f"{cell.name}: stopped by the test")
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(command, "characterise", characterise)
+    assert command.main(["cells", "--corner", "tt", "--lef", str(lef), "--out", str(tmp_path / "lib"),
+                         "scrl_nand2dr_1"]) == 1
+    assert "FAIL scrl_nand2dr_1: stopped by the test" in capsys.readouterr().out
+    (cell,) = seen
+    assert cell.legal is not None and len(cell.states) == 4 and len(deck.plan(cell, GRID)[0]) == 4

@@ -135,3 +135,37 @@ def test_a_cell_with_no_inputs_gives_its_outputs_and_the_hand_leakage(tmp_path):
                                                                           rel=1e-4)
     assert [(pin.args[0], pin.attributes["function"]) for pin in group.find("pin")] == [("HI", "1"), ("LO", "0")]
     assert not any(pin.find("timing") for pin in group.find("pin"))
+
+
+def test_a_dual_rail_pair_switches_together_and_leaks_in_its_legal_states_only(tmp_path):
+    ports = (("A", "I"), ("A_N", "I"), ("Y", "O"), ("Y_N", "O"), ("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"),
+             ("VSUB", "G"))
+    cell = setup.Cell("char_dualrail", ports, {"Y": logic.parse("A"), "Y_N": logic.parse("A_N")}, 1.0,
+                      logic.legal("A ^ A_N", ["A", "A_N"]))
+    path = characterise(cell, CORNER, GRID, CASES / "char_dualrail.spice", tmp_path / "lib", tmp_path / "runs",
+                        spice.options(CONFIG), header="", abstol=ABSTOL)
+    group = read_cell(tmp_path, path, "char_dualrail")
+
+    # Each output crosses half the supply only with the partner switching the other way, and then
+    # follows its input as the RC of char_rc does.
+    for output, pin, ohms in (("Y", "A", 10e3), ("Y_N", "A_N", 20e3)):
+        (arc,) = group.find("pin", output)[0].find("timing")
+        assert (arc.attributes["related_pin"], arc.attributes["timing_sense"]) == (pin, "positive_unate")
+        assert "when" not in arc.attributes
+        for kind in ("cell_rise", "cell_fall"):
+            slews, loads, delays = arc.table(kind)
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    tau = ohms * (10e-15 + load * 1e-12) * 1e9
+                    assert delays[i][j] == pytest.approx(hand_delay_and_slew(slew, tau)[0], rel=0.005), \
+                        (output, kind, slew, load)
+
+    # Each pin's capacitance is the charge into its own source.
+    for pin, farads in (("A", 5e-15), ("A_N", 3e-15)):
+        (group_pin,) = group.find("pin", pin)
+        assert float(group_pin.attributes["capacitance"]) == pytest.approx(farads / 1e-12, rel=0.005)
+
+    leakage = {item.attributes["when"]: float(item.attributes["value"]) for item in group.find("leakage_power")}
+    assert sorted(leakage) == ["!A&A_N", "A&!A_N"]
+    assert leakage["A&!A_N"] == pytest.approx(3.3 ** 2 / 1e9 / 1e-12, rel=1e-3)
+    assert leakage["!A&A_N"] < 0.01

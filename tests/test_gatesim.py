@@ -19,6 +19,8 @@ REAL = CASES / "gatesim_bbmca_pe_powered.v"
 REAL_RTL = CASES / "bbmca_pe.v"
 TIE = CASES / "gatesim_tie_powered.v"
 TIE_RTL = CASES / "gatesim_tie.v"
+DUAL_RAIL = CASES / "gatesim_dual_rail_powered.v"
+DUAL_RAIL_RTL = CASES / "gatesim_dual_rail.v"
 PREFIX = "scrl.bennett gatesim: "
 
 
@@ -96,7 +98,7 @@ def test_small_block_passes(capsys, tmp_path):
 
 def test_real_block_passes(capsys, tmp_path):
     code, lines, err = simulate(capsys, tmp_path / "out", REAL, REAL_RTL, "bbmca_pe")
-    assert (code, lines, err) == (0, ["pass bbmca_pe: 16 vectors, 7 rows, 1552 checks"], "")
+    assert (code, lines, err) == (0, ["pass bbmca_pe: 16 vectors, 6 rows, 1568 checks"], "")
 
 
 def test_block_with_a_tie_cell_passes(capsys, tmp_path):
@@ -105,6 +107,20 @@ def test_block_with_a_tie_cell_passes(capsys, tmp_path):
     bench = (tmp_path / "out" / "gatesim_tb.v").read_text()
     assert "always @(dut.after_tie.A) check_still(2, " in bench
     assert "1: row_outputs = 3'b001;" in bench
+
+
+def test_block_with_dual_rail_gates_passes(capsys, tmp_path):
+    code, lines, err = simulate(capsys, tmp_path / "out", DUAL_RAIL, DUAL_RAIL_RTL, "gatesim_dual_rail")
+    assert (code, lines, err) == (0, ["pass gatesim_dual_rail: 8 vectors, 3 rows, 248 checks"], "")
+    bench = (tmp_path / "out" / "gatesim_tb.v").read_text()
+
+    # w is Y_N of g3 in row 2, and x and y are Y_N and Y of g5 in row 3.
+    assert [line.strip() for line in bench.splitlines() if "output_name = " in line][:4] == [
+        '0: output_name = "w";', '1: output_name = "z";', '2: output_name = "y";', '3: output_name = "x";']
+    assert "2: row_outputs = 4'b0001;" in bench
+    assert "3: row_outputs = 4'b1110;" in bench
+    assert 'always @(dut.g4.A) check_still(3, "w (g4.A)", dut.g4.A);' in bench
+    assert 'always @(dut.g5.A_N) check_still(3, "n3 (g5.A_N)", dut.g5.A_N);' in bench
 
 
 def test_sixteen_inputs_are_simulated_and_seventeen_refused(capsys, tmp_path):
@@ -118,6 +134,56 @@ def test_sixteen_inputs_are_simulated_and_seventeen_refused(capsys, tmp_path):
     assert err == "wide has 17 input bits, more than the 16 that can be simulated for every vector\n"
 
 
+# PROOF BLOCK
+BBMCA_OUTPUTS = ["s", "a_next", "b_next", "c_next", "d_next", "a_pass", "b_pass", "c_pass", "d_pass"]
+
+
+def bbmca_update(a: int, b: int, c: int, d: int) -> list[int]:
+    """Outputs of the proof block in BBMCA_OUTPUTS order, from its equations."""
+    s = (a | c) & (b | d)
+
+    def update(own: int, across: int, first: int, second: int) -> int:
+        return (s & own) | ((1 - s) & (1 - own) & (across | (first & second)))
+
+    return [s, update(a, c, b, d), update(b, d, a, c), update(c, a, b, d), update(d, b, a, c), a, b, c, d]
+
+
+def test_proof_block_keeps_its_function_and_feeds_its_dual_rail_gate_legal_pairs(tmp_path):
+    from scrl.cells import LEGAL
+
+    rtl = REAL_RTL.read_text()
+    instances = re.findall(r"^\s*(scrl_\w+)\s+(\w+)\s*\(", rtl, re.M)
+    paired = [(cell, name) for cell, name in instances if cell in LEGAL]
+    assert paired == [("scrl_nand2dr_1", "pass_c_rail")]
+    pin = re.compile(r"[A-Za-z_]\w*")
+    legal = " & ".join("(" + pin.sub(lambda match: f"dut.{name}.{match[0]}", LEGAL[cell]) + ")"
+                       for cell, name in paired)
+
+    outputs = ", ".join(f"dut.{name}" for name in BBMCA_OUTPUTS)
+    bench = tmp_path / "bbmca_tb.v"
+    bench.write_text(f"""module bbmca_tb;
+  reg [3:0] vector;
+  bbmca_pe dut (.a(vector[3]), .b(vector[2]), .c(vector[1]), .d(vector[0]));
+  initial begin
+    for (int index = 0; index < 16; index++) begin
+      vector = index;
+      #1 $display("%b %b %b", vector, {{{outputs}}}, {legal});
+    end
+  end
+endmodule
+""")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bbmca.vvp"), "-s", "bbmca_tb",
+                               *sorted(str(path) for path in (ROOT / "cells").glob("scrl_*.v")), str(REAL_RTL),
+                               str(bench)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    simulated = subprocess.run(["vvp", "-n", str(tmp_path / "bbmca.vvp")], capture_output=True, text=True)
+    assert (simulated.returncode, simulated.stderr) == (0, "")
+    lines = simulated.stdout.splitlines()
+    expected = [f"{index:04b} {''.join(str(bit) for bit in bbmca_update(*(int(x) for x in f'{index:04b}')))} 1"
+                for index in range(16)]
+    assert lines == expected
+
+
 # PLACEMENT AND LOGIC FAULTS
 def test_gate_in_the_row_below_its_level_fails_in_the_monitor(capsys, tmp_path):
     code, lines, _ = simulate(capsys, tmp_path / "out", variant(tmp_path, "low_row"))
@@ -125,6 +191,17 @@ def test_gate_in_the_row_below_its_level_fails_in_the_monitor(capsys, tmp_path):
     assert "ERROR vector 000 row 1 net n0 (g2.A): x at start of split" in lines
     assert "ERROR vector 000 row 1 net n0 (g2.A): changed to 1 between split and merge" in lines
     assert lines[-1] == "FAIL gatesim_small: 8 vectors, 3 rows, 136 checks, 48 errors"
+
+
+def test_gate_reading_y_n_in_the_row_of_its_driver_fails_in_the_monitor(capsys, tmp_path):
+    netlist = variant(tmp_path, "low_row", "gatesim_dual_rail")
+    code, lines, _ = simulate(capsys, tmp_path / "out", netlist, DUAL_RAIL_RTL, "gatesim_dual_rail")
+    assert code == 1
+    assert "ERROR vector 000 row 2 net w (g4.A): x at start of split" in lines
+    assert "ERROR vector 110 row 2 net w (g4.A): changed to 1 between split and merge" in lines
+    assert "ERROR vector 111 row 2 net w (g4.A): changed to x between split and merge" in lines
+    assert all(" net w (g4.A): " in line for line in lines if line.startswith("ERROR "))
+    assert lines[-1] == "FAIL gatesim_dual_rail: 8 vectors, 3 rows, 256 checks, 24 errors"
 
 
 def test_tie_cell_in_the_row_of_its_loads_fails_in_the_monitor(capsys, tmp_path):
@@ -147,8 +224,8 @@ def test_relaxing_in_level_order_fails(capsys, tmp_path, relaxed_in_level_order)
     assert code == 1
     assert "ERROR vector 0000 row 2 net a_n (pass_a.A): changed to x between split and merge" in lines
     assert len([line for line in lines if line.startswith("ERROR ")]) == gatesim.REPORT_LIMIT
-    assert lines[-2:] == [f"{880 - gatesim.REPORT_LIMIT} more errors not shown",
-                          "FAIL bbmca_pe: 16 vectors, 7 rows, 1552 checks, 880 errors"]
+    assert lines[-2:] == [f"{816 - gatesim.REPORT_LIMIT} more errors not shown",
+                          "FAIL bbmca_pe: 16 vectors, 6 rows, 1568 checks, 816 errors"]
 
 
 def test_swapped_gate_differs_from_rtl(capsys, tmp_path):

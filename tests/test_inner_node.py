@@ -26,15 +26,18 @@ PROCESSES = 3   # ngspice runs at once
 
 # CELLS
 INPUTS = {"scrl_nand2_1": ("A", "B"), "scrl_nor2_1": ("A", "B"), "scrl_aoi21_1": ("A1", "A2", "B1"),
-          "scrl_oai21_1": ("A1", "A2", "B1"), "scrl_aoi22_1": ("A1", "A2", "B1", "B2")}
+          "scrl_oai21_1": ("A1", "A2", "B1"), "scrl_aoi22_1": ("A1", "A2", "B1", "B2"),
+          "scrl_nand2dr_1": ("A", "A_N", "B", "B_N")}
 INNER = {"scrl_nand2_1": ("xn",), "scrl_nor2_1": ("xp",), "scrl_aoi21_1": ("xn", "xp"),
-         "scrl_oai21_1": ("xn", "xp"), "scrl_aoi22_1": ("xa", "xb", "xp")}
-LOGIC = {"scrl_nand2_1": lambda a, b: not (a and b),
-         "scrl_nor2_1": lambda a, b: not (a or b),
-         "scrl_aoi21_1": lambda a1, a2, b1: not ((a1 and a2) or b1),
-         "scrl_oai21_1": lambda a1, a2, b1: not ((a1 or a2) and b1),
-         "scrl_aoi22_1": lambda a1, a2, b1, b2: not ((a1 and a2) or (b1 and b2))}
-RAILS = ("Y", "PC_P", "PC_N", "VNW", "VSUB")
+         "scrl_oai21_1": ("xn", "xp"), "scrl_aoi22_1": ("xa", "xb", "xp"), "scrl_nand2dr_1": ("xn", "xp")}
+OUTPUTS = {cell: ("Y",) for cell in INPUTS} | {"scrl_nand2dr_1": ("Y", "Y_N")}
+LOGIC = {"scrl_nand2_1": lambda a, b: (not (a and b),),
+         "scrl_nor2_1": lambda a, b: (not (a or b),),
+         "scrl_aoi21_1": lambda a1, a2, b1: (not ((a1 and a2) or b1),),
+         "scrl_oai21_1": lambda a1, a2, b1: (not ((a1 or a2) and b1),),
+         "scrl_aoi22_1": lambda a1, a2, b1, b2: (not ((a1 and a2) or (b1 and b2)),),
+         "scrl_nand2dr_1": lambda a, a_n, b, b_n: (not (a and b), not (a_n or b_n))}
+RAILS = ("PC_P", "PC_N", "VNW", "VSUB")
 
 # Each variant is the schematic as written or a patched copy, with the devices the patch removes
 VARIANTS = {
@@ -60,6 +63,10 @@ VARIANTS = {
         "with": (None, ()),
         "without": ("aoi22_without_pass_devices", ("MP4", "MP5", "MP6", "MP7", "MP8", "MP9", "MN4", "MN5", "MN6")),
     },
+    "scrl_nand2dr_1": {
+        "with": (None, ()),
+        "without": ("nand2dr_without_pass_devices", ("MP2", "MN4")),
+    },
 }
 VECTORS = {
     "scrl_nand2_1": {"with": ("10",), "without": ("10",)},
@@ -69,6 +76,7 @@ VECTORS = {
     # state of most energy first
     "scrl_oai21_1": {"with": ("110", "010", "011"), "without": ("110", "010", "011"), "without_mp4": ("110",)},
     "scrl_aoi22_1": {"with": ("1010", "1100", "1110"), "without": ("1010", "1100", "1110")},
+    "scrl_nand2dr_1": {"with": ("1001",), "without": ("1001",)},
 }
 
 
@@ -139,19 +147,19 @@ def data(level: float) -> str:
 def bench(cell: str, variant: str, vector: str) -> tuple[list[str], list[str]]:
     """Circuit lines and .control lines of one case, on its own sources."""
     name = f"{variant}_{vector}"
-    ports = [*INPUTS[cell], *RAILS]
+    ports = [*INPUTS[cell], *OUTPUTS[cell], *RAILS]
     sources = {port: data(VDD if bit == "1" else 0.0) for port, bit in zip(INPUTS[cell], vector)}
     sources.update(PC_P=rail(VDD), PC_N=rail(0.0), VNW=f"{VDD:g}", VSUB="0")
     subcircuit = cell if variant == "with" else f"{cell}_{variant}"
 
     circuit = [f"* {name.upper()}"]
     circuit += [f"v_{name}_{port} {name}_{port} 0 {value}" for port, value in sources.items()]
-    circuit += [f"x_{name} {' '.join(f'{name}_{port}' for port in ports)} {subcircuit}",
-                f"c_{name} {name}_Y 0 {LOAD}"]
+    circuit.append(f"x_{name} {' '.join(f'{name}_{port}' for port in ports)} {subcircuit}")
+    circuit += [f"c_{name}_{output} {name}_{output} 0 {LOAD}" for output in OUTPUTS[cell]]
 
     # Every device is off at null, so the operating point alone would leave the output and
     # inner nodes wherever leakage balances. They start at null instead.
-    nodes = [f"x_{name}.{node}" for node in INNER[cell]] + [f"{name}_Y"]
+    nodes = [f"x_{name}.{node}" for node in INNER[cell]] + [f"{name}_{output}" for output in OUTPUTS[cell]]
     circuit += [".ic " + " ".join(f"v({node})={NULL:g}" for node in nodes), ""]
 
     power = " + ".join(f"v({name}_{port})*i(v_{name}_{port})" for port in sources)
@@ -183,7 +191,7 @@ def deck(cell: str, folder: Path) -> str:
 
 def parse(cell: str, text: str) -> dict[str, dict[str, float]]:
     """Every case's figures, or a failure that names the first gap."""
-    names = [*INNER[cell], "Y", "first", "second"]
+    names = [*INNER[cell], *OUTPUTS[cell], "first", "second"]
     found: dict[str, dict[str, float]] = {}
     done = False
     for line in text.splitlines():
@@ -239,6 +247,8 @@ FOLLOWS = [
     ("scrl_aoi22_1", "with", "1010", "xb", VDD),
     ("scrl_aoi22_1", "with", "1100", "xp", 0.0),
     ("scrl_aoi22_1", "with", "1110", "xp", 0.0),
+    ("scrl_nand2dr_1", "with", "1001", "xn", VDD),
+    ("scrl_nand2dr_1", "with", "1001", "xp", 0.0),
 ]
 STOPS_SHORT = [
     ("scrl_nand2_1", "without", "10", "xn", VDD),
@@ -254,6 +264,8 @@ STOPS_SHORT = [
     ("scrl_aoi22_1", "without", "1010", "xb", VDD),
     ("scrl_aoi22_1", "without", "1100", "xp", 0.0),
     ("scrl_aoi22_1", "without", "1110", "xp", 0.0),
+    ("scrl_nand2dr_1", "without", "1001", "xn", VDD),
+    ("scrl_nand2dr_1", "without", "1001", "xp", 0.0),
 ]
 
 
@@ -280,8 +292,9 @@ def test_output_reaches_its_level_in_every_case(results, cell):
     for variant, vectors in VECTORS[cell].items():
         for vector in vectors:
             figures = results[cell][f"{variant}_{vector}"]
-            level = VDD if LOGIC[cell](*(bit == "1" for bit in vector)) else 0.0
-            assert abs(figures["Y"] - level) <= CLOSE, (variant, vector, figures)
+            for output, high in zip(OUTPUTS[cell], LOGIC[cell](*(bit == "1" for bit in vector))):
+                level = VDD if high else 0.0
+                assert abs(figures[output] - level) <= CLOSE, (variant, vector, output, figures)
 
 
 # ENERGY OVER THE SECOND CYCLE
@@ -289,7 +302,7 @@ def test_output_reaches_its_level_in_every_case(results, cell):
                                           ("scrl_aoi21_1", "100"), ("scrl_oai21_1", "110"),
                                           ("scrl_oai21_1", "010"), ("scrl_oai21_1", "011"),
                                           ("scrl_aoi22_1", "1010"), ("scrl_aoi22_1", "1100"),
-                                          ("scrl_aoi22_1", "1110")])
+                                          ("scrl_aoi22_1", "1110"), ("scrl_nand2dr_1", "1001")])
 def test_pass_devices_lower_the_cycle_energy(results, cell, vector):
     with_pass = results[cell][f"with_{vector}"]
     without = results[cell][f"without_{vector}"]

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from scrl import libtable
-from scrl.cells import FUNCTIONS
+from scrl.cells import FUNCTIONS, LEGAL
 from scrl.characterise.logic import parse
 from scrl.libread import read_liberty
 
@@ -209,7 +209,7 @@ def kit() -> libtable.Library:
     return libtable.read_library(Path(os.environ["PDK_ROOT"]) / libtable.KIT)
 
 
-@pytest.mark.parametrize("cell, kit_cell", libtable.PAIRS)
+@pytest.mark.parametrize("cell, kit_cell", [pair for pair in libtable.PAIRS if pair[0] not in libtable.KIT_OUTPUTS])
 def test_each_kit_cell_has_the_function_of_our_cell(kit, cell, kit_cell):
     ours = {output: parse(text) for output, text in FUNCTIONS[cell].items()}
     pins = {pin.args[0]: pin.attributes for pin in kit.cells[kit_cell].find("pin")}
@@ -221,3 +221,40 @@ def test_each_kit_cell_has_the_function_of_our_cell(kit, cell, kit_cell):
         state = dict(zip(inputs, values))
         for output, function in ours.items():
             assert parse(pins[output]["function"])(state) == function(state), (output, state)
+
+
+@pytest.mark.parametrize("cell", sorted(libtable.KIT_OUTPUTS))
+def test_each_kit_pair_has_the_function_of_our_cell_on_legal_inputs(kit, cell):
+    """Each of our outputs against its kit cell, whose inputs take our pins of the same name."""
+    ours = {output: parse(text) for output, text in FUNCTIONS[cell].items()}
+    legal = parse(LEGAL[cell])
+    assert sorted(libtable.KIT_OUTPUTS[cell]) == sorted(ours)
+    assert dict(libtable.PAIRS)[cell] == " + ".join(dict.fromkeys(name for name, _ in libtable.KIT_OUTPUTS[cell].values()))
+    inputs = sorted(set().union(*(function.names for function in ours.values())) | legal.names)
+    states = [dict(zip(inputs, values)) for values in itertools.product((False, True), repeat=len(inputs))]
+    states = [state for state in states if legal(state)]
+    assert len(states) == 4
+    for output, (kit_cell, kit_output) in libtable.KIT_OUTPUTS[cell].items():
+        pins = {pin.args[0]: pin.attributes for pin in kit.cells[kit_cell].find("pin")}
+        for state in states:
+            assert parse(pins[kit_output]["function"])(state) == ours[output](state), (output, state)
+
+
+def test_a_kit_pair_sums_its_areas_and_takes_the_slowest_arc_of_both(kit):
+    notes = libtable.Notes("kit")
+    both = libtable._side(kit, "sky130_fd_sc_hd__nand2_1 + sky130_fd_sc_hd__and2_1", 0.2, 10.0, notes)
+    nand = libtable._side(kit, "sky130_fd_sc_hd__nand2_1", 0.2, 10.0, notes)
+    gate = libtable._side(kit, "sky130_fd_sc_hd__and2_1", 0.2, 10.0, notes)
+    assert both[0].value == pytest.approx(nand[0].value + gate[0].value)
+    for index in (1, 2):
+        assert both[index].value == max(nand[index].value, gate[index].value)
+    # The same pair the other way round picks the same arcs
+    swapped = libtable._side(kit, "sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__nand2_1", 0.2, 10.0, notes)
+    assert [entry.value for entry in swapped] == [entry.value for entry in both]
+    assert "sky130_fd_sc_hd__and2_1 A to X" in both[1].text or "sky130_fd_sc_hd__and2_1 B to X" in both[1].text
+
+
+def test_a_kit_pair_with_a_cell_missing_from_the_kit_file_fails(capsys, kit, monkeypatch):
+    monkeypatch.setattr(libtable, "PAIRS", (("scrl_nand2dr_1", "sky130_fd_sc_hd__nand2_1 + nokit_and2_1"),))
+    with pytest.raises(libtable.TableError, match="has no cell nokit_and2_1"):
+        libtable.kit_table(kit, kit, 0.2, 10.0)

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from scrl import datasheet, recovery
-from scrl.cells import FUNCTIONS
-from scrl.characterise.logic import parse
+from scrl.cells import FUNCTIONS, LEGAL
+from scrl.characterise.logic import legal, parse
 from scrl.lef import read_pininfo
 from scrl.recovery import BenchError, Minimum
 
@@ -29,6 +29,31 @@ def point_line(level: int, ramp: float, e_last: float, e_prev: float | None = No
             f"gmin_low={gmin_low:g} swing={swing} e_last={e_last:g} e_prev={e_prev:g} node_mv={node_mv:g} "
             f"high={high:g} null={null:g} q_split={q_split:g} steps=100 tmax=1e-10 nseg=100 reltol=1e-07 "
             f"trtol=1 t_last={t_last:g} period={period:g} closed=1")
+
+
+def complement_line(level: int, ramp: float, vector: int | None = None, high: float | None = None, null: float = 1.65,
+                    q_split: float = 1.65e-15, cell: str = "scrl_nand2dr_1", attempt: int = 0) -> str:
+    """The @complement record of yn that follows a @point of y at level."""
+    vector = (1 - level) if vector is None else vector
+    high = (0.0 if level else 3.3) if high is None else high
+    return (f"@complement cell={cell} node=yn vector={vector} level={1 - level} ramp={ramp:g} attempt={attempt} "
+            f"high={high:g} null={null:g} q_split={q_split:g}")
+
+
+def dual_lines(level: int, ramp: float, e_last: float, complement: dict | None = None, **point) -> list[str]:
+    """A @point of scrl_nand2dr_1 and the @complement record after it."""
+    line = point_line(level, ramp, e_last, **point).replace("cell=scrl_inv_1", "cell=scrl_nand2dr_1")
+    return [line, complement_line(level, ramp, vector=point.get("vector"), **(complement or {}))]
+
+
+def dual_points(lines: list[str]) -> list[recovery.Point]:
+    log = recovery.Log()
+    for number, line in enumerate(lines):
+        if line.startswith("@point "):
+            log.points.append(recovery.parse_point(line, f"x:{number}"))
+        else:
+            recovery.attach_complement(log, line, f"x:{number}")
+    return log.points
 
 
 def schematic(cell: str) -> str:
@@ -178,6 +203,64 @@ def test_swing_takes_the_worst_of_each_level(reverse):
     assert result == pytest.approx({"swing_high_v": 3.25, "swing_low_v": 0.05, "null_residual_v": 0.07})
 
 
+# A yn that stays away from null, or short of its level, sets the figure whichever comes first
+@pytest.mark.parametrize("reverse", [False, True])
+def test_swing_and_null_cover_the_complement_output(reverse):
+    groups = [dual_lines(1, 1e-9, 1.0, high=3.29, complement={"high": 0.08, "null": 1.52}),
+              dual_lines(1, 1e-8, 1.0, high=3.3, complement={"high": 0.02}),
+              dual_lines(0, 1e-9, 1.0, high=0.01, complement={"high": 3.22, "null": 1.66}),
+              dual_lines(0, 1e-8, 1.0, high=0.03, null=1.61, complement={"high": 3.27})]
+    points = dual_points([line for group in (groups[::-1] if reverse else groups) for line in group])
+    result = recovery.swing(points)
+    assert result == pytest.approx({"swing_high_v": 3.22, "swing_low_v": 0.08, "null_residual_v": 0.13})
+
+
+def test_complement_just_past_the_null_limit_shows_in_the_residual():
+    points = dual_points(dual_lines(1, 1e-9, 1.0) + dual_lines(0, 1e-9, 1.0, complement={"null": 1.7501}))
+    assert recovery.swing(points)["null_residual_v"] == pytest.approx(0.1001)
+
+
+def test_complement_record_is_read_onto_its_point():
+    point = dual_points(dual_lines(1, 1e-9, 1.0, complement={"high": 0.05, "null": 1.6, "q_split": 2e-15}))[0]
+    assert point.complement == recovery.Complement("yn", 0, 0.05, 1.6, 2e-15)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([complement_line(1, 1e-9)], "@complement before any @point"),
+    (dual_lines(1, 1e-9, 1.0) + [complement_line(1, 1e-9)], "a second @complement for one point"),
+    ([point_line(1, 1e-9, 1.0), complement_line(1, 1e-9, vector=2)], "is not of the @point before it"),
+    ([point_line(1, 1e-9, 1.0), complement_line(1, 1e-8)], "is not of the @point before it"),
+    ([point_line(1, 1e-9, 1.0), complement_line(1, 1e-9, attempt=1)], "is not of the @point before it"),
+    ([point_line(1, 1e-9, 1.0), complement_line(0, 1e-9, vector=0)], "yn is at level 1 where y is at 1"),
+    ([point_line(1, 1e-9, 1.0), complement_line(1, 1e-9).replace(" null=1.65", "")], "no null"),
+    ([point_line(1, 1e-9, 1.0), complement_line(1, 1e-9).replace(" node=yn", "")], "no node"),
+])
+def test_misplaced_or_garbled_complement_record_fails(tmp_path, lines, message):
+    lines = [line.replace("cell=scrl_nand2dr_1", "cell=scrl_inv_1") for line in lines]
+    with pytest.raises(BenchError, match=message):
+        recovery.read_log(write_log(tmp_path, lines))
+
+
+def test_cell_with_two_outputs_needs_the_complement_of_every_point():
+    lines = dual_lines(1, 1e-9, 1.0) + dual_lines(0, 1e-9, 1.0)
+    assert recovery.check_outputs(dual_points(lines)) is True
+    with pytest.raises(BenchError, match="scrl_nand2dr_1 has 2 outputs, and its point of vector 1 at 1e-09 s has no"):
+        recovery.check_outputs(dual_points(lines[:2] + lines[2:3]))
+
+
+def test_cell_with_one_output_has_no_complement_and_an_unknown_cell_fails():
+    plain = [recovery.parse_point(point_line(1, 1e-9, 1.0), "x")]
+    assert recovery.check_outputs(plain) is False
+    carried = dual_points([point_line(1, 1e-9, 1.0), complement_line(1, 1e-9, cell="scrl_inv_1")])
+    with pytest.raises(BenchError, match="scrl_inv_1 has 1 output, and its point of vector 0 at 1e-09 s has a"):
+        recovery.check_outputs(carried)
+    unknown = [recovery.parse_point(point_line(1, 1e-9, 1.0).replace("scrl_inv_1", "scrl_inv_9"), "x")]
+    with pytest.raises(BenchError, match="scrl_inv_9 is no cell of the library"):
+        recovery.check_outputs(unknown)
+    with pytest.raises(BenchError, match="mixes the cells"):
+        recovery.check_outputs(plain + unknown)
+
+
 def test_cycle_drift_covers_the_window_and_both_sides_of_the_minimum():
     levels = {level: {} for level in (1, 0)}
     for ramp, drift in ((1e-9, 0.2), (1e-8, 0.4), (1e-7, 3.0), (1e-6, 0.5), (1e-5, 2.0)):
@@ -292,6 +375,22 @@ def test_recorded_run_meets_the_fast_limit():
         assert 0.7 < ratio < 1.3, (level, ratio)
 
 
+def test_recorded_dual_rail_run_holds_both_outputs_of_every_legal_vector(tmp_path):
+    """The records of the full screen of scrl_nand2dr_1 at tt: every vector and both outputs at each point."""
+    log = recovery.read_log(CASES / "nand2dr_tt_records.txt")
+    assert recovery.check_outputs(log.points)
+    assert {point.vector for point in log.points} == {0, 1, 2, 3}
+    assert all(point.complement.level == 1 - point.level for point in log.points)
+    assert sorted(log.complement_triode) == [0, 1]
+
+    # One @complement record fewer, and the post-processor refuses the run
+    lines = (CASES / "nand2dr_tt_records.txt").read_text().splitlines()
+    dropped = next(number for number, line in enumerate(lines) if line.startswith("@complement "))
+    shortened = recovery.read_log(write_log(tmp_path, lines[:dropped] + lines[dropped + 1:]))
+    with pytest.raises(BenchError, match="has no @complement record"):
+        recovery.check_outputs(shortened.points)
+
+
 def test_configured_gmin_is_read_and_missing_one_fails(tmp_path):
     assert recovery.configured_gmin(ROOT / "signoff" / "scrl.toml") == 1e-15
     (tmp_path / "c.toml").write_text('[spice]\noptions = "reltol=1e-5"\n')
@@ -324,6 +423,70 @@ def test_triode_probe_recovers_a_triode_device(tmp_path):
     assert math.isclose(recovery.triode.rc_time(path.c_load, path.k, path.v_dr), 4e-15 / (k * v_dr), rel_tol=1e-3)
 
 
+def write_probe(path: Path, k: float, v_dr: float, level: int) -> None:
+    """A probe file of an output whose on device at level follows the triode law exactly."""
+    time = np.linspace(0, 1e-6, 201)
+    current = 2e-5 * time / 1e-6
+    v_ds = v_dr - np.sqrt(v_dr**2 - 2 * current / k)
+    v_p, v_n = np.full_like(time, 2.475), np.full_like(time, 0.825)
+    v_out = v_p - v_ds if level == 1 else v_n + v_ds
+    np.savetxt(path, np.column_stack([time, v_out, time, v_p, time, v_n]))
+
+
+def test_triode_probe_of_the_complement_takes_its_own_file_and_charge(tmp_path):
+    write_probe(tmp_path / "triode_level1.txt", 100e-6, 1.2, 1)
+    write_probe(tmp_path / "triode_yn_level0.txt", 60e-6, 1.1, 0)
+    log = recovery.Log()
+    log.triode = {1: {"current": "2e-05", "time": "1e-06"}}
+    log.complement_triode = {0: {"current": "2e-05", "time": "1e-06"}}
+    points = dual_points(dual_lines(1, 1e-8, 1e-16, q_split=6.6e-15, complement={"q_split": 3.3e-15}))
+    levels = {1: {1e-8: points[0]}, 0: {}}
+    y_path = recovery.triode_path(log, levels, tmp_path, 1, 1e-8)
+    yn_path = recovery.triode_path(log, levels, tmp_path, 0, 1e-8, complement=True)
+    assert (y_path.k, y_path.v_dr, y_path.c_load) == pytest.approx((100e-6, 1.2, 4e-15), rel=1e-3)
+    assert (yn_path.k, yn_path.v_dr, yn_path.c_load) == pytest.approx((60e-6, 1.1, 2e-15), rel=1e-3)
+    with pytest.raises(BenchError, match="no complement_triode record of level 1"):
+        recovery.triode_path(log, levels, tmp_path, 1, 1e-8, complement=True)
+    levels[1][1e-8].complement = None
+    with pytest.raises(BenchError, match="has no complement output"):
+        recovery.triode_path(log, levels, tmp_path, 0, 1e-8, complement=True)
+
+
+def test_estimate_adds_the_paths_of_both_outputs():
+    y = {1: recovery.OnPath(100e-6, 1.2, 4e-15), 0: recovery.OnPath(80e-6, 1.1, 3e-15)}
+    yn = {1: recovery.OnPath(50e-6, 1.0, 2e-15), 0: recovery.OnPath(90e-6, 1.3, 5e-15)}
+    one = recovery.estimate([y], 1e-7, 0.1)
+    assert recovery.estimate([y, yn], 1e-7, 0.1) == pytest.approx(one + recovery.estimate([yn], 1e-7, 0.1))
+    assert recovery.estimate([y, y], 1e-7, 0.1) == pytest.approx(2 * one)
+
+
+# The slower output sets the start of the slope window, whichever output it is
+@pytest.mark.parametrize("slow_yn", [False, True])
+def test_slope_window_starts_past_the_slowest_path_of_either_output(slow_yn):
+    fast, slow = recovery.OnPath(100e-6, 1.0, 2e-15), recovery.OnPath(10e-6, 1.0, 2e-15)  # 20 ps and 200 ps
+    y = {1: fast, 0: fast if slow_yn else slow}
+    yn = {1: slow if slow_yn else fast, 0: fast}
+    points = [(ramp, recovery.estimate([y, yn], ramp, 0.1), True) for ramp in (1e-9, 2e-9, 5e-9, 1e-8, 1e-7)]
+    error, window = recovery.slope_error(points, [y, yn], Minimum(1e-7, 1.0, 1e-8, 1e-6), 0.1)
+    assert window == pytest.approx((2e-9, 1e-8))
+    assert error == pytest.approx(0, abs=1e-9)
+
+
+def test_csv_of_a_dual_rail_run_carries_the_complement_and_reads_into_the_datasheet(tmp_path):
+    log = recovery.Log(points=dual_points(dual_lines(1, 1e-8, 2e-17, complement={"null": 1.6})
+                                          + dual_lines(0, 1e-8, 3e-17)))
+    recovery.write_csv(log, tmp_path / "recovery.csv", "tt")
+    header, first = (tmp_path / "recovery.csv").read_text().splitlines()[:2]
+    assert header.endswith("drift_pct," + ",".join(recovery.COMPLEMENT_COLUMNS))
+    assert first.endswith(",yn,0,0.0,1.6,1.65e-15")
+    rows = datasheet.read_rows(tmp_path / "recovery.csv")
+    assert [(row.cell, row.level, row.e_last) for row in rows] == [("scrl_nand2dr_1", 1, 2e-17),
+                                                                   ("scrl_nand2dr_1", 0, 3e-17)]
+    plain = recovery.Log(points=[recovery.parse_point(point_line(1, 1e-8, 2e-17), "x")])
+    recovery.write_csv(plain, tmp_path / "plain.csv", "tt")
+    assert (tmp_path / "plain.csv").read_text().splitlines()[0].endswith(",closed,drift_pct")
+
+
 # DECKS
 
 
@@ -339,23 +502,116 @@ def deck_settings(bench: str) -> tuple[str, dict[int, int], dict[int, list[int]]
     return cell, levels, listed, text
 
 
+def vector_inputs(cell: str) -> tuple[list[str], dict[str, str]]:
+    """The inputs that a deck's vector bits drive, in order, and the partner of each that takes the inverse."""
+    inputs = [name for name, kind in read_pininfo(ROOT / "cells" / f"{cell}.cdl", cell) if kind == "I"]
+    if cell not in LEGAL:
+        return inputs, {}
+    partners = dict(legal(LEGAL[cell], inputs).partners)
+    driven = [name for name in inputs if inputs.index(partners.get(name, name)) >= inputs.index(name)]
+    return driven, {name: partners[name] for name in driven if name in partners}
+
+
+def vector_state(cell: str, vector: int) -> dict[str, bool]:
+    driven, partners = vector_inputs(cell)
+    state = {name: bool(vector >> bit & 1) for bit, name in enumerate(driven)}
+    state.update({partner: not state[name] for name, partner in partners.items()})
+    return state
+
+
+def test_dual_rail_vectors_drive_a_and_b_and_invert_their_partners():
+    assert vector_inputs("scrl_nand2dr_1") == (["A", "B"], {"A": "A_N", "B": "B_N"})
+    assert vector_state("scrl_nand2dr_1", 1) == {"A": True, "B": False, "A_N": False, "B_N": True}
+    assert vector_inputs("scrl_nand2_1") == (["A", "B"], {})
+
+
 @pytest.mark.parametrize("bench", list(datasheet.RECOVERY))
 def test_deck_levels_follow_the_cell_function(bench):
-    cell, levels, _, _ = deck_settings(bench)
+    cell, levels, _, text = deck_settings(bench)
     assert cell == datasheet.RECOVERY[bench]
-    inputs = [name for name, kind in read_pininfo(ROOT / "cells" / f"{cell}.cdl", cell) if kind == "I"]
-    function = parse(FUNCTIONS[cell]["Y"])
-    assert len(levels) == 2 ** len(inputs)
+    driven, _ = vector_inputs(cell)
+    outputs = {name: parse(function) for name, function in FUNCTIONS[cell].items()}
+    assert len(levels) == 2 ** len(driven)
     for vector, level in levels.items():
-        assert function({name: bool(vector >> bit & 1) for bit, name in enumerate(inputs)}) == bool(level), vector
+        state = vector_state(cell, vector)
+        if cell in LEGAL:
+            assert parse(LEGAL[cell])(state), vector
+        assert outputs["Y"](state) == bool(level), vector
+        for name in set(outputs) - {"Y"}:
+            assert outputs[name](state) != bool(level), (name, vector)
+    assert bool(re.search(r"^set complement_output$", text, re.M)) == (len(outputs) == 2)
 
 
 @pytest.mark.parametrize("bench", list(datasheet.RECOVERY))
 def test_committed_candidates_sit_on_their_level(bench):
-    _, levels, listed, _ = deck_settings(bench)
+    cell, levels, listed, _ = deck_settings(bench)
     assert sorted(listed) in ([], [0, 1])
     for level, vectors in listed.items():
         assert vectors and all(levels.get(vector) == level for vector in vectors), (level, vectors)
+        if cell in LEGAL:
+            assert all(parse(LEGAL[cell])(vector_state(cell, vector)) for vector in vectors), vectors
+
+
+def instances(text: str) -> list[tuple[str, list[str], str]]:
+    """Name, nets and cell of each cell instance of a deck."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in FUNCTIONS:
+            found.append((words[0].lower(), words[1:-1], words[-1]))
+    return found
+
+
+def cell_nets(cell: str) -> tuple[list[tuple[str, str]], set[str]]:
+    """The ports of a cell with their kinds, and the nets inside it."""
+    ports = read_pininfo(ROOT / "cells" / f"{cell}.cdl", cell)
+    inner = set()
+    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Mm":
+            inner |= set(words[1:4])
+    return ports, inner - {name for name, _ in ports}
+
+
+@pytest.mark.parametrize("bench", list(datasheet.RECOVERY))
+def test_closure_covers_every_output_and_inner_node_of_every_cell(bench):
+    text = deck_settings(bench)[3]
+    nodes = set(re.search(r"^set nodes = \((.*)\)$", text, re.M).group(1).split())
+    wanted = set()
+    for name, nets, cell in instances(text):
+        ports, inner = cell_nets(cell)
+        assert len(nets) == len(ports), name
+        wanted |= {net for net, (_, kind) in zip(nets, ports) if kind == "O"}
+        wanted |= {f"{name}.{net}" for net in inner}
+    assert wanted <= nodes, sorted(wanted - nodes)
+
+
+def test_dual_rail_deck_drives_each_complement_from_its_own_inverted_source():
+    cell, _, _, text = deck_settings("recovery_nand2dr")
+    driven, partners = vector_inputs(cell)
+    listed = re.search(r"^set complement_inputs = \((.*)\)$", text, re.M).group(1).split()
+    assert listed == [str(bit + 1) for bit, name in enumerate(driven) if name in partners]
+    _, nets, _ = next(item for item in instances(text) if item[0] == "xd")
+    ports = dict(zip([port for port, _ in cell_nets(cell)[0]], nets))
+    circuit = (ROOT / "benches" / "recovery_circuit.inc").read_text()
+    for bit, pin in enumerate(driven, 1):
+        assert ports[pin] == f"in{bit}"
+        assert ports[partners[pin]] == f"in{bit}n"
+        assert re.search(rf"^vin{bit}n in{bit}ns 0 pwl\(0 0 1 0\)$", text, re.M)
+        resistance = re.search(rf"^rin{bit} in{bit}s in{bit} (\S+)$", circuit, re.M).group(1)
+        assert re.search(rf"^rin{bit}n in{bit}ns in{bit}n {resistance}$", text, re.M)
+    assert ports["Y"] == "y" and ports["Y_N"] == "yn"
+    assert re.search(r"^itrin yn 0 pwl\(0 0 1 0\)$", text, re.M)
+
+
+def test_dual_rail_load_keeps_its_inputs_legal_pairs_of_the_driver_outputs():
+    cell, _, _, text = deck_settings("recovery_nand2dr")
+    ports = [port for port, _ in cell_nets(cell)[0]]
+    load = dict(zip(ports, next(nets for name, nets, _ in instances(text) if name == "xl")))
+    _, partners = vector_inputs(cell)
+    for pin, partner in partners.items():
+        assert {load[pin], load[partner]} == {"y", "yn"}, pin
+    assert sum(net == "y" for net in load.values()) == sum(net == "yn" for net in load.values()) == 2
 
 
 @pytest.mark.parametrize("bench", list(datasheet.RECOVERY))
@@ -384,6 +640,7 @@ r5 yl yll 10k
 r6 yll rn 10k
 .ic v(yl)={{ic1}} v(yll)={{ic2}}
 itri y 0 pwl(0 0 1 0)
+{circuit}
 .control
 set cellname = stand_in
 set nodes = ( y yl yll )
@@ -395,6 +652,7 @@ let levels[1] = 1
 let levels[2] = 1
 let levels[3] = 0
 {candidates}
+{settings}
 let noise_floor = 0
 let xcheck = 0
 let chgtol_bench = 1e-16
@@ -408,17 +666,20 @@ quit
 """
 
 
-def screen_records(tmp_path: Path, candidates: str, fullscreen: bool = False, until: str = "@phase ") -> list[str]:
+def screen_records(tmp_path: Path, candidates: str, fullscreen: bool = False, until: str = "@phase ",
+                   circuit: str = "", settings: str = "", whole: bool = False) -> list[str]:
     """The sweep's records up to the first record that starts with until, where the process is stopped."""
     deck = tmp_path / "stand_in.sp"
-    deck.write_text(STAND_IN.format(root=ROOT, candidates=candidates,
+    deck.write_text(STAND_IN.format(root=ROOT, candidates=candidates, circuit=circuit, settings=settings,
                                     fullscreen=".param fullscreen=1" if fullscreen else ""))
     records = []
     with subprocess.Popen(["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.DEVNULL,
                           text=True, cwd=tmp_path) as process:
         try:
             for line in process.stdout:
-                if line.startswith("@"):
+                if line.startswith("@") and whole:
+                    records.append(line.strip())
+                elif line.startswith("@"):
                     records.append(line.split(" ", 1)[0] + " " + line.split(" ", 2)[-1].strip())
                 if line.startswith(until):
                     break
@@ -459,3 +720,43 @@ def test_misplaced_candidates_stop_the_sweep(tmp_path, candidates, message):
     records = screen_records(tmp_path, candidates)
     assert f"@error {message}" in " ".join(records)
     assert not any(record.startswith(("@phase", "@point")) for record in records)
+
+
+# DUAL-RAIL SOURCES
+# Each of the four inputs of the stand-in loads its source with the same resistor, so with every
+# complement the inverse of its partner each vector holds exactly two inputs high and draws the same.
+DUAL_CIRCUIT = """vin1n in1ns 0 pwl(0 0 1 0)
+rin1n in1ns in1n 100
+vin2n in2ns 0 pwl(0 0 1 0)
+rin2n in2ns in2n 100
+rg1 in1 0 10k
+rg2 in2 0 10k
+rg1n in1n 0 10k
+rg2n in2n 0 10k
+r7 pcn yn 10k
+r8 yn pcp 10k
+itrin yn 0 pwl(0 0 1 0)"""
+
+
+def test_complement_sources_invert_their_partners_and_count_in_the_energy(tmp_path):
+    records = screen_records(tmp_path, "", circuit=DUAL_CIRCUIT, whole=True, until="@worst ",
+                             settings="set complement_inputs = ( 1 2 )\nset complement_output")
+    points = dual_points([record for record in records if record.startswith(("@point ", "@complement "))])
+    fastest = {point.vector: point for point in points if point.ramp == 1e-8}
+    assert sorted(fastest) == [0, 1, 2, 3]
+    inputs = 2 * 3.3**2 / 10.1e3 * fastest[0].period
+    energies = [fastest[vector].e_last for vector in range(4)]
+    assert energies == pytest.approx([energies[0]] * 4, rel=1e-6)
+    assert energies[0] > inputs
+    assert all(point.complement.level == 1 - point.level for point in points)
+
+
+# Without the list the complement sources stay at 0 V, so the check above can fail
+def test_without_complement_sources_the_vectors_draw_apart(tmp_path):
+    circuit = "\n".join(line for line in DUAL_CIRCUIT.splitlines() if "yn" not in line)
+    records = screen_records(tmp_path, "", circuit=circuit, whole=True, until="@worst ")
+    points = [recovery.parse_point(record, "x") for record in records if record.startswith("@point ")]
+    fastest = {point.vector: point.e_last for point in points if point.ramp == 1e-8}
+    step = 3.3**2 / 10.1e3 * next(point.period for point in points if point.ramp == 1e-8)
+    assert fastest[1] - fastest[0] == pytest.approx(step, rel=1e-3)
+    assert fastest[3] - fastest[0] == pytest.approx(2 * step, rel=1e-3)

@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -151,3 +152,95 @@ def test_command_writes_every_model_and_refuses_bad_input(tmp_path, capsys):
 def test_garbled_liberty_fails(tmp_path, text, message):
     with pytest.raises(LibertyReadError, match=message):
         read_liberty(small(tmp_path, text))
+
+
+# TWO OUTPUTS
+DUAL_RAIL = ROOT / "tests" / "cases" / "specify_nand2dr.lib"
+DUAL_RAIL_ARCS = [
+    "    (A => Y) = (0.1100, 0.1300);",
+    "    (B => Y) = (0.2100, 0.2300);",
+    "    (A_N => Y_N) = (0.3100, 0.3300);",
+    "    (B_N => Y_N) = (0.4100, 0.4300);",
+]
+
+
+def dual_rail(tmp_path: Path, text: str | None = None):
+    (cell,) = read_liberty(small(tmp_path, text or DUAL_RAIL.read_text())).find("cell", "scrl_nand2dr_1")
+    return cell
+
+
+def timing_group(related: str) -> str:
+    """The timing group of one arc in the dual-rail case, as it stands in the file."""
+    text = DUAL_RAIL.read_text()
+    start = text.index(f'            timing () {{\n                related_pin : "{related}";')
+    return text[start:text.index("\n            }\n", start) + len("\n            }\n")]
+
+
+def test_both_outputs_of_the_dual_rail_model_get_their_arcs(tmp_path):
+    cell = dual_rail(tmp_path)
+    assert specify.paths(cell, 0.2, 0.01) == DUAL_RAIL_ARCS
+
+    model = (ROOT / "cells" / "scrl_nand2dr_1.v").read_text()
+    written = specify.rewrite(model, cell, "specify_nand2dr.lib", 0.2, 0.01)
+    assert "\n".join(DUAL_RAIL_ARCS) + "\n  endspecify\n\nendmodule\n" in written
+    assert specify.rewrite(written, cell, "specify_nand2dr.lib", 0.2, 0.01) == written
+
+    # The written block must compile in both views of the model.
+    path = tmp_path / "scrl_nand2dr_1.v"
+    path.write_text(written)
+    for defines in ([], ["-DUSE_POWER_PINS"]):
+        compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", *defines, "-o", str(tmp_path / "model.vvp"),
+                                   str(path)], capture_output=True, text=True)
+        assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+
+
+def test_committed_dual_rail_model_holds_the_four_arcs_of_the_committed_library():
+    (cell,) = read_liberty(TYPICAL).find("cell", "scrl_nand2dr_1")
+    lines = specify.paths(cell, 0.2, 0.01)
+    assert [line.split(" = ")[0] for line in lines] == [
+        "    (A => Y)", "    (B => Y)", "    (A_N => Y_N)", "    (B_N => Y_N)"]
+    model = (ROOT / "cells" / "scrl_nand2dr_1.v").read_text()
+    assert "\n".join(lines) + "\n  endspecify\n" in model
+    assert specify.rewrite(model, cell, "lib/scrl__tt_027C_3v30.lib", 0.2, 0.01) == model
+
+
+def test_command_writes_the_dual_rail_model(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "scrl_nand2dr_1.v").write_text((ROOT / "cells" / "scrl_nand2dr_1.v").read_text())
+    out = tmp_path / "out"
+    assert specify.main(["--lib", str(DUAL_RAIL), "--models", str(models), "--out", str(out)]) == 0
+    written = (out / "scrl_nand2dr_1.v").read_text()
+    assert all(arc in written for arc in DUAL_RAIL_ARCS)
+
+
+@pytest.mark.parametrize("removed, message", [
+    (["A_N", "B_N"], "scrl_nand2dr_1: output Y_N has no timing arc from A_N, B_N, which its function reads"),
+    (["B_N"], "scrl_nand2dr_1: output Y_N has no timing arc from B_N, which its function reads"),
+    (["A"], "scrl_nand2dr_1: output Y has no timing arc from A, which its function reads"),
+])
+def test_an_output_missing_an_arc_is_refused(tmp_path, capsys, removed, message):
+    text = DUAL_RAIL.read_text()
+    for related in removed:
+        text = text.replace(timing_group(related), "")
+    with pytest.raises(specify.SpecifyError, match=message):
+        specify.paths(dual_rail(tmp_path, text), 0.2, 0.01)
+
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "scrl_nand2dr_1.v").write_text((ROOT / "cells" / "scrl_nand2dr_1.v").read_text())
+    assert specify.main(["--lib", str(tmp_path / "small.lib"), "--models", str(models),
+                         "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == f"scrl.specify: {message}\n"
+
+
+@pytest.mark.parametrize("beside, other, message", [
+    ("A_N", "A", "output Y_N has a timing arc from A, which its function does not read"),
+    ("B", "B_N", "output Y has a timing arc from B_N, which its function does not read"),
+])
+def test_an_arc_from_the_other_rail_is_refused(tmp_path, beside, other, message):
+    group = timing_group(beside)
+    wrong = group.replace(f'related_pin : "{beside}";', f'related_pin : "{other}";')
+    text = DUAL_RAIL.read_text().replace(group, group + wrong)
+    with pytest.raises(specify.SpecifyError, match=message):
+        specify.paths(dual_rail(tmp_path, text), 0.2, 0.01)

@@ -1,3 +1,4 @@
+import itertools
 import os
 import re
 import shutil
@@ -51,6 +52,8 @@ def test_committed_cells_are_each_reported(capsys):
         device_free = path.stem in ("scrl_tap_1", "scrl_fill_1")
         assert f"{path.stem}: {'no devices, nothing to check' if device_free else 'pass'}" in printed
     assert "scrl_tie_1: pass (1 input state)" in printed
+    assert "scrl_nand2dr_1: pass (4 legal input states)" in printed
+    assert "scrl_nand2_1: pass (4 input states)" in printed
 
 
 # PLANTED FAULTS
@@ -84,6 +87,9 @@ def test_committed_cells_are_each_reported(capsys):
         "scrl_aoi22_1: node xp in state A1=1 A2=1 B1=0 B2=0 is joined to PC_N through the pfets MP2 and MP3",
         "scrl_aoi22_1: node xp in state A1=1 A2=1 B1=0 B2=1 is joined to PC_N through the pfet MP2",
         "scrl_aoi22_1: node xp in state A1=1 A2=1 B1=1 B2=0 is joined to PC_N through the pfet MP3"]),
+    ("scrl_nand2dr_1", "nand2dr_without_pass_devices", [
+        "scrl_nand2dr_1: node xn in state A=1 A_N=0 B=0 B_N=1 is joined to PC_P through the nfet MN0",
+        "scrl_nand2dr_1: node xp in state A=1 A_N=0 B=0 B_N=1 is joined to PC_N through the pfet MP4"]),
 ])
 def test_patch_without_pass_devices_fails(capsys, tmp_path, cell, patch, expected):
     code, findings, _ = run(capsys, patched(cell, patch, tmp_path / "copy"))
@@ -100,6 +106,40 @@ def test_patch_without_pass_devices_fails(capsys, tmp_path, cell, patch, expecte
 def test_faulty_schematic_fails(capsys, case, expected):
     code, findings, _ = run(capsys, CASES / case)
     assert (code, findings) == (1, expected)
+
+
+# LEGAL INPUT STATES
+def test_a_weak_node_in_illegal_states_only_is_not_reported(capsys):
+    case = CASES / "stacks_nand2dr_partner_gate.cdl"
+    code, findings, _ = run(capsys, case)
+    assert (code, findings) == (0, [])
+
+    # The same schematic over all sixteen states, so the case does hold the weak node.
+    (cell,) = stacks.read_cells(case)
+    every = [dict(zip(cell.of_kind("I"), values)) for values in itertools.product((False, True), repeat=4)]
+    found = stacks.check_cell(cell, every)
+    assert "scrl_nand2dr_1: node xn in state A=1 A_N=1 B=0 B_N=0 is joined to PC_P through the nfet MN0" in found
+    assert all("A=1 A_N=1" in finding or "A=0 A_N=0" in finding for finding in found), found
+
+
+def test_a_weak_node_in_a_legal_state_is_reported(capsys):
+    code, findings, _ = run(capsys, CASES / "stacks_nand2dr_without_mp2.cdl")
+    assert (code, findings) == (1, [
+        "scrl_nand2dr_1: node xn in state A=1 A_N=0 B=0 B_N=1 is joined to PC_P through the nfet MN0"])
+    assert stacks.main([str(CASES / "stacks_nand2dr_without_mp2.cdl")]) == 1
+    assert "scrl_nand2dr_1: FAIL (4 legal input states)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    ("(A ^ A_N) & (B ^", "legal: function .* ends early"),
+    ("(A ^ A_N) & (B ^ C_N)", "names C_N, which is no input"),
+    ("(A & A_N) ^ (B & B_N)", "can't be reached from"),
+])
+def test_a_garbled_legal_function_fails(capsys, monkeypatch, text, message):
+    monkeypatch.setitem(stacks.LEGAL, "scrl_nand2dr_1", text)
+    code, _, error = run(capsys, ROOT / "cells" / "scrl_nand2dr_1.cdl")
+    assert code == 2
+    assert re.search(f"scrl_nand2dr_1: .*{message}", error), error
 
 
 def test_continuation_lines_are_read(capsys):

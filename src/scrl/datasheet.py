@@ -15,7 +15,7 @@ from scrl.recovery import DRIFT_LIMIT_PCT, NODE_LIMIT_MV, closes
 
 RECOVERY = {"recovery": "scrl_inv_1", "recovery_inv_2": "scrl_inv_2", "recovery_inv_4": "scrl_inv_4",
             "recovery_nand2": "scrl_nand2_1", "recovery_nor2": "scrl_nor2_1", "recovery_aoi21": "scrl_aoi21_1",
-            "recovery_oai21": "scrl_oai21_1", "recovery_aoi22": "scrl_aoi22_1"}
+            "recovery_oai21": "scrl_oai21_1", "recovery_aoi22": "scrl_aoi22_1", "recovery_nand2dr": "scrl_nand2dr_1"}
 STATIC = "static"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
 CORNER_ORDER = ("tt", "ss")
@@ -484,8 +484,10 @@ def markdown(runs: Runs, plot: str, run_name: str) -> str:
         "power clocks PC_P and PC_N ramp apart from the null level of 1.65 V to 3.3 V and 0 V and back. "
         "Each recovery testbench drives one cell into a relaxed load of the same cell, with every input tied to "
         "the driven output, and a relaxed load-of-load (the same cell for the inverters, scrl_inv_1 for the "
-        "multi-input cells), and sweeps the ramp time of the power clocks. scrl_tie_1 has no input and no "
-        "testbench.",
+        "multi-input cells), and sweeps the ramp time of the power clocks. The dual-rail scrl_nand2dr_1 drives "
+        "Y into A and B of its load and Y_N into A_N and B_N, and each output of the load drives a scrl_inv_1 of "
+        "its own. Its output levels below are those of Y, and the swing and null figures of its testbench cover "
+        "both outputs. scrl_tie_1 has no input and no testbench.",
         "",
         "The energy per cycle is E1 + E0. E1 is the energy of the last of several identical cycles with the "
         "output at 1, taken for the worst input vector of that level, and E0 is the same for the output at 0. "
@@ -513,9 +515,9 @@ def markdown(runs: Runs, plot: str, run_name: str) -> str:
         lines += ["", "## Worst input vectors", "",
                   "Each multi-input testbench screens every input vector at ramps of 10 ns, 1 us and 10 us, and "
                   "sweeps the vector of each output level that takes the most energy at 1 us. A vector holds the "
-                  "inputs in pin order from bit 0 (A1, or A of the two-input cells). CI screens only the "
-                  "candidates committed in each deck, and `make datasheet` fails when a worst vector here is "
-                  "not among them.", ""]
+                  "inputs in pin order from bit 0 (A1, or A of the two-input cells). For scrl_nand2dr_1 it "
+                  "holds A and B, and A_N and B_N are their inverses. CI screens only the candidates committed "
+                  "in each deck, and `make datasheet` fails when a worst vector here is not among them.", ""]
         lines += worst_table(runs)
 
     lines += ["", "## Static comparison", "",

@@ -26,8 +26,13 @@ PAIRS = (
     ("scrl_aoi21_1", "sky130_fd_sc_hd__a21oi_1"),
     ("scrl_oai21_1", "sky130_fd_sc_hd__o21ai_1"),
     ("scrl_aoi22_1", "sky130_fd_sc_hd__a22oi_1"),
+    ("scrl_nand2dr_1", "sky130_fd_sc_hd__nand2_1 + sky130_fd_sc_hd__and2_1"),
     ("scrl_tie_1", "sky130_fd_sc_hd__conb_1"),
 )
+# Where one of our cells stands for a pair of the kit's, the kit output behind each of ours
+KIT_OUTPUTS = {
+    "scrl_nand2dr_1": {"Y": ("sky130_fd_sc_hd__nand2_1", "Y"), "Y_N": ("sky130_fd_sc_hd__and2_1", "X")},
+}
 REQUIRED = ("scrl_inv_1", "scrl_nand2_1", "scrl_aoi21_1")  # the central logic cells
 
 SLEW = "input_net_transition"
@@ -257,27 +262,35 @@ class Entry:
 
 
 def _side(library: Library, cell: str, slew: float, load: float, notes: Notes) -> list[Entry]:
-    """Area, worst rise and worst fall of one cell."""
-    if cell not in library.cells:
-        mark = notes.mark(f"{cell} is not in {library.path}.")
+    """Area, worst rise and worst fall of one cell, or of the cells joined by " + " taken together."""
+    names = cell.split(" + ")
+    absent = [name for name in names if name not in library.cells]
+    if absent:
+        mark = notes.mark(f"{absent[0]} is not in {library.path}.")
         return [Entry(DASH + mark, mark=mark)] * 3
-    area_text = library.cells[cell].attributes.get("area")
-    try:
-        area = float(area_text)
-    except (TypeError, ValueError) as error:
-        raise TableError(f"{library.path}: {cell} has area {area_text!r}, which is no number") from error
+    area = 0.0
+    for name in names:
+        area_text = library.cells[name].attributes.get("area")
+        try:
+            area += float(area_text)
+        except (TypeError, ValueError) as error:
+            raise TableError(f"{library.path}: {name} has area {area_text!r}, which is no number") from error
     entries = [Entry(f"{area:g}", area)]
 
-    found = arcs(library, cell, slew, load)
-    if not found:
+    found = {name: arcs(library, name, slew, load) for name in names}
+    every = [(name, arc) for name in names for arc in found[name]]
+    if not every:
         mark = notes.mark(f"{cell} has no input pin and so no timing arc.")
         return entries + [Entry("no arc" + mark, mark=mark)] * 2
-    outputs = len({arc.output for arc in found})
     for edge in ("rise", "fall"):
-        arc = worst(found, edge)
+        name, arc = max(every, key=lambda item: getattr(item[1], edge).ps)
         text = _delay(getattr(arc, edge), library, notes)
-        if len(found) > 1:
-            text += f" ({arc.label(outputs)})"
+        outputs = len({found_arc.output for found_arc in found[name]})
+        label = arc.label(outputs) if len(found[name]) > 1 else ""
+        if len(names) > 1:
+            label = f"{name} {arc.label(2)}"
+        if label:
+            text += f" ({label})"
         entries.append(Entry(text, getattr(arc, edge).ps))
     return entries
 
@@ -286,8 +299,9 @@ def kit_table(ours: Library, kit: Library, slew: float, load: float) -> str:
     notes = Notes("kit")
     rows = []
     for cell, kit_cell in PAIRS:
-        if kit_cell not in kit.cells:
-            raise TableError(f"{kit.path} has no cell {kit_cell}")
+        for name in kit_cell.split(" + "):
+            if name not in kit.cells:
+                raise TableError(f"{kit.path} has no cell {name}")
         row = [cell, kit_cell]
         for figure, our, their in zip(("area", "rise", "fall"), _side(ours, cell, slew, load, notes),
                                       _side(kit, kit_cell, slew, load, notes)):

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from scrl import spice, triode
+from scrl.cells import FUNCTIONS
 from scrl.cli import dispatch
 
 NODE_LIMIT_MV = 0.1  # every node returns within this over the last cycle
@@ -24,10 +25,22 @@ RAMP_FAST = 1e-12  # the fast-limit check
 PROBE_WINDOW_V = 0.3  # largest V_DS used in the triode fit
 FIELDS = ("cell", "vector", "level", "ramp", "cycles", "attempt", "gmin_low", "swing", "e_last", "e_prev",
           "node_mv", "high", "null", "q_split", "steps", "tmax", "nseg", "reltol", "trtol", "t_last", "period", "closed")
+COMPLEMENT_COLUMNS = ("complement_node", "complement_level", "complement_high", "complement_null", "complement_q_split")
 
 
 class BenchError(ValueError):
     """A bench log or data file that can't give a figure."""
+
+
+@dataclass
+class Complement:
+    """The second output of a dual-rail cell at one point, at the other level."""
+
+    node: str
+    level: int
+    high: float
+    null: float
+    q_split: float
 
 
 def closes(node_mv: float, drift_pct: float) -> bool:
@@ -59,6 +72,7 @@ class Point:
     t_last: float
     period: float
     closed: int
+    complement: Complement | None = None
 
     @property
     def drift_pct(self) -> float:
@@ -80,6 +94,7 @@ class Log:
     errors: list[str] = field(default_factory=list)
     xcheck: dict[int, dict[str, str]] = field(default_factory=dict)
     triode: dict[int, dict[str, str]] = field(default_factory=dict)
+    complement_triode: dict[int, dict[str, str]] = field(default_factory=dict)
     static: dict[str, str] | None = None
 
 
@@ -125,6 +140,30 @@ def parse_point(line: str, where: str) -> Point:
     return Point(**values)
 
 
+def attach_complement(log: Log, line: str, where: str) -> None:
+    """The second output of a @complement record, on the @point record it follows."""
+    pairs = _pairs(line, where)
+    if not log.points:
+        raise BenchError(f"{where}: @complement before any @point")
+    point = log.points[-1]
+    if point.complement is not None:
+        raise BenchError(f"{where}: a second @complement for one point")
+    for key in ("cell", "node"):
+        if not pairs.get(key):
+            raise BenchError(f"{where}: no {key}")
+    follows = (pairs["cell"] == point.cell
+               and int(round(_number(pairs, "vector", where))) == point.vector
+               and int(round(_number(pairs, "attempt", where))) == point.attempt
+               and math.isclose(_number(pairs, "ramp", where), point.ramp, rel_tol=1e-9))
+    if not follows:
+        raise BenchError(f"{where}: @complement is not of the @point before it")
+    level = int(round(_number(pairs, "level", where)))
+    if level != 1 - point.level:
+        raise BenchError(f"{where}: {pairs['node']} is at level {level} where y is at {point.level}")
+    point.complement = Complement(pairs["node"], level, _number(pairs, "high", where), _number(pairs, "null", where),
+                                  _number(pairs, "q_split", where))
+
+
 def read_log(path: Path) -> Log:
     """Every record line of a bench log, in order."""
     try:
@@ -139,6 +178,11 @@ def read_log(path: Path) -> Log:
         elif line.startswith("@worst "):
             pairs = _pairs(line, where)
             log.worst = {1: int(_number(pairs, "level1", where)), 0: int(_number(pairs, "level0", where))}
+        elif line.startswith("@complement "):
+            attach_complement(log, line, where)
+        elif line.startswith("@complement_triode "):
+            pairs = _pairs(line, where)
+            log.complement_triode[int(_number(pairs, "level", where))] = pairs
         elif line.startswith(("@minimum ", "@settings ", "@phase ", "@candidate ")):
             _pairs(line, where)
         elif line.startswith("@error "):
@@ -158,6 +202,26 @@ def read_log(path: Path) -> Log:
     if not log.points:
         raise BenchError(f"{path} holds no @point record")
     return log
+
+
+def check_outputs(points: list[Point]) -> bool:
+    """Whether the cell has a second output, which every point must then carry, and no point otherwise."""
+    cells = sorted({point.cell for point in points})
+    if len(cells) != 1:
+        raise BenchError(f"the log mixes the cells {', '.join(cells)}")
+    cell = cells[0]
+    if cell not in FUNCTIONS:
+        raise BenchError(f"{cell} is no cell of the library")
+    count = len(FUNCTIONS[cell])
+    if count not in (1, 2):
+        raise BenchError(f"{cell} has {count} outputs, and the bench measures one or two")
+    dual = count == 2
+    for point in points:
+        if (point.complement is not None) != dual:
+            state = "has no @complement record" if dual else "has a @complement record"
+            raise BenchError(f"{cell} has {count} output{'s' if dual else ''}, and its point of vector {point.vector} "
+                             f"at {point.ramp:g} s {state}")
+    return dual
 
 
 # SWEEP
@@ -211,14 +275,22 @@ def find_minimum(points: list[tuple[float, float, bool]]) -> Minimum:
 # FIGURES
 
 
+def outputs(point: Point) -> list[tuple[int, float, float]]:
+    """Level, split level and null of each output of a point."""
+    found = [(point.level, point.high, point.null)]
+    if point.complement is not None:
+        found.append((point.complement.level, point.complement.high, point.complement.null))
+    return found
+
+
 def swing(points: list[Point]) -> dict[str, float]:
-    normal = [p for p in points if p.normal]
-    highs = [p.high for p in normal if p.level == 1]
-    lows = [p.high for p in normal if p.level == 0]
+    measured = [output for p in points if p.normal for output in outputs(p)]
+    highs = [high for level, high, _ in measured if level == 1]
+    lows = [high for level, high, _ in measured if level == 0]
     if not highs or not lows:
         raise BenchError("swing needs points of both output levels")
     return {"swing_high_v": min(highs), "swing_low_v": max(lows),
-            "null_residual_v": max(abs(p.null - NULL_V) for p in normal)}
+            "null_residual_v": max(abs(null - NULL_V) for _, _, null in measured)}
 
 
 def cycle_drift(levels: dict[int, dict[float, Point]], minimum: Minimum, window: tuple[float, float]) -> float:
@@ -308,14 +380,16 @@ class OnPath:
 
 
 def triode_path(log: Log, levels: dict[int, dict[float, Point]], folder: Path, level: int,
-                ramp_compare: float) -> OnPath:
-    record = log.triode.get(level)
+                ramp_compare: float, complement: bool = False) -> OnPath:
+    """The on path of y at a level, or of the complement output yn at its own level."""
+    kind, name = ("complement_triode", "triode_yn") if complement else ("triode", "triode")
+    record = (log.complement_triode if complement else log.triode).get(level)
     if record is None:
-        raise BenchError(f"no triode record of level {level}")
-    where = f"@triode level {level}"
+        raise BenchError(f"no {kind} record of level {level}")
+    where = f"@{kind} level {level}"
     current = _number(record, "current", where)
     duration = _number(record, "time", where)
-    data = read_columns(folder / f"triode_level{level}.txt", 3)
+    data = read_columns(folder / f"{name}_level{level}.txt", 3)
     time, v_y, v_p, v_n = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     v_ds = v_p - v_y if level == 1 else v_y - v_n
     ids = current * np.clip(time / duration, 0, 1)
@@ -323,10 +397,17 @@ def triode_path(log: Log, levels: dict[int, dict[float, Point]], folder: Path, l
     if np.count_nonzero(keep) < 3:
         raise BenchError(f"{where}: fewer than 3 probe points under {PROBE_WINDOW_V} V")
     k, v_dr = triode.fit_triode(v_ds[keep], ids[keep])
-    point = levels[level].get(ramp_compare)
+
+    # yn is at this level while y is at the other one
+    y_level = 1 - level if complement else level
+    point = levels[y_level].get(ramp_compare)
     if point is None:
-        raise BenchError(f"no point of level {level} at the comparison ramp {ramp_compare:g} s")
-    return OnPath(k, v_dr, point.q_split / SWING_V)
+        raise BenchError(f"no point of level {y_level} at the comparison ramp {ramp_compare:g} s")
+    if not complement:
+        return OnPath(k, v_dr, point.q_split / SWING_V)
+    if point.complement is None:
+        raise BenchError(f"the point of level {y_level} at the comparison ramp has no complement output")
+    return OnPath(k, v_dr, point.complement.q_split / SWING_V)
 
 
 def fast_limit_ratio(energy: float, c_load: float) -> float:
@@ -334,14 +415,15 @@ def fast_limit_ratio(energy: float, c_load: float) -> float:
     return energy / (2 * 0.5 * c_load * SWING_V**2)
 
 
-def estimate(paths: dict[int, OnPath], ramp: float, blend: float) -> float:
-    one, zero = paths[1], paths[0]
-    return triode.cycle_energy(one.c_load, one.k, one.v_dr, zero.c_load, zero.k, zero.v_dr, SWING_V, ramp, blend)
+def estimate(paths: list[dict[int, OnPath]], ramp: float, blend: float) -> float:
+    """Cycle energy of the on paths of every output, each output's by level."""
+    return sum(triode.cycle_energy(output[1].c_load, output[1].k, output[1].v_dr, output[0].c_load, output[0].k,
+                                   output[0].v_dr, SWING_V, ramp, blend) for output in paths)
 
 
-def slope_error(points: list[tuple[float, float, bool]], paths: dict[int, OnPath], minimum: Minimum,
+def slope_error(points: list[tuple[float, float, bool]], paths: list[dict[int, OnPath]], minimum: Minimum,
                 blend: float) -> tuple[float, tuple[float, float]]:
-    rc = max(triode.rc_time(path.c_load, path.k, path.v_dr) for path in paths.values())
+    rc = max(triode.rc_time(path.c_load, path.k, path.v_dr) for output in paths for path in output.values())
     window = (10 * rc, minimum.ramp / 10)
     inside = [(ramp, energy) for ramp, energy, ok in points if ok and window[0] <= ramp <= window[1]]
     if len(inside) < 2:
@@ -357,6 +439,7 @@ def slope_error(points: list[tuple[float, float, bool]], paths: dict[int, OnPath
 
 def figures(log: Log, folder: Path, gmin: float, ramp_compare: float = 1e-8,
             blend: float = 0.1) -> dict[str, float]:
+    dual = check_outputs(log.points)
     levels = sweep(log)
     points = cycle_points(levels)
     minimum = find_minimum(points)
@@ -370,7 +453,15 @@ def figures(log: Log, folder: Path, gmin: float, ramp_compare: float = 1e-8,
         result[f"k{level}_ua_v2"] = path.k * 1e6
         result[f"v_dr{level}_v"] = path.v_dr
         result[f"c_load{level}_ff"] = path.c_load * 1e15
-    result["slope_error"], window = slope_error(points, paths, minimum, blend)
+    on_paths = [paths]
+    if dual:
+        complement = {level: triode_path(log, levels, folder, level, ramp_compare, complement=True) for level in (1, 0)}
+        on_paths.append(complement)
+        for level, path in complement.items():
+            result[f"k{level}_yn_ua_v2"] = path.k * 1e6
+            result[f"v_dr{level}_yn_v"] = path.v_dr
+            result[f"c_load{level}_yn_ff"] = path.c_load * 1e15
+    result["slope_error"], window = slope_error(points, on_paths, minimum, blend)
     result["slope_low_ns"], result["slope_high_ns"] = window[0] * 1e9, window[1] * 1e9
     result["cycle_drift_pct"] = cycle_drift(levels, minimum, window)
     if log.xcheck:
@@ -381,7 +472,8 @@ def figures(log: Log, folder: Path, gmin: float, ramp_compare: float = 1e-8,
     for level, path in paths.items():
         fast = levels[level].get(RAMP_FAST)
         if fast is not None:
-            result[f"fast_limit_ratio{level}"] = fast_limit_ratio(fast.e_last, path.c_load)
+            c_load = path.c_load + (complement[1 - level].c_load if dual else 0)
+            result[f"fast_limit_ratio{level}"] = fast_limit_ratio(fast.e_last, c_load)
     floors = [p.e_last for p in log.points if p.swing == 0]
     if floors:
         result["noise_floor_aj"] = max(abs(value) for value in floors) * 1e18
@@ -393,11 +485,19 @@ def figures(log: Log, folder: Path, gmin: float, ramp_compare: float = 1e-8,
 
 
 def write_csv(log: Log, out: Path, corner: str) -> None:
+    dual = any(point.complement is not None for point in log.points)
+    extra = COMPLEMENT_COLUMNS if dual else ()
     with out.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("corner",) + FIELDS + ("drift_pct",))
+        writer.writerow(("corner",) + FIELDS + ("drift_pct",) + extra)
         for point in log.points:
-            writer.writerow((corner,) + tuple(getattr(point, name) for name in FIELDS) + (f"{point.drift_pct:.6g}",))
+            row = (corner,) + tuple(getattr(point, name) for name in FIELDS) + (f"{point.drift_pct:.6g}",)
+            if point.complement is not None:
+                complement = point.complement
+                row += (complement.node, complement.level, complement.high, complement.null, complement.q_split)
+            elif dual:
+                row += ("",) * len(COMPLEMENT_COLUMNS)
+            writer.writerow(row)
 
 
 def configured_gmin(config: Path) -> float:

@@ -13,6 +13,7 @@ from scrl.libread import Group, LibertyReadError, read_liberty
 
 MARK = "  // SPECIFY, written by scrl.specify"
 BLOCK = re.compile(r"^  // SPECIFY, written by scrl\.specify.*?\n  endspecify\n", re.M | re.S)
+PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class SpecifyError(ValueError):
@@ -24,13 +25,19 @@ def _nearest(index: list[float], value: float) -> int:
 
 
 def paths(cell: Group, slew: float, load: float) -> list[str]:
-    """One path delay line per timing group, at the table point nearest the slew and load."""
+    """One path delay line per timing group, at the table point nearest the slew and load.
+
+    Every pin that an output's function reads must have an arc to that output, and no other pin may,
+    so that an output left out by the characteriser is not written with zero delay.
+    """
     lines = []
     for pin in cell.find("pin"):
+        related_pins = set()
         for timing in pin.find("timing"):
             related = timing.attributes.get("related_pin")
             if not related:
                 raise SpecifyError(f"{cell.args[0]}: a timing group of {pin.args[0]} has no related_pin")
+            related_pins.add(related)
             values = []
             for kind in ("cell_rise", "cell_fall"):
                 slews, loads, rows = timing.table(kind)
@@ -38,6 +45,20 @@ def paths(cell: Group, slew: float, load: float) -> list[str]:
             when = timing.attributes.get("when", "")
             condition = f"if ({when.replace('&', ' & ')}) " if when else ""
             lines.append(f"    {condition}({related} => {pin.args[0]}) = ({values[0]:.4f}, {values[1]:.4f});")
+
+        # ARCS AGAINST THE FUNCTION
+        function = pin.attributes.get("function")
+        if function is None:
+            continue
+        reads = set(PIN_NAME.findall(function))
+        missing = sorted(reads - related_pins)
+        if missing:
+            raise SpecifyError(f"{cell.args[0]}: output {pin.args[0]} has no timing arc from {', '.join(missing)}, "
+                               "which its function reads")
+        extra = sorted(related_pins - reads)
+        if extra:
+            raise SpecifyError(f"{cell.args[0]}: output {pin.args[0]} has a timing arc from {', '.join(extra)}, "
+                               "which its function does not read")
     return lines
 
 

@@ -1,4 +1,4 @@
-"""Switch-level check of every input state of the cells' schematics in the energized state."""
+"""Switch-level check of every input state, or every legal one, of the cells' schematics in the energized state."""
 
 from __future__ import annotations
 
@@ -9,8 +9,8 @@ from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from scrl.cells import FUNCTIONS
-from scrl.characterise.logic import Function, FunctionError, parse_outputs
+from scrl.cells import FUNCTIONS, LEGAL
+from scrl.characterise.logic import Function, FunctionError, legal, parse_outputs
 from scrl.files import read_text
 from scrl.lef import LefError, read_pininfo
 
@@ -170,6 +170,18 @@ def functions_of(cell: Cell) -> dict[str, Function]:
     return parsed
 
 
+def input_states(cell: Cell) -> list[dict[str, bool]]:
+    """Every input state, or only the legal ones where scrl.cells.LEGAL limits them."""
+    inputs = cell.of_kind("I")
+    if cell.name not in LEGAL:
+        return [dict(zip(inputs, values)) for values in itertools.product((False, True), repeat=len(inputs))]
+    try:
+        allowed = legal(LEGAL[cell.name], inputs)
+    except FunctionError as error:
+        raise StacksError(f"{cell.path}: {cell.name}: {error}") from error
+    return [dict(state) for state in allowed.states]
+
+
 # SWITCH LEVEL
 def distances(start: str, devices: list[Device], weight) -> dict[str, int]:
     """Least summed weight from start to every net it reaches, with weights of 0 and 1."""
@@ -258,38 +270,41 @@ def check_state(cell: Cell, functions: dict[str, Function], state: dict[str, boo
     return findings
 
 
-def check_cell(cell: Cell) -> list[str]:
+def check_cell(cell: Cell, states: list[dict[str, bool]]) -> list[str]:
     functions = functions_of(cell)
-    inputs = cell.of_kind("I")
     findings = []
-    for values in itertools.product((False, True), repeat=len(inputs)):
-        findings += check_state(cell, functions, dict(zip(inputs, values)))
+    for state in states:
+        findings += check_state(cell, functions, state)
     return findings
 
 
 # COMMAND
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="scrl stacks",
-                                     description="Check every input state of each cell's schematic at switch level.")
+                                     description="Check every input state, or every legal one, of each cell's schematic "
+                                                 "at switch level.")
     parser.add_argument("cdl", nargs="+", type=Path, help="CDL files, each with one or more subcircuits")
     args = parser.parse_args(argv)
 
     count, findings, unreadable = 0, 0, 0
     for path in args.cdl:
         try:
-            results = [(cell, check_cell(cell)) for cell in read_cells(path)]
+            results = []
+            for cell in read_cells(path):
+                states = input_states(cell)
+                results.append((cell, len(states), check_cell(cell, states)))
         except StacksError as error:
             print(f"scrl stacks: error: {error}", file=sys.stderr)
             unreadable += 1
             continue
-        for cell, found in results:
+        for cell, states, found in results:
             count += 1
             findings += len(found)
             if not cell.devices and not cell.of_kind("O"):
                 print(f"scrl stacks: {cell.name}: no devices, nothing to check")
                 continue
-            states = 2 ** len(cell.of_kind("I"))
-            counted = f"{states} input state{'s' if states > 1 else ''}"
+            kind = "legal input state" if cell.name in LEGAL else "input state"
+            counted = f"{states} {kind}{'s' if states > 1 else ''}"
             print(f"scrl stacks: {cell.name}: {'FAIL' if found else 'pass'} ({counted})")
             for finding in found:
                 print(f"scrl stacks: {finding}")

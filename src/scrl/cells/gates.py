@@ -12,12 +12,14 @@ from scrl.cells.inv import NFET, PFET, li_strip, nearest_track
 from scrl.geometry import rect
 from scrl.layers import LAYER
 from scrl.pcells import fet, via_stack
+from scrl.template import snap
 
 # SIZES
 # One diffusion per row, so every pfet of a cell shares the pfet W and every nfet the nfet W
 NAND2_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
 NOR2_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
 AOI21_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
+NAND2DR_1 = {"wn": 0.55, "wp": 1.22, "l": 0.5}
 POLY_BRIDGE = 0.15          # poly.1a, for poly that joins gates outside the diffusion
 
 
@@ -131,25 +133,31 @@ def contact_pad():
     return via_stack(bottom="poly", top="li1").dbbox(LAYER.LI1)
 
 
-def two_inputs(c: gf.Component, rows: Rows, pin_y: float) -> None:
-    """A on gate 0 and B on gate 1, each one poly column through both rows, with pins on tracks 1 and 3."""
-    row = template.get()
+def two_inputs(c: gf.Component, rows: Rows, pin_y: float, names: tuple[str, str], tracks: tuple[float, float]) -> None:
+    """The first input on gate 0 and the second on gate 1, each one poly column through both rows."""
     for index in (0, 1):
         gate_poly(c, rows, index, rows.n_diffusion[1], rows.p_diffusion[0])
-    input_pin(c, "A", rows.gate(0), row.vertical_track(1), pin_y)
-    input_pin(c, "B", rows.gate(1), row.vertical_track(3), pin_y)
+    input_pin(c, names[0], rows.gate(0), tracks[0], pin_y)
+    input_pin(c, names[1], rows.gate(1), tracks[1], pin_y)
+
+
+def output_pin(c: gf.Component, rows: Rows, name: str, track: float) -> None:
+    """li1 from the drain column 0 out to the track, between the rows."""
+    rules = template.get().rules
+    li_half = rules["li_width"] / 2
+    pin_left = min(track - rules["mcon_size"] / 2, rows.column(0) - li_half)
+    rect(c, LAYER.LI1, pin_left, rows.n_strip[1], rows.column(0) + li_half, rows.p_strip[0])
+    add_pin(c, name, "li1", pin_left, rows.n_strip[1], rows.column(0) + li_half, rows.p_strip[0])
 
 
 # NAND2
 # pfet strips  Y  | A | PC_P | B | Y  | B | xn
 # nfet strips  Y  | A | xn   | B | PC_N
-def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
+def nand2_devices(c: gf.Component, rows: Rows, names: tuple[str, str, str], tracks: tuple[float, float, float]) -> None:
+    """The devices and wiring of a nand2 on rows; names and tracks of the inputs and the output."""
     row = template.get()
     rules = row.rules
-    c = gf.Component()
-    rows = Rows(c, wn, wp, l, n_fingers=2, p_fingers=3, first_gate=row.vertical_track(1))
-    frame(c, cell_width(rows))
-
+    l = rows.l
     li_space, li_half = rules["li_space"], rules["li_width"] / 2
     n_low, n_high = rows.n_strip
     p_low, p_high = rows.p_strip
@@ -161,7 +169,7 @@ def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
 
     # INPUTS
     # Gate 2 is the pass pfet, joined to B above the pfets.
-    two_inputs(c, rows, pin_y)
+    two_inputs(c, rows, pin_y, names[:2], tracks[:2])
     bridge = rows.p_diffusion[1] + rules["poly_extension"]
     poly_bar(c, rows.gate(1) - l / 2, bridge, rows.gate(2) + l / 2, bridge + POLY_BRIDGE)
 
@@ -171,10 +179,7 @@ def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     strip_column(c, rows.column(0), n_low, y_top + rules["li_width"])
     strip_column(c, rows.column(2), p_low, y_top + rules["li_width"])
     li_bar(c, rows.column(0) - li_half, y_top, rows.column(2) + li_half, y_top + rules["li_width"])
-    track = row.vertical_track(0)
-    pin_left = min(track - rules["mcon_size"] / 2, rows.column(0) - li_half)
-    rect(c, LAYER.LI1, pin_left, n_high, rows.column(0) + li_half, p_low)
-    add_pin(c, "Y", "li1", pin_left, n_high, rows.column(0) + li_half, p_low)
+    output_pin(c, rows, names[2], tracks[2])
 
     # INNER NODE
     # xn runs under the nfets, clear of the PC_N stack, and up column 3 to the pass pfet.
@@ -182,6 +187,14 @@ def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     strip_column(c, rows.column(1), y_bottom, n_high)
     strip_column(c, rows.column(3), y_bottom, p_high)
     li_bar(c, rows.column(1) - li_half, y_bottom, rows.column(3) + li_half, y_bottom + rules["li_width"])
+
+
+def nand2(name: str, wn: float, wp: float, l: float) -> gf.Component:
+    row = template.get()
+    c = gf.Component()
+    rows = Rows(c, wn, wp, l, n_fingers=2, p_fingers=3, first_gate=row.vertical_track(1))
+    frame(c, cell_width(rows))
+    nand2_devices(c, rows, ("A", "B", "Y"), (row.vertical_track(1), row.vertical_track(3), row.vertical_track(0)))
     return finish(c, name)
 
 
@@ -193,13 +206,11 @@ def scrl_nand2_1() -> gf.Component:
 # NOR2
 # nfet strips  Y  | A | PC_N | B | Y  | B | xp
 # pfet strips  Y  | A | xp   | B | PC_P
-def nor2(name: str, wn: float, wp: float, l: float) -> gf.Component:
+def nor2_devices(c: gf.Component, rows: Rows, names: tuple[str, str, str], tracks: tuple[float, float, float]) -> None:
+    """The devices and wiring of a nor2 on rows; names and tracks of the inputs and the output."""
     row = template.get()
     rules = row.rules
-    c = gf.Component()
-    rows = Rows(c, wn, wp, l, n_fingers=3, p_fingers=2, first_gate=row.vertical_track(1))
-    frame(c, cell_width(rows))
-
+    l = rows.l
     li_space, li_half = rules["li_space"], rules["li_width"] / 2
     n_low, n_high = rows.n_strip
     p_low, p_high = rows.p_strip
@@ -211,7 +222,7 @@ def nor2(name: str, wn: float, wp: float, l: float) -> gf.Component:
 
     # INPUTS
     # Gate 2 is the pass nfet, joined to B below the nfets.
-    two_inputs(c, rows, pin_y)
+    two_inputs(c, rows, pin_y, names[:2], tracks[:2])
     bridge = rows.n_diffusion[0] - rules["poly_extension"]
     poly_bar(c, rows.gate(1) - l / 2, bridge - POLY_BRIDGE, rows.gate(2) + l / 2, bridge)
 
@@ -221,10 +232,7 @@ def nor2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     strip_column(c, rows.column(0), y_bottom, p_high)
     strip_column(c, rows.column(2), y_bottom, n_high)
     li_bar(c, rows.column(0) - li_half, y_bottom, rows.column(2) + li_half, y_bottom + rules["li_width"])
-    track = row.vertical_track(0)
-    pin_left = min(track - rules["mcon_size"] / 2, rows.column(0) - li_half)
-    rect(c, LAYER.LI1, pin_left, n_high, rows.column(0) + li_half, p_low)
-    add_pin(c, "Y", "li1", pin_left, n_high, rows.column(0) + li_half, p_low)
+    output_pin(c, rows, names[2], tracks[2])
 
     # INNER NODE
     # xp runs over the pfets and down column 3 to the pass nfet.
@@ -232,12 +240,43 @@ def nor2(name: str, wn: float, wp: float, l: float) -> gf.Component:
     strip_column(c, rows.column(1), p_low, y_top + rules["li_width"])
     strip_column(c, rows.column(3), n_low, y_top + rules["li_width"])
     li_bar(c, rows.column(1) - li_half, y_top, rows.column(3) + li_half, y_top + rules["li_width"])
+
+
+def nor2(name: str, wn: float, wp: float, l: float) -> gf.Component:
+    row = template.get()
+    c = gf.Component()
+    rows = Rows(c, wn, wp, l, n_fingers=3, p_fingers=2, first_gate=row.vertical_track(1))
+    frame(c, cell_width(rows))
+    nor2_devices(c, rows, ("A", "B", "Y"), (row.vertical_track(1), row.vertical_track(3), row.vertical_track(0)))
     return finish(c, name)
 
 
 @gf.cell
 def scrl_nor2_1() -> gf.Component:
     return nor2("scrl_nor2_1", **NOR2_1)
+
+
+# NAND2DR
+# A nand2 on A and B beside a nor2 on A_N and B_N, each with its own diffusions, because no strip
+# of one can be shared with the other. The nor2 starts one diffusion space right of the nand2
+# and not on a track, which saves a site; its pins reach over to the nearest tracks.
+def nand2dr(name: str, wn: float, wp: float, l: float) -> gf.Component:
+    row = template.get()
+    c = gf.Component()
+    left = Rows(c, wn, wp, l, n_fingers=2, p_fingers=3, first_gate=row.vertical_track(1))
+    nand2_devices(c, left, ("A", "B", "Y"), (row.vertical_track(1), row.vertical_track(3), row.vertical_track(0)))
+    offset = left.first_gate - left.p_ref.dbbox(LAYER.DIFF).left
+    right = Rows(c, wn, wp, l, n_fingers=3, p_fingers=2,
+                 first_gate=snap(left.right() + row.rules["diff_space"] + offset))
+    tracks = (nearest_track(right.gate(0)), nearest_track(right.gate(1)), track_at_or_left(right.column(0)))
+    nor2_devices(c, right, ("A_N", "B_N", "Y_N"), tracks)
+    frame(c, cell_width(right))
+    return finish(c, name)
+
+
+@gf.cell
+def scrl_nand2dr_1() -> gf.Component:
+    return nand2dr("scrl_nand2dr_1", **NAND2DR_1)
 
 
 # AOI21

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from scrl import spice
-from scrl.cells import CELLS, FUNCTIONS
+from scrl.cells import CELLS, FUNCTIONS, LEGAL
 from scrl.characterise import deck, liberty, ngspice, setup, tables
 
 
@@ -31,7 +31,7 @@ def characterise(cell: setup.Cell, corner: setup.Corner, grid: setup.Grid, netli
     text, arcs, points = deck.write(cell, corner, grid, netlist, header, options)
     try:
         output = ngspice.run(text, runs / corner.label / cell.name)
-        parsed = ngspice.parse(output, points, 2 ** len(cell.inputs), len(cell.outputs))
+        parsed = ngspice.parse(output, points, len(cell.states), len(cell.outputs))
         result = tables.build(cell, corner, grid, arcs, points, parsed, abstol)
     except ngspice.RunError as error:
         raise JobError(f"{cell.name} at {corner.name}: {error}") from error
@@ -63,7 +63,8 @@ def cells_command(args: argparse.Namespace) -> int:
     # two corners left one process running alone for minutes.
     def points(name: str) -> int:
         try:
-            cell = setup.cell(name, FUNCTIONS[name], args.cdl / f"{name}.cdl", args.lef / f"{name}.lef")
+            cell = setup.cell(name, FUNCTIONS[name], args.cdl / f"{name}.cdl", args.lef / f"{name}.lef",
+                              LEGAL.get(name))
         except setup.SetupError:
             return 0    # the job itself reports the error
         return len(deck.plan(cell, setup.GRID)[1])
@@ -75,7 +76,8 @@ def cells_command(args: argparse.Namespace) -> int:
         name, corner = job
         started = time.monotonic()
         try:
-            cell = setup.cell(name, FUNCTIONS[name], args.cdl / f"{name}.cdl", args.lef / f"{name}.lef")
+            cell = setup.cell(name, FUNCTIONS[name], args.cdl / f"{name}.cdl", args.lef / f"{name}.lef",
+                              LEGAL.get(name))
             target = characterise(cell, corner, setup.GRID, args.netlists / f"{name}.spice", args.out, args.runs,
                                   options, headers[corner.name], abstol)
         except (JobError, setup.SetupError, liberty.LibertyError) as error:

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from scrl.characterise.logic import Arc, arcs, vectors
+from scrl.characterise.logic import Arc, arcs
 from scrl.characterise.setup import Cell, Corner, Grid
 
 START = 0.2      # ns before the first input edge
@@ -33,7 +33,7 @@ POINT_FIGURES = ("delay_in_rise", "slew_in_rise", "delay_in_fall", "slew_in_fall
 
 
 def plan(cell: Cell, grid: Grid) -> tuple[list[Arc], list[Point]]:
-    found = arcs(cell.functions, cell.inputs)
+    found = arcs(cell.functions, cell.inputs, cell.legal)
     points = []
     for number, _ in enumerate(found):
         for slew_index, slew in enumerate(grid.slews):
@@ -82,10 +82,13 @@ def write(cell: Cell, corner: Corner, grid: Grid, netlist: Path, header: str, op
         side = dict(arc.side)
         lines.append(f"* arc {point.arc} point {point.slew} {point.load}")
         for port in cell.inputs:
+            rise_end, fall_end = point.rise_at + point.ramp, point.fall_at + point.ramp
             if port == arc.pin:
-                rise_end, fall_end = point.rise_at + point.ramp, point.fall_at + point.ramp
                 lines.append(f"alter @v_{port}[pwl] = [ 0 0 {_time(point.rise_at)} 0 {_time(rise_end)} {vdd:g} "
                              f"{_time(point.fall_at)} {vdd:g} {_time(fall_end)} 0 ]")
+            elif port == arc.partner:
+                lines.append(f"alter @v_{port}[pwl] = [ 0 {vdd:g} {_time(point.rise_at)} {vdd:g} {_time(rise_end)} 0 "
+                             f"{_time(point.fall_at)} 0 {_time(fall_end)} {vdd:g} ]")
             else:
                 level = _level(side.get(port, False), vdd)
                 lines.append(f"alter @v_{port}[pwl] = [ 0 {level} 1 {level} ]")
@@ -113,7 +116,7 @@ def write(cell: Cell, corner: Corner, grid: Grid, netlist: Path, header: str, op
         ]
 
     lines.append("* LEAKAGE")
-    for number, vector in enumerate(vectors(cell.inputs)):
+    for number, vector in enumerate(cell.states):
         for port, value in vector:
             level = _level(value, vdd)
             lines.append(f"alter @v_{port}[pwl] = [ 0 {level} 1 {level} ]")

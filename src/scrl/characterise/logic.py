@@ -134,6 +134,7 @@ class Arc:
     positive: bool       # output moves with the input
     side: tuple[tuple[str, bool], ...]  # the other inputs, held
     when: str            # Liberty condition of the side inputs, "" when only one state sensitises
+    partner: str = ""    # input that switches the other way at the same time
 
     @property
     def sense(self) -> str:
@@ -144,31 +145,117 @@ def condition(state: tuple[tuple[str, bool], ...]) -> str:
     return "&".join(name if value else f"!{name}" for name, value in state)
 
 
-def arcs(functions: dict[str, Function], inputs: list[str]) -> list[Arc]:
-    """Every input-to-output arc, one for each side state that lets the input through."""
+def arcs(functions: dict[str, Function], inputs: list[str], legal: Legal | None = None) -> list[Arc]:
+    """Every input-to-output arc, one for each side state that lets the input through.
+
+    With legal states, the input's partner switches the other way and every other input is held at
+    a legal level; without them only the inputs that the function names are held.
+    """
     found = []
     for output, function in functions.items():
-        unknown = sorted(function.names - set(inputs))
-        if unknown:
-            raise FunctionError(f"output {output}: function {function.text!r} names {', '.join(unknown)}, which is no input")
-        used = [name for name in inputs if name in function.names]
+        used = _used(output, function, inputs)
         for pin in used:
-            others = [name for name in used if name != pin]
+            partner = legal.partner(pin) if legal else ""
+            held = [name for name in (inputs if legal else used) if name not in (pin, partner)]
             states = []
-            for values in itertools.product((False, True), repeat=len(others)):
-                side = tuple(zip(others, values))
-                low = function({**dict(side), pin: False})
-                high = function({**dict(side), pin: True})
+            for values in itertools.product((False, True), repeat=len(held)):
+                side = tuple(zip(held, values))
+                low_state = {**dict(side), pin: False}
+                high_state = {**dict(side), pin: True}
+                if partner:
+                    low_state[partner], high_state[partner] = True, False
+                if legal and not (legal.allows(low_state) and legal.allows(high_state)):
+                    continue
+                low, high = function(low_state), function(high_state)
                 if low != high:
                     states.append((side, high))
             senses = {high for _, high in states}
             if len(senses) > 1:
                 raise FunctionError(f"output {output} is not unate in {pin}; non-unate arcs are not characterised")
             for side, high in states:
-                found.append(Arc(pin, output, high, side, condition(side) if len(states) > 1 else ""))
+                found.append(Arc(pin, output, high, side, condition(side) if len(states) > 1 else "", partner))
     return found
+
+
+def _used(output: str, function: Function, inputs: list[str]) -> list[str]:
+    """The inputs that a function names, in input order."""
+    unknown = sorted(function.names - set(inputs))
+    if unknown:
+        raise FunctionError(f"output {output}: function {function.text!r} names {', '.join(unknown)}, which is no input")
+    return [name for name in inputs if name in function.names]
 
 
 def vectors(inputs: list[str]) -> list[tuple[tuple[str, bool], ...]]:
     """Every input state, for the leakage tables."""
     return [tuple(zip(inputs, values)) for values in itertools.product((False, True), repeat=len(inputs))]
+
+
+# LEGAL INPUT STATES
+@dataclass(frozen=True)
+class Legal:
+    function: Function
+    partners: tuple[tuple[str, str], ...]          # each input of a pair with the other
+    states: tuple[tuple[tuple[str, bool], ...], ...]
+
+    def partner(self, pin: str) -> str:
+        return dict(self.partners).get(pin, "")
+
+    def allows(self, state: dict[str, bool]) -> bool:
+        return self.function(state)
+
+
+def legal(text: str, inputs: list[str]) -> Legal:
+    """The input states that a legal function allows, and the pairs of inputs that switch together.
+
+    An input is paired with the one that is its complement in every legal state.
+    """
+    try:
+        function = parse(text)
+    except FunctionError as error:
+        raise FunctionError(f"legal: {error}") from error
+    unknown = sorted(function.names - set(inputs))
+    if unknown:
+        raise FunctionError(f"legal {text!r} names {', '.join(unknown)}, which is no input")
+    states = [vector for vector in vectors(inputs) if function(dict(vector))]
+    if not states:
+        raise FunctionError(f"legal {text!r} allows no input state")
+
+    partners = {}
+    for pin in inputs:
+        found = [other for other in inputs
+                 if other != pin and all(dict(state)[other] != dict(state)[pin] for state in states)]
+        if len(found) > 1:
+            raise FunctionError(f"legal {text!r} makes {pin} the complement of each of {', '.join(found)}, "
+                                "so it has no single partner to switch with")
+        if found:
+            partners[pin] = found[0]
+
+    def switched(state: tuple[tuple[str, bool], ...], pin: str) -> tuple[tuple[str, bool], ...]:
+        flipped = {pin, partners.get(pin, "")}
+        return tuple((name, value != (name in flipped)) for name, value in state)
+
+    # SWITCHES THAT STAY LEGAL
+    allowed = set(states)
+    stuck = [pin for pin in inputs if not any(switched(state, pin) in allowed for state in states)]
+    if stuck:
+        raise FunctionError(f"legal {text!r}: {', '.join(stuck)} can't switch, with a partner or alone, "
+                            "without leaving the legal states")
+    reached = {states[0]}
+    queue = [states[0]]
+    while queue:
+        state = queue.pop()
+        for pin in inputs:
+            following = switched(state, pin)
+            if following in allowed and following not in reached:
+                reached.add(following)
+                queue.append(following)
+    unreached = [state for state in states if state not in reached]
+    if unreached:
+        raise FunctionError(f"legal {text!r}: {condition(unreached[0])} can't be reached from "
+                            f"{condition(states[0])} by switching pins with their partners")
+    return Legal(function, tuple(partners.items()), tuple(states))
+
+
+def states(inputs: list[str], legal: Legal | None = None) -> list[tuple[tuple[str, bool], ...]]:
+    """The input states that the leakage tables cover: the legal ones, or every one."""
+    return vectors(inputs) if legal is None else list(legal.states)

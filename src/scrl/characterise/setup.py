@@ -63,6 +63,7 @@ class Cell:
     ports: tuple[tuple[str, str], ...]    # name and CDL kind, in subcircuit order
     functions: dict[str, logic.Function]
     area: float
+    legal: logic.Legal | None = None     # allowed input states, None where every state is
 
     @property
     def inputs(self) -> list[str]:
@@ -78,6 +79,11 @@ class Cell:
 
     def level(self, port: str, vdd: float) -> float:
         return vdd if dict(self.ports)[port] == "P" else 0.0
+
+    @property
+    def states(self) -> list[tuple[tuple[str, bool], ...]]:
+        """Input states held for leakage, in deck order."""
+        return logic.states(self.inputs, self.legal)
 
 
 def read_config(path: Path) -> dict:
@@ -115,7 +121,8 @@ def corners(config: dict, names: list[str] | None = None) -> list[Corner]:
     return [found[name] for name in names]
 
 
-def cell(name: str, functions: dict[str, str], cdl: Path, lef_file: Path) -> Cell:
+def cell(name: str, functions: dict[str, str], cdl: Path, lef_file: Path, legal: str | None = None) -> Cell:
+    """A cell from its schematic ports and LEF size. legal, where given, limits the input states."""
     try:
         ports = lef.read_pininfo(cdl, name)
     except lef.LefError as error:
@@ -129,6 +136,12 @@ def cell(name: str, functions: dict[str, str], cdl: Path, lef_file: Path) -> Cel
         parsed = logic.parse_outputs(functions, [port for port, kind in ports if kind == "O"])
     except logic.FunctionError as error:
         raise SetupError(f"{name}: {error}") from error
+    allowed = None
+    if legal is not None:
+        try:
+            allowed = logic.legal(legal, [port for port, kind in ports if kind == "I"])
+        except logic.FunctionError as error:
+            raise SetupError(f"{name}: {error}") from error
     try:
         macros = lefread.read_lef(lef_file)
     except lefread.LefReadError as error:
@@ -136,4 +149,4 @@ def cell(name: str, functions: dict[str, str], cdl: Path, lef_file: Path) -> Cel
     if name not in macros:
         raise SetupError(f"{name}: LEF {lef_file} has no macro {name}")
     width, height = macros[name].size
-    return Cell(name, tuple(ports), parsed, round(width * height, 6))
+    return Cell(name, tuple(ports), parsed, round(width * height, 6), allowed)

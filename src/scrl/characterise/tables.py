@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from scrl.characterise.deck import Point
-from scrl.characterise.logic import Arc, condition, vectors
+from scrl.characterise.logic import Arc, condition
 from scrl.characterise.ngspice import Output, RunError
 from scrl.characterise.setup import Cell, Corner, Grid
 
@@ -36,7 +36,7 @@ class CellTables:
 
 
 def _state_index(cell: Cell, state: dict[str, bool]) -> int:
-    for number, vector in enumerate(vectors(cell.inputs)):
+    for number, vector in enumerate(cell.states):
         if all(state.get(port, False) == value for port, value in vector):
             return number
     raise AssertionError(state)
@@ -56,7 +56,7 @@ def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[
     # round-off of either sign. It is written as the resolution, which bounds it from above, and a reading
     # further below zero fails.
     resolution = leakage_resolution(cell, vdd, abstol)
-    for number, vector in enumerate(vectors(cell.inputs)):
+    for number, vector in enumerate(cell.states):
         power, levels = output.leakage[number]
         state = dict(vector)
         for port, level in zip(cell.outputs, levels):
@@ -75,8 +75,10 @@ def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[
     for number, arc in enumerate(arcs):
         tables = ArcTables(arc, empty(), empty(), empty(), empty(), empty(), empty())
         side = dict(arc.side)
-        high_state = _state_index(cell, {**side, arc.pin: True})
-        low_state = _state_index(cell, {**side, arc.pin: False})
+        high, low = {**side, arc.pin: True}, {**side, arc.pin: False}
+        if arc.partner:
+            high[arc.partner], low[arc.partner] = False, True
+        high_state, low_state = _state_index(cell, high), _state_index(cell, low)
         for point in (point for point in points if point.arc == number):
             figures = output.points[(point.arc, point.slew, point.load)]
             after_rise = vdd if arc.positive else 0.0

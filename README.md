@@ -14,11 +14,12 @@ Split-level charge-recovery (SCRL) standard cells for the sky130A process, built
 | scrl_aoi21_1 | Y = !((A1 & A2) \| B1) | 4.80 | 19.536 |
 | scrl_oai21_1 | Y = !((A1 \| A2) & B1) | 4.80 | 19.536 |
 | scrl_aoi22_1 | Y = !((A1 & A2) \| (B1 & B2)) | 8.64 | 35.1648 |
+| scrl_nand2dr_1 | Y = !(A & B), Y_N = !(A_N \| B_N), on dual-rail inputs | 6.24 | 25.3968 |
 | scrl_tie_1 | HI = 1, LO = 0 | 1.92 | 7.8144 |
 | scrl_tap_1 | n-well tap to VNW, substrate tap to VSUB | 1.44 | 5.8608 |
 | scrl_fill_1 | rails, clock tracks, well and implant bands | 0.48 | 1.9536 |
 
-scrl_nand2_1, scrl_nor2_1, scrl_aoi21_1 and scrl_oai21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than a plain gate of the same function. No single pass device serves the stacks of scrl_aoi22_1, so it holds them through two inverters of its own, with 17 devices where a plain aoi22 has eight. `doc/cells.md` gives the devices, the reasoning and the widths. scrl_nand2dr_1 is not built yet, and `signoff/pending` lists it.
+scrl_nand2_1, scrl_nor2_1, scrl_aoi21_1 and scrl_oai21_1 carry pass devices on their series stacks ("Reversibility for Efficient Computing", section 6.6.4), which makes them wider than a plain gate of the same function. No single pass device serves the stacks of scrl_aoi22_1, so it holds them through two inverters of its own, with 17 devices where a plain aoi22 has eight. scrl_nand2dr_1 takes each input with its complement and gives both outputs in one stage, so the next row receives a complementary pair without an inverter. Its inputs must be complementary, `(A ^ A_N) & (B ^ B_N)`, and the views and checks hold it to those states only. `doc/cells.md` gives the devices, the reasoning and the widths.
 
 ## Set-up
 

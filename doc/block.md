@@ -1,45 +1,45 @@
 # Routed block
 
-The proof block is the processing element of the billiard-ball model cellular automaton ("Reversibility for Efficient Computing", section 6.7.3), written in `tests/cases/bbmca_pe.v`. It computes S = (A + C)(B + D) and the four updates A' = S A + !S !A (C + B D) and their rotations, and passes A to D through two stages each, so the pass-through outputs come from real gates. The pass-through stage is instantiated in the RTL, because synthesis folds a pair of inverters into a wire and never chooses the larger inverters, the tie cell or scrl_aoi22_1. A and B pass through scrl_inv_2 and scrl_inv_4, B then through scrl_inv_1 and A through a scrl_aoi22_1 whose other inputs are tied, and C and D through scrl_inv_1 and then a scrl_nand2_1 and a scrl_nor2_1 whose second input is tied by scrl_tie_1 to HI and LO. Synthesis chooses scrl_oai21_1 by itself. The block therefore uses every logic cell of the library.
+The proof block is the processing element of the billiard-ball model cellular automaton ("Reversibility for Efficient Computing", section 6.7.3), written in `tests/cases/bbmca_pe.v`. It computes S = (A + C)(B + D) and the four updates A' = S A + !S !A (C + B D) and their rotations, and passes A to D through two stages each, so the pass-through outputs come from real gates. The pass-through stage is instantiated in the RTL, because synthesis folds a pair of inverters into a wire and never chooses the larger inverters, the tie cell, scrl_aoi22_1 or scrl_nand2dr_1. ABC does not map onto a cell with two outputs at all, and says so in the synthesis log. A and B pass through scrl_inv_2 and scrl_inv_4, then A through a scrl_nand2_1 whose B is tied by scrl_tie_1 to HI and B through scrl_inv_1. C passes through scrl_inv_1 and then scrl_nand2dr_1, which takes (C_N, C) as its pair A, A_N and the tie cell's (HI, LO) as its pair B, B_N, so both pairs are complementary in every vector. Its outputs (C, C_N) feed a scrl_aoi22_1 whose A1 reads Y_N and B1 reads Y, with B2 tied low. D passes through scrl_inv_1 and a scrl_nor2_1 whose B is tied to LO. Synthesis chooses scrl_oai21_1 by itself. The block therefore uses every logic cell of the library.
 
-`make block` maps the rest onto the library against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from the CI run at commit 271828f (`make block gatesim` on two cores, `build/block/bbmca_pe/report.txt`, `synth.stat`, the flow's log) and the routed check of the `signoff run` in the same run. `make block gatesim JOBS=2` on the working tree of that commit, before it was committed, gave the same size, rows and checks, and `signoff run signoff/scrl.toml --only routed` on its result the same items.
+`make block` maps the rest onto the library against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from `make block gatesim JOBS=4` and `signoff run signoff/scrl.toml --only routed` on the working tree of commit COMMIT before it was committed (`build/block/bbmca_pe/report.txt`, `synth.stat`, the flow's log).
 
 ## Size
 
 | item | value |
 |---|---|
-| gates | 36 (11 scrl_inv_1, 1 scrl_inv_2, 1 scrl_inv_4, 5 scrl_nand2_1, 10 scrl_nor2_1, 2 scrl_aoi21_1, 4 scrl_oai21_1, 1 scrl_aoi22_1, 1 scrl_tie_1) |
+| gates | 37 (11 scrl_inv_1, 1 scrl_inv_2, 1 scrl_inv_4, 5 scrl_nand2_1, 10 scrl_nor2_1, 2 scrl_aoi21_1, 4 scrl_oai21_1, 1 scrl_aoi22_1, 1 scrl_nand2dr_1, 1 scrl_tie_1) |
 | logic levels and rows | 6 |
-| die | 76.32 x 32.56 um (2485.0 um2) |
-| core | 66.72 x 24.42 um (1629.3 um2) |
-| logic cell area | 455.2 um2, 27.9 % of the core |
+| die | 70.08 x 32.56 um (2281.8 um2) |
+| core | 60.48 x 24.42 um (1476.9 um2) |
+| logic cell area | 480.6 um2, 32.5 % of the core |
 | utilisation set for the widest row | 0.5 (`flow/config.mk`) |
 
-With scrl_oai21_1 in the library, synthesis takes it for four gates, scrl_nand2_1 falls from 15 gates to 5, and the block needs six levels where it needed seven at commit 2a8058c, so one row and one clock pair fewer.
+With scrl_oai21_1 in the library, synthesis takes it for four gates, scrl_nand2_1 falls from 15 gates to 5, and the block needs six levels where it needed seven at commit 2a8058c, so one row and one clock pair fewer. scrl_nand2dr_1 adds one gate to row 2 and moves scrl_aoi22_1 to row 3, and the die is narrower than at commit 271828f (76.32 um) because the widest row by cell area is now row 2.
 
 ## Rows
 
 Rows are counted from the bottom of the core, and row k carries PC_P_k and PC_N_k.
 
-| row | orientation | inv_1 | inv_2 | inv_4 | nand2_1 | nor2_1 | aoi21_1 | oai21_1 | aoi22_1 | tie_1 | tap_1 | fill_1 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | R0 | 6 | 1 | 1 | 0 | 2 | 0 | 0 | 0 | 1 | 6 | 72 |
-| 2 | MX | 3 | 0 | 0 | 1 | 4 | 0 | 0 | 1 | 0 | 4 | 65 |
-| 3 | R0 | 2 | 0 | 0 | 2 | 2 | 0 | 0 | 0 | 0 | 4 | 93 |
-| 4 | MX | 0 | 0 | 0 | 0 | 2 | 0 | 2 | 0 | 0 | 4 | 93 |
-| 5 | R0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 | 0 | 0 | 4 | 87 |
-| 6 | MX | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 6 | 107 |
+| row | orientation | inv_1 | inv_2 | inv_4 | nand2_1 | nor2_1 | aoi21_1 | oai21_1 | aoi22_1 | nand2dr_1 | tie_1 | tap_1 | fill_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | R0 | 6 | 1 | 1 | 0 | 2 | 0 | 0 | 0 | 0 | 1 | 6 | 59 |
+| 2 | MX | 3 | 0 | 0 | 1 | 4 | 0 | 0 | 0 | 1 | 0 | 4 | 57 |
+| 3 | R0 | 2 | 0 | 0 | 2 | 2 | 0 | 0 | 1 | 0 | 0 | 4 | 62 |
+| 4 | MX | 0 | 0 | 0 | 0 | 2 | 0 | 2 | 0 | 0 | 0 | 4 | 80 |
+| 5 | R0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 | 0 | 0 | 0 | 4 | 74 |
+| 6 | MX | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 94 |
 
-The tie cell has level 1 and sits in row 1. The outputs come from several rows. S and the four pass-through outputs are driven from row 2, c_next and d_next from row 5, and a_next and b_next from row 6. Row 1 holds the inverter, one-site fill and inverter of design review R6 (g0, scrl_fill_1, g1).
+The tie cell has level 1 and sits in row 1. The outputs come from several rows. S and the pass-through outputs of A, B and D are driven from row 2, that of C from row 3, c_next and d_next from row 5, and a_next and b_next from row 6. Row 1 holds the inverter, one-site fill and inverter of design review R6 (g0, scrl_fill_1, g1).
 
 The levels are unbalanced, so the upper rows are mostly fill. The core is as wide as the fullest level (row 1) needs, and every row takes that width. Gate-count balancing across rows is planned for the next release.
 
 ## Checks on the block
 
-- `python -m scrl.bennett check` finds all 36 gates in the rows of their levels after placement.
-- `python -m scrl.routedtracks` finds all 91 met3 and met4 signal wires of the routed DEF on the template's tracks. 34 jogs across the layers' directions, 74 vias and 38 router patches are counted and not held to a pitch. With scrl_oai21_1 in the library and before scrl_aoi22_1 was, one met3 wire of the block was off its track (design review R34).
-- signoff's routed check: the block uses all eleven row cells as now drawn (581 instances with taps and fills), Magic and KLayout find no DRC violation, and LVS matches 174 devices (netgen merges the fingers of scrl_inv_2 and scrl_inv_4 into one device each).
-- `make gatesim` passes 16 input vectors over 6 rows with 1488 checks.
+- `python -m scrl.bennett check` finds all 37 gates in the rows of their levels after placement.
+- `python -m scrl.routedtracks` finds all 86 met3 and met4 signal wires of the routed DEF on the template's tracks. 24 jogs across the layers' directions, 84 vias and 55 router patches are counted and not held to a pitch. With scrl_oai21_1 in the library and before scrl_aoi22_1 was, one met3 wire of the block was off its track (design review R34).
+- signoff's routed check: the block uses all twelve row cells as now drawn (491 instances with taps and fills), Magic and KLayout find no DRC violation, and LVS matches 184 devices (netgen merges the fingers of scrl_inv_2 and scrl_inv_4 into one device each).
+- `make gatesim` passes 16 input vectors over 6 rows with 1568 checks. Both outputs of scrl_nand2dr_1 are monitored in row 2 through their loads in row 3.
 
 The block's timing, antennas and density are not checked, as signoff notes.
 

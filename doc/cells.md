@@ -97,7 +97,7 @@ We find every such case with `scrl stacks`, which `make invariants` runs on `cel
 - every state that joins PC_P to PC_N, or joins any two of PC_P, PC_N, VNW, VSUB and the inputs;
 - every state in which an output's level (1 when joined to PC_P, 0 when joined to PC_N, floating otherwise) differs from its Liberty function in `scrl.cells.FUNCTIONS`.
 
-It exits 1 on any finding and 2 on a schematic it can't read, such as a missing `.SUBCKT` or `*.PININFO`, a device of another model, a line it can't parse or a cell without a function. A gate on anything but an input, VNW or VSUB is refused too, because the check takes every gate level from the input state. scrl_tap_1 and scrl_fill_1 have no devices, so nothing is checked in them.
+It exits 1 on any finding and 2 on a schematic it can't read, such as a missing `.SUBCKT` or `*.PININFO`, a device of another model, a line it can't parse or a cell without a function. A gate on anything but an input, VNW or VSUB is refused too, because the check takes every gate level from the input state. scrl_tap_1 and scrl_fill_1 have no devices, so nothing is checked in them. A cell with an entry in `scrl.cells.LEGAL` is checked in its legal input states only, so scrl_nand2dr_1 is checked in four of its sixteen.
 
 Every committed cell passes. On a copy of `cells/scrl_aoi21_1.cdl` with the pass devices removed (`tests/faults/aoi21_without_pass_devices.patch`), the command prints the four weak states of the scrl_aoi21_1 table below (run at commit 6bc2d94):
 
@@ -122,6 +122,7 @@ Where a node has several paths to a clock, the devices named are those on the pa
 | `oai21_without_pass_devices.patch` | MP3, MP4 and MN3 of scrl_oai21_1 | the four weak states of its table |
 | `oai21_without_mp4.patch` | MP4 of scrl_oai21_1 | xp in A1 A2 B1 = 1 1 0 |
 | `aoi22_without_pass_devices.patch` | MP4 to MP9 and MN4 to MN6 of scrl_aoi22_1 | the nine weak nodes of its table |
+| `nand2dr_without_pass_devices.patch` | MP2 and MN4 of scrl_nand2dr_1 | xn and xp in A A_N B B_N = 1 0 0 1 |
 
 ## scrl_nand2_1
 
@@ -292,9 +293,39 @@ Gates 2 (A2), 3 (A1), 4 (B1) and 5 (B2) cross both rows; gates 0, 1 and 6 are cu
 
 The recovery bench of scrl_aoi22_1 misses the triode slope at tt 27 C (0.350) and, by a hair, at ss 125 C (0.1507 against 0.15) in CI's mode. Its full sweep of `make datasheet` stopped in ngspice, so `doc/datasheet.md` has no figures of it (design review R36).
 
+## scrl_nand2dr_1
+
+The cell takes its inputs as complementary pairs (A, A_N) and (B, B_N) and gives both Y = !(A & B) and Y_N = !(A_N | B_N), which is A & B on legal inputs. Both outputs are single stages on the row's clock pair. Y_N is not made by an inverter on Y inside the cell: such an inverter would ramp its input with its own supply, so its device cuts off on the way back to null and Y_N stays 0.5 to 0.7 V away from null (design review R1). With the complement of each input brought in by the driving row, Y_N is a nor2 on A_N and B_N in the same stage as Y, and (Y, Y_N) is itself a legal pair for the next dual-rail gate.
+
+| device | kind | from | to | gate |
+|---|---|---|---|---|
+| MP0 | pfet_g5v0d10v5 | Y | PC_P | A |
+| MP1 | pfet_g5v0d10v5 | Y | PC_P | B |
+| MP2 | pfet_g5v0d10v5, pass device | Y | xn | B |
+| MN0 | nfet_g5v0d10v5 | Y | xn | A |
+| MN1 | nfet_g5v0d10v5 | xn | PC_N | B |
+| MP3 | pfet_g5v0d10v5 | xp | PC_P | B_N |
+| MP4 | pfet_g5v0d10v5 | Y_N | xp | A_N |
+| MN2 | nfet_g5v0d10v5 | Y_N | PC_N | A_N |
+| MN3 | nfet_g5v0d10v5 | Y_N | PC_N | B_N |
+| MN4 | nfet_g5v0d10v5, pass device | Y_N | xp | B_N |
+
+W and L are as in scrl_nand2_1. The cell is specified only for the legal states `(A ^ A_N) & (B ^ B_N)`, the `legal` key of its entry in `signoff/scrl.toml` and of `scrl.cells.LEGAL`, and `scrl stacks` checks only those four. Without MP2 and MN4 the inner nodes are held as follows (A B, with A_N and B_N their complements):
+
+| state | Y | Y_N | xn held by | xp held by |
+|---|---|---|---|---|
+| 0 0 | 1 | 0 | nothing, so xn stays at null | nothing, so xp stays at null |
+| 0 1 | 1 | 0 | MN1 (nfet) to PC_N | MP3 (pfet) to PC_P |
+| 1 0 | 1 | 0 | MN0 (nfet) to Y, going high, so the state is weak | MP4 (pfet) to Y_N, going low, so the state is weak |
+| 1 1 | 0 | 1 | MN1 (nfet) to PC_N | MP3 (pfet) to PC_P |
+
+Both weak nodes fall in the same state, and each half takes the pass device of its single-rail cell. MP2 is that of scrl_nand2_1 and MN4 that of scrl_nor2_1, both on in exactly the states with B low, where Y is high and Y_N low. `tests/faults/nand2dr_without_pass_devices.patch` removes both, and `scrl stacks` then reports xn and xp in state A A_N B B_N = 1 0 0 1.
+
+The cell is thirteen sites wide (6.24 um by 4.07 um, 25.3968 um2). No strip of one half can be shared with the other. The pfets of the nand2 half form a chain whose ends are Y and xn, those of the nor2 half a chain from PC_P to Y_N, and the nfet chains end on Y and PC_N and on Y_N and xp, so every row needs two diffusions. The nand2 half is the layout of scrl_nand2_1, on the same tracks, with its diffusions ending at x = 2.815 um. The nor2 half is the layout of scrl_nor2_1 moved right to start one diffusion spacing (0.30 um) later, at x = 3.115 um, rather than on the next track, so its diffusions end at 5.745 um and the cell needs 5.895 um with half the spacing at the edge. On the next track it would need fourteen sites. The pins of the nor2 half are widened on li1 to the nearest tracks (Y_N on track 6, A_N on 7 and B_N on 9, all at met1 track 4).
+
 ## Inner nodes at a 100 ns ramp
 
-`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Y carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c. The rows of scrl_oai21_1 and scrl_aoi22_1 are from the same test's deck, run by `.venv/bin/python -m pytest -q tests/test_inner_node.py tests/test_stacks.py` on the working tree of commit 5f52276 with the schematics and patches that commit 271828f holds, and that run gave the other rows as printed here.
+`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Each output carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c. The rows of scrl_oai21_1 and scrl_aoi22_1 are from the same test's deck, run by `.venv/bin/python -m pytest -q tests/test_inner_node.py tests/test_stacks.py` on the working tree of commit 5f52276 with the schematics and patches that commit 271828f holds, and that run gave the other rows as printed here. The rows of scrl_nand2dr_1 are from the same test's deck on the working tree of commit COMMIT, where each output carries 3 fF.
 
 | cell | state | schematic | xn (V) | xp (V) | energy per cycle (aJ) |
 |---|---|---|---|---|---|
@@ -314,6 +345,8 @@ The recovery bench of scrl_aoi22_1 misses the triode slope at tt 27 C (0.350) an
 | scrl_oai21_1 | 0 1 0 | without MP3, MP4, MN3 | 2.430 | 3.300 | 134.8 |
 | scrl_oai21_1 | 0 1 1 | with pass devices | 0.000 | 0.000 | 90.9 |
 | scrl_oai21_1 | 0 1 1 | without MP3, MP4, MN3 | 0.000 | 1.035 | 117.0 |
+| scrl_nand2dr_1 | A A_N B B_N = 1 0 0 1 | with MP2 and MN4 | 3.300 | 0.000 | 60.0 |
+| scrl_nand2dr_1 | A A_N B B_N = 1 0 0 1 | without MP2 and MN4 | 2.443 | 1.035 | 177.6 |
 
 scrl_aoi22_1 has three inner nodes in its stacks, so its rows have a table of their own (A1 A2 B1 B2):
 
@@ -392,6 +425,24 @@ The rows of scrl_oai21_1 and scrl_aoi22_1 are from the Liberty files of commit 2
 
 The A2 rise of scrl_oai21_1 is its slowest arc, through MP2 and MP1 in series. A2 loads MN3 as well as MN2 and MP2, and B1 the four devices MP0, MP3, MP4 and MN0. The pins of scrl_aoi22_1 carry the gates of the inverters and pass devices besides those of the gate itself, so A2 and B2, which drive the inverters, load their drivers with 11.24 and 10.57 fF, three times the input of scrl_inv_1.
 
+The rows of scrl_nand2dr_1 are from the Liberty files that the characteriser wrote for it at commit COMMIT, at the same slew and load. Each of its four arcs has one sensitising state among the legal inputs, so none has a `when` condition. The characteriser switches the partner of the input with the opposite edge at the same instant (A_N falls as A rises), holds the other pair at its legal levels, and takes leakage in the four legal states only.
+
+| cell | arc | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
+|---|---|---|---|---|---|
+| scrl_nand2dr_1 | A to Y | 201.1 | 249.4 | 231.1 | 339.0 |
+| scrl_nand2dr_1 | B to Y | 229.7 | 295.1 | 267.4 | 413.0 |
+| scrl_nand2dr_1 | A_N to Y_N | 300.7 | 180.4 | 363.4 | 227.4 |
+| scrl_nand2dr_1 | B_N to Y_N | 353.0 | 210.7 | 436.4 | 269.2 |
+
+| cell | pin | capacitance at tt (fF) |
+|---|---|---|
+| scrl_nand2dr_1 | A | 3.51 |
+| scrl_nand2dr_1 | A_N | 3.53 |
+| scrl_nand2dr_1 | B | 6.04 |
+| scrl_nand2dr_1 | B_N | 5.01 |
+
+The Y arcs are within 3 ps of the arcs of scrl_nand2_1 and the Y_N arcs within 6 ps of those of scrl_nor2_1, because each half is the single-rail layout. The Liberty file does not tell a timing tool that A and A_N are a pair, so skew between a pin and its partner is not characterised.
+
 ## scrl_tie_1
 
 | device | kind | from | to | gate | W (um) | L (um) |
@@ -438,9 +489,9 @@ scrl_fill_1 is one site wide and holds the rails, clock tracks, n-well, thick-ox
 
 The kit's thick-oxide cell library, sky130_fd_sc_hvl, is not installed on this machine. `ls $PDK_ROOT/sky130A/libs.ref` lists sky130_fd_io, sky130_fd_pr, sky130_fd_sc_hd and sky130_sram_macros, and no sky130_fd_sc_hvl Liberty file lies anywhere under PDK_ROOT (only its qflow and OpenLane settings). We therefore compare with the 1.8 V thin-oxide cells of sky130_fd_sc_hd, read in place from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` (tt 25 C), against ours at 3.3 V and tt 27 C. The ratios show what the thick-oxide devices, the higher supply and the pass devices cost against the kit's thin-oxide logic. They do not compare our cells with a thick-oxide cell of the kit.
 
-scrl_oai21_1 and scrl_aoi22_1 stand beside `sky130_fd_sc_hd__o21ai_1` and `sky130_fd_sc_hd__a22oi_1`. scrl_aoi22_1 is 4.68 times the kit's area, more than any other cell, because of its two inverters and five pass devices, while its slowest rise is only 1.12 times the kit's. Its slowest rise, from A1 with B1 low and B2 high, passes through one pfet of each pair in series.
+scrl_nand2dr_1 stands beside `sky130_fd_sc_hd__nand2_1` plus `sky130_fd_sc_hd__and2_1`, the pair that gives both polarities from single-rail inputs. Its row takes the sum of the two kit areas and the slowest arc of either kit cell. Output by output, Y rises in 229.7 ps against 175.0 ps for the kit's nand2 and falls in 295.1 ps against 129.2 ps, and Y_N rises in 353.0 ps against 204.2 ps for the kit's and2 and falls in 210.7 ps against 254.8 ps, the one figure where our cell is faster, because the kit's and2 is two stages. The kit pair needs no complement of its inputs, which in our library the driving row must supply. scrl_oai21_1 and scrl_aoi22_1 stand beside `sky130_fd_sc_hd__o21ai_1` and `sky130_fd_sc_hd__a22oi_1`. scrl_aoi22_1 is 4.68 times the kit's area, more than any other cell, because of its two inverters and five pass devices, while its slowest rise is only 1.12 times the kit's. Its slowest rise, from A1 with B1 low and B2 high, passes through one pfet of each pair in series.
 
-Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as `make views` wrote it for commit 271828f.
+Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as committed at commit COMMIT, whose rows of the other cells are those that `make views` wrote for commit 271828f. Where our cell stands for a pair of kit cells, the kit columns give the sum of their areas and the slowest arc of either.
 
 | cell | kit cell | area (um2) | kit area (um2) | area ratio | rise (ps) | kit rise (ps) | rise ratio | fall (ps) | kit fall (ps) | fall ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -452,6 +503,7 @@ Each row pairs one of our cells with the kit's cell of the same function. Area i
 | scrl_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | 19.536 | 5.0048 | 3.90 | 372.8 (B1 when A1&!A2) | 296.7 (A2) | 1.26 | 292.1 (A2) | 141.8 (A2) | 2.06 |
 | scrl_oai21_1 | sky130_fd_sc_hd__o21ai_1 | 19.536 | 5.0048 | 3.90 | 367.3 (A2) | 275.2 (A1) | 1.33 | 331.3 (B1 when !A1&A2) | 147.3 (B1) | 2.25 |
 | scrl_aoi22_1 | sky130_fd_sc_hd__a22oi_1 | 35.1648 | 7.5072 | 4.68 | 371.4 (A1 when A2&!B1&B2) | 332.9 (A2) | 1.12 | 295.4 (B2 when !A1&!A2&B1) | 161.9 (A1) | 1.82 |
+| scrl_nand2dr_1 | sky130_fd_sc_hd__nand2_1 + sky130_fd_sc_hd__and2_1 | 25.3968 | 10.0096 | 2.54 | 353.0 (B_N to Y_N) | 204.2 (sky130_fd_sc_hd__and2_1 A to X) | 1.73 | 295.1 (B to Y) | 254.8 (sky130_fd_sc_hd__and2_1 B to X) | 1.16 |
 | scrl_tie_1 | sky130_fd_sc_hd__conb_1 | 7.8144 | 3.7536 | 2.08 | no arc[^kit1] | no arc[^kit2] | —[^kit1] | no arc[^kit1] | no arc[^kit2] | —[^kit1] |
 
 [^kit1]: scrl_tie_1 has no input pin and so no timing arc.

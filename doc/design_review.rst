@@ -44,9 +44,9 @@ while adding scrl_nand2dr_1.
        held to ``null_residual`` at tt 27 C and ss 125 C. ``make datasheet``
        screens all four legal vectors. CI screens the committed candidates,
        vectors 1, 2 and 3 (A B = 1 0, 0 1 and 1 1), and not vector 0. In the
-       full screens at COMMIT both residuals of every vector were at most
-       8e-5 V. The other corners wait for ``make corners``
-       (``plan:part:corners``).
+       full screens of the working tree that became commit 151681e both
+       residuals of every vector were at most 8e-5 V. The other corners wait
+       for ``make corners`` (``plan:part:corners``).
    * - R2. Series stacks lose energy that does not fall with ramp time
      - A nand2 with "1" on the output-side nfet and "0" on the lower one. The
        inner node follows the output only to about 2.5 V while the output is at

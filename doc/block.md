@@ -2,7 +2,7 @@
 
 The proof block is the processing element of the billiard-ball model cellular automaton ("Reversibility for Efficient Computing", section 6.7.3), written in `tests/cases/bbmca_pe.v`. It computes S = (A + C)(B + D) and the four updates A' = S A + !S !A (C + B D) and their rotations, and passes A to D through two stages each, so the pass-through outputs come from real gates. The pass-through stage is instantiated in the RTL, because synthesis folds a pair of inverters into a wire and never chooses the larger inverters, the tie cell, scrl_aoi22_1 or scrl_nand2dr_1. ABC does not map onto a cell with two outputs at all, and says so in the synthesis log. A and B pass through scrl_inv_2 and scrl_inv_4, then A through a scrl_nand2_1 whose B is tied by scrl_tie_1 to HI and B through scrl_inv_1. C passes through scrl_inv_1 and then scrl_nand2dr_1, which takes (C_N, C) as its pair A, A_N and the tie cell's (HI, LO) as its pair B, B_N, so both pairs are complementary in every vector. Its outputs (C, C_N) feed a scrl_aoi22_1 whose A1 reads Y_N and B1 reads Y, with B2 tied low. D passes through scrl_inv_1 and a scrl_nor2_1 whose B is tied to LO. Synthesis chooses scrl_oai21_1 by itself. The block therefore uses every logic cell of the library.
 
-`make block` maps the rest onto the library against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from `make block gatesim JOBS=4` and `signoff run signoff/scrl.toml --only routed` on the working tree of commit COMMIT before it was committed (`build/block/bbmca_pe/report.txt`, `synth.stat`, the flow's log).
+`make block` maps the rest onto the library against the tt Liberty, gives every gate its logic level, and places and routes it with one row per level. The figures below come from `make block gatesim JOBS=4` and `signoff run signoff/scrl.toml --only routed` on the working tree that became commit 151681e (`build/block/bbmca_pe/report.txt`, `synth.stat`, the flow's log).
 
 ## Size
 

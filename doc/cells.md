@@ -325,7 +325,7 @@ The cell is thirteen sites wide (6.24 um by 4.07 um, 25.3968 um2). No strip of o
 
 ## Inner nodes at a 100 ns ramp
 
-`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Each output carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c. The rows of scrl_oai21_1 and scrl_aoi22_1 are from the same test's deck, run by `.venv/bin/python -m pytest -q tests/test_inner_node.py tests/test_stacks.py` on the working tree of commit 5f52276 with the schematics and patches that commit 271828f holds, and that run gave the other rows as printed here. The rows of scrl_nand2dr_1 are from the same test's deck on the working tree of commit COMMIT, where each output carries 3 fF.
+`tests/test_inner_node.py` runs each cell's schematic through two Bennett cycles at tt 27 C: the inputs ramp from null to their levels, PC_P and PC_N split over 100 ns, hold for 20 ns and merge, and the inputs return to null. Each output carries 3 fF. The runs without pass devices are patches under `tests/faults/` that the test applies to a copy of the schematic. The table gives the inner nodes at the end of the second hold and the energy drawn from all sources over the second cycle. The rows of scrl_nand2_1 and scrl_aoi21_1 are from the run at commit 8f7e619, and those of scrl_nor2_1 from the same test's deck at commit 864a21c. The rows of scrl_oai21_1 and scrl_aoi22_1 are from the same test's deck, run by `.venv/bin/python -m pytest -q tests/test_inner_node.py tests/test_stacks.py` on the working tree of commit 5f52276 with the schematics and patches that commit 271828f holds, and that run gave the other rows as printed here. The rows of scrl_nand2dr_1 are from the same test's deck on the working tree that became commit 151681e, where each output carries 3 fF.
 
 | cell | state | schematic | xn (V) | xp (V) | energy per cycle (aJ) |
 |---|---|---|---|---|---|
@@ -425,7 +425,7 @@ The rows of scrl_oai21_1 and scrl_aoi22_1 are from the Liberty files of commit 2
 
 The A2 rise of scrl_oai21_1 is its slowest arc, through MP2 and MP1 in series. A2 loads MN3 as well as MN2 and MP2, and B1 the four devices MP0, MP3, MP4 and MN0. The pins of scrl_aoi22_1 carry the gates of the inverters and pass devices besides those of the gate itself, so A2 and B2, which drive the inverters, load their drivers with 11.24 and 10.57 fF, three times the input of scrl_inv_1.
 
-The rows of scrl_nand2dr_1 are from the Liberty files that the characteriser wrote for it at commit COMMIT, at the same slew and load. Each of its four arcs has one sensitising state among the legal inputs, so none has a `when` condition. The characteriser switches the partner of the input with the opposite edge at the same instant (A_N falls as A rises), holds the other pair at its legal levels, and takes leakage in the four legal states only.
+The rows of scrl_nand2dr_1 are from the Liberty files of commit 151681e, which the characteriser wrote for it, at the same slew and load. Each of its four arcs has one sensitising state among the legal inputs, so none has a `when` condition. The characteriser switches the partner of the input with the opposite edge at the same instant (A_N falls as A rises), holds the other pair at its legal levels, and takes leakage in the four legal states only.
 
 | cell | arc | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
@@ -491,7 +491,7 @@ The kit's thick-oxide cell library, sky130_fd_sc_hvl, is not installed on this m
 
 scrl_nand2dr_1 stands beside `sky130_fd_sc_hd__nand2_1` plus `sky130_fd_sc_hd__and2_1`, the pair that gives both polarities from single-rail inputs. Its row takes the sum of the two kit areas and the slowest arc of either kit cell. Output by output, Y rises in 229.7 ps against 175.0 ps for the kit's nand2 and falls in 295.1 ps against 129.2 ps, and Y_N rises in 353.0 ps against 204.2 ps for the kit's and2 and falls in 210.7 ps against 254.8 ps, the one figure where our cell is faster, because the kit's and2 is two stages. The kit pair needs no complement of its inputs, which in our library the driving row must supply. scrl_oai21_1 and scrl_aoi22_1 stand beside `sky130_fd_sc_hd__o21ai_1` and `sky130_fd_sc_hd__a22oi_1`. scrl_aoi22_1 is 4.68 times the kit's area, more than any other cell, because of its two inverters and five pass devices, while its slowest rise is only 1.12 times the kit's. Its slowest rise, from A1 with B1 low and B2 high, passes through one pfet of each pair in series.
 
-Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as committed at commit COMMIT, whose rows of the other cells are those that `make views` wrote for commit 271828f. Where our cell stands for a pair of kit cells, the kit columns give the sum of their areas and the slowest arc of either.
+Each row pairs one of our cells with the kit's cell of the same function. Area is the Liberty `area`. Delays are cell_rise and cell_fall (50 %) at an input transition of 0.2 ns into 10 fF, interpolated bilinearly in each table. For a multi-input cell each delay is the slowest arc over all inputs and `when` groups, named in parentheses. Ratios are ours over the kit's. The table was printed by `python -m scrl.libtable kit` from lib/scrl__tt_027C_3v30.lib as committed at commit 151681e, whose rows of the other cells are those that `make views` wrote for commit 271828f. Where our cell stands for a pair of kit cells, the kit columns give the sum of their areas and the slowest arc of either.
 
 | cell | kit cell | area (um2) | kit area (um2) | area ratio | rise (ps) | kit rise (ps) | rise ratio | fall (ps) | kit fall (ps) | fall ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

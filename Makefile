@@ -131,7 +131,7 @@ gatesim: $(BLOCK_DIR)/6_final.odb
 # scrl.datasheet fails when the worst vector of a level is not among them.
 RECOVERY_BENCHES := recovery recovery_inv_2 recovery_inv_4 recovery_nand2 recovery_nor2 recovery_aoi21 recovery_oai21 \
   recovery_aoi22 recovery_nand2dr
-datasheet: venv
+datasheet: cells
 	rm -rf build/datasheet
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $(RECOVERY_BENCHES) --corner $$corner --at perdecade=5 --at fullscreen=1 -j $(JOBS) \

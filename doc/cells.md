@@ -295,7 +295,7 @@ The recovery bench of scrl_aoi22_1 misses the triode slope at tt 27 C (0.350) an
 
 ## scrl_nand2dr_1
 
-The cell takes its inputs as complementary pairs (A, A_N) and (B, B_N) and gives both Y = !(A & B) and Y_N = !(A_N | B_N), which is A & B on legal inputs. Both outputs are single stages on the row's clock pair. Y_N is not made by an inverter on Y inside the cell: such an inverter would ramp its input with its own supply, so its device cuts off on the way back to null and Y_N stays 0.5 to 0.7 V away from null (design review R1). With the complement of each input brought in by the driving row, Y_N is a nor2 on A_N and B_N in the same stage as Y, and (Y, Y_N) is itself a legal pair for the next dual-rail gate.
+The cell takes its inputs as complementary pairs (A, A_N) and (B, B_N) and gives both Y = !(A & B) and Y_N = !(A_N | B_N), which is A & B on legal inputs. Both outputs are single stages on the row's clock pair. Y_N is not made by an inverter on Y inside the cell: such an inverter would ramp its input with its own supply, so its device cuts off on the way back to null and Y_N stays 0.5 to 0.7 V away from null (the architecture note "SCRL cell library for sky130A: architecture", section "Cells", and design review R1). With the complement of each input brought in by the driving row, Y_N is a nor2 on A_N and B_N in the same stage as Y, and (Y, Y_N) is itself a legal pair for the next dual-rail gate.
 
 | device | kind | from | to | gate |
 |---|---|---|---|---|

@@ -584,7 +584,10 @@ while adding scrl_nand2dr_1.
        tt finished and the one at ss 125 C stopped the same way. Copies of
        the deck with chgtol 1e-15 and 1e-17 in place of 1e-16 stopped 8 and
        96 times in about their first 200 points at tt. The CI runs, at two ramps a
-       decade and with the committed candidates, finished at both corners.
+       decade and with the committed candidates, finished at both corners. In
+       ``make datasheet`` at commit 639ccb4 the runs at both corners stopped
+       the same way, at tt after 42.3 ns of a sweep transient and at ss after
+       0.05 ns.
      - High
      - No fix yet. ``doc/datasheet.md`` is written from the runs of that
        ``make datasheet`` without recovery_aoi22 and marks its figures

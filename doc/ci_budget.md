@@ -2,6 +2,26 @@
 
 CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We measure each stage on two cores with `taskset -c 0,1`, on a fresh clone beside the project.
 
+## With scrl_nand2dr_1
+
+Two CI runs were made with the twelve cells and the block that uses them all, each on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`. In the run at ccc0a0e, `make datasheet JOBS=6` ran on the other six cores for its whole length. The run at 8abd9a0 had the machine to itself. Both ended with SIGNOFF OPEN, every check passing but the spec rows of `signoff/pending`. The stage times come from the file times of each run and from signoff's report.
+
+| stage | run at ccc0a0e | run at 8abd9a0 |
+|---|---|---|
+| set-up of `.venv` | 2 min 12 s | 2 min 18 s |
+| pytest (746 tests) | 187.8 s | 191.9 s |
+| characterisation of twelve cells at tt and ss | 26 min 13 s | 26 min 51 s |
+| `make block gatesim` of `bbmca_pe` and `carry_lookahead` | 2 min 3 s | 2 min 3 s |
+| signoff's spec check (the benches) | 2866 s | 2678 s |
+| signoff's arcs check, beside the spec check | 1776 s | 1392 s |
+| signoff's logic check, beside both | 649 s | 298 s |
+| signoff's faults check, after them | 360 s, 9 of 9 | 317 s, 9 of 9 |
+| whole run | 87 min 54 s | 84 min 52 s |
+
+scrl_nand2dr_1 took 162 s a corner to characterise in the run at ccc0a0e, against 186 and 179 s for scrl_aoi21_1, and its bench adds about 940 s of ngspice to the spec check in CI's mode (282 s at tt and 654 s at ss in the runs of its deck at 9dcc55b-dirty, each on a core of its own). CI screens its three committed candidates, vectors 1, 2 and 3, and not vector 0 (design review R1). The project's issue tracker reports 2656 s for the CI of the last landing, at commit 9dcc55b. No run of that commit was measured on this machine, so the two figures are not compared here.
+
+CI therefore misses the 60-minute limit on this machine by about 25 minutes, even with the machine to itself. Against the run at e1b90b9 (64 min 40 s, shared), characterisation grew by 6 min 24 s and the spec check by 755 s. scrl_nand2dr_1 accounts for about 2.7 minutes of the first and 8 of the second on two cores, and the rest was not traced to a cause. The lever that remains is the characteriser's step limit, which holds every transient to the pace of its input ramp, holds included, and would change every Liberty table. The miss is the row `plan:miss:ci_budget` of `signoff/pending`.
+
 ## With scrl_oai21_1 and scrl_aoi22_1
 
 Two CI runs were made with the eleven cells, each on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`. In both, other work ran on the machine's other six cores: `make datasheet` with four ngspice processes, and single bench runs. Neither run is a clean measurement of the final commit.

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from scrl.cells import FUNCTIONS, LEGAL
 from scrl.characterise.logic import Function, FunctionError, legal, parse_outputs
+from scrl.characterise.logic import states as legal_states
 from scrl.files import read_text
 from scrl.lef import LefError, read_pininfo
 
@@ -173,13 +174,11 @@ def functions_of(cell: Cell) -> dict[str, Function]:
 def input_states(cell: Cell) -> list[dict[str, bool]]:
     """Every input state, or only the legal ones where scrl.cells.LEGAL limits them."""
     inputs = cell.of_kind("I")
-    if cell.name not in LEGAL:
-        return [dict(zip(inputs, values)) for values in itertools.product((False, True), repeat=len(inputs))]
     try:
-        allowed = legal(LEGAL[cell.name], inputs)
+        allowed = legal(LEGAL[cell.name], inputs) if cell.name in LEGAL else None
     except FunctionError as error:
         raise StacksError(f"{cell.path}: {cell.name}: {error}") from error
-    return [dict(state) for state in allowed.states]
+    return [dict(state) for state in legal_states(inputs, allowed)]
 
 
 # SWITCH LEVEL

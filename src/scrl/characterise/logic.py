@@ -140,6 +140,18 @@ class Arc:
     def sense(self) -> str:
         return "positive_unate" if self.positive else "negative_unate"
 
+    @property
+    def ends(self) -> tuple[dict[str, bool], dict[str, bool]]:
+        return ends(self.side, self.pin, self.partner)
+
+
+def ends(side: tuple[tuple[str, bool], ...], pin: str, partner: str) -> tuple[dict[str, bool], dict[str, bool]]:
+    """The input states before and after pin rises, its partner falling with it."""
+    low, high = {**dict(side), pin: False}, {**dict(side), pin: True}
+    if partner:
+        low[partner], high[partner] = True, False
+    return low, high
+
 
 def condition(state: tuple[tuple[str, bool], ...]) -> str:
     return "&".join(name if value else f"!{name}" for name, value in state)
@@ -160,10 +172,7 @@ def arcs(functions: dict[str, Function], inputs: list[str], legal: Legal | None 
             states = []
             for values in itertools.product((False, True), repeat=len(held)):
                 side = tuple(zip(held, values))
-                low_state = {**dict(side), pin: False}
-                high_state = {**dict(side), pin: True}
-                if partner:
-                    low_state[partner], high_state[partner] = True, False
+                low_state, high_state = ends(side, pin, partner)
                 if legal and not (legal.allows(low_state) and legal.allows(high_state)):
                     continue
                 low, high = function(low_state), function(high_state)

@@ -74,10 +74,7 @@ def build(cell: Cell, corner: Corner, grid: Grid, arcs: list[Arc], points: list[
     charges: dict[str, list[tuple[float, float]]] = {}
     for number, arc in enumerate(arcs):
         tables = ArcTables(arc, empty(), empty(), empty(), empty(), empty(), empty())
-        side = dict(arc.side)
-        high, low = {**side, arc.pin: True}, {**side, arc.pin: False}
-        if arc.partner:
-            high[arc.partner], low[arc.partner] = False, True
+        low, high = arc.ends
         high_state, low_state = _state_index(cell, high), _state_index(cell, low)
         for point in (point for point in points if point.arc == number):
             figures = output.points[(point.arc, point.slew, point.load)]

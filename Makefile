@@ -17,7 +17,8 @@ include flow/config.mk
 # A step that fails leaves no output behind, so make runs it again.
 .DELETE_ON_ERROR:
 
-.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing block gatesim datasheet clean
+.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing block gatesim datasheet corners \
+  corners-report clean
 
 all: views invariants
 
@@ -143,6 +144,26 @@ datasheet: cells
 	$(PY) -m scrl.datasheet --runs $(foreach corner,$(CORNERS),build/datasheet/$(corner) build/datasheet/$(corner)_static) \
 	  --out doc/datasheet.md --plot doc/datasheet_energy.svg \
 	  --run-name "make datasheet at commit $$(git describe --always --dirty) (signoff sim --at perdecade=5 --at fullscreen=1)"
+
+# CORNERS
+# The characteriser and signoff's models and spec checks at the nine points of signoff/corners.toml:
+# tt, ss and ff at -40, 27 and 125 C and 3.3 V. Not run in CI. The Liberty of every corner goes to
+# lib/. signoff's verdict is kept in build/corners/signoff.log, and corners-report then prints the
+# points that miss a swing row, which must be the corners rows of signoff/pending.
+CORNERS_CONFIG := signoff/corners.toml
+NINE_CORNERS := tt_n40C tt tt_125C ss_n40C ss_027C ss ff_n40C ff_027C ff_125C
+corners: extract lef
+	rm -rf build/corners
+	$(PY) -m scrl.characterise cells --config $(CORNERS_CONFIG) --jobs $(JOBS) --out build/corners/lib \
+	  --runs build/corners/characterise
+	for corner in $(NINE_CORNERS); do \
+	  $(PY) -m scrl.characterise merge --config $(CORNERS_CONFIG) --corner $$corner --dir build/corners/lib || exit 1; \
+	done
+	cp build/corners/lib/scrl__*.lib lib/
+	$(SIGNOFF) run $(CORNERS_CONFIG) --only lock,logic,liberty,arcs,spec -j $(JOBS) > build/corners/signoff.log 2>&1; \
+	  status=$$?; cat build/corners/signoff.log; \
+	  $(MAKE) --no-print-directory corners-report || status=1; \
+	  exit $$status
 
 # CHECKS
 test: venv

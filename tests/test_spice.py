@@ -45,3 +45,24 @@ def test_model_line_names_the_process_and_refuses_a_missing_kit(monkeypatch, tmp
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
         models("tt")
+
+
+def test_options_of_an_included_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "base.toml").write_text('[spice]\noptions = "gmin=1e-15"\n')
+    (tmp_path / "corners.toml").write_text('include = "base.toml"\n[[corner]]\nname = "ff"\n')
+    assert options(tmp_path / "corners.toml") == ".options gmin=1e-15\n"
+
+
+def test_options_set_twice_or_included_in_a_loop_are_refused(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "base.toml").write_text('[spice]\noptions = "gmin=1e-15"\n')
+    (tmp_path / "twice.toml").write_text('include = "base.toml"\n[spice]\noptions = "gmin=1e-12"\n')
+    with pytest.raises(SpiceError, match="set in"):
+        options(tmp_path / "twice.toml")
+    (tmp_path / "loop.toml").write_text('include = "loop.toml"\n')
+    with pytest.raises(SpiceError, match="includes itself"):
+        options(tmp_path / "loop.toml")
+    (tmp_path / "lost.toml").write_text('include = "absent.toml"\n')
+    with pytest.raises(SpiceError, match="can't be read"):
+        options(tmp_path / "lost.toml")

@@ -13,15 +13,33 @@ class SpiceError(ValueError):
 
 
 def _option_text(config: Path) -> str:
-    try:
-        data = tomllib.loads(config.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SpiceError(f"{config} can't be read: {error}") from error
-    spice = data.get("spice")
+    """The [spice] options of a configuration, or of the one file among those it includes that sets them.
+
+    signoff adds included files up, so the options are set once. Included paths are taken from the
+    project's root, as signoff takes them.
+    """
+    found = _spice_tables(config, ())
+    if len(found) > 1:
+        raise SpiceError(f"{config}: [spice] is set in {' and '.join(str(path) for path, _ in found)}")
+    spice = found[0][1] if found else None
     text = spice.get("options") if isinstance(spice, dict) else None
     if not isinstance(text, str) or not text.strip():
         raise SpiceError(f"{config} has no [spice] options")
     return text.strip()
+
+
+def _spice_tables(config: Path, seen: tuple[Path, ...]) -> list[tuple[Path, object]]:
+    if config in seen:
+        raise SpiceError(f"{config} includes itself")
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{config} can't be read: {error}") from error
+    found = [(config, data["spice"])] if "spice" in data else []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        found += _spice_tables(Path(name), (*seen, config))
+    return found
 
 
 def option_values(config: Path) -> dict[str, float]:

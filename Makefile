@@ -17,7 +17,7 @@ include flow/config.mk
 # A step that fails leaves no output behind, so make runs it again.
 .DELETE_ON_ERROR:
 
-.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing block gatesim datasheet corners \
+.PHONY: all venv cells lef extract liberty verilog views invariants test check sizing split block gatesim datasheet corners \
   corners-report clean
 
 all: views invariants
@@ -142,7 +142,7 @@ datasheet: cells
 	    || echo "datasheet: signoff sim of the static bench at $$corner reported a failure"; \
 	done
 	$(PY) -m scrl.datasheet --runs $(foreach corner,$(CORNERS),build/datasheet/$(corner) build/datasheet/$(corner)_static) \
-	  --out doc/datasheet.md --plot doc/datasheet_energy.svg \
+	  --out doc/datasheet.md --plot doc/datasheet_energy.svg --corners doc/corners.csv --corners-plot doc/datasheet_corners.svg \
 	  --run-name "make datasheet at commit $$(git describe --always --dirty) (signoff sim --at perdecade=5 --at fullscreen=1)"
 
 # CORNERS
@@ -154,6 +154,8 @@ CORNERS_CONFIG := signoff/corners.toml
 NINE_CORNERS := tt_n40C tt tt_125C ss_n40C ss_027C ss ff_n40C ff_027C ff_125C
 corners: extract lef
 	rm -rf build/corners
+	mkdir -p build/corners
+	git describe --always --dirty > build/corners/commit
 	$(PY) -m scrl.characterise cells --config $(CORNERS_CONFIG) --jobs $(JOBS) --out build/corners/lib \
 	  --runs build/corners/characterise
 	for corner in $(NINE_CORNERS); do \
@@ -164,6 +166,13 @@ corners: extract lef
 	  status=$$?; cat build/corners/signoff.log; \
 	  $(MAKE) --no-print-directory corners-report || status=1; \
 	  exit $$status
+
+# The points that miss a swing row, the figures of each point for the datasheet, and the plot of
+# scrl_inv_1 at tt and three temperatures, from the last run of make corners
+corners-report: venv
+	$(PY) -m scrl.corners --config $(CORNERS_CONFIG) --out build/signoff/corners --pending signoff/pending \
+	  --csv doc/corners.csv --datasheet doc/datasheet.md --plot doc/datasheet_corners.svg \
+	  --run-name "make corners at commit $$(cat build/corners/commit) (signoff run signoff/corners.toml --only lock,logic,liberty,arcs,spec)"
 
 # CHECKS
 test: venv
@@ -182,6 +191,15 @@ check: venv
 sizing: cells build/models/tt.spice build/models/options.spice
 	$(SIGNOFF) extract $(CONFIG) scrl_inv_1
 	ngspice -b benches/inv_delay.sp | grep -E '^(fall_ps|rise_ps|rise_over_fall) ='
+
+# ENERGY SPLIT
+# The recovery bench of scrl_inv_1 at tt 27 C from 100 ns to 3 us, with the energy of its last cycle
+# split by source and by cell (design review R25)
+split: cells build/models/tt.spice build/models/options.spice
+	$(SIGNOFF) extract $(CONFIG) scrl_inv_1
+	mkdir -p build/split
+	ngspice -b benches/recovery_split.sp > build/split/split.log 2>&1
+	$(PY) -m scrl.split --log build/split/split.log
 
 clean:
 	rm -rf build

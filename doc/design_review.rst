@@ -407,9 +407,26 @@ while adding scrl_nand2dr_1.
      - Medium
      - No fix: the loss belongs to the circuit, and the estimate of
        "Reversibility for Efficient Computing", section 6.6.2, leaves it out.
-       The misses are on ``signoff/pending``.
+       The misses are on ``signoff/pending``. A second simulation, ``make
+       split`` at commit 272be00, runs the inverter's test circuit at tt
+       27 C for six cycles at 100 ns, 300 ns, 1 us and 3 us and integrates
+       each source over the last cycle. The rails of the load and the
+       load-of-load sit at 1.65 V and pass only leakage charge over a closed
+       cycle, so they deliver under 0.02 aJ, and the driver's clocks deliver
+       all of E1 + E0 (21.2, 10.4, 7.3 and 9.1 aJ) but the well's 0.002 to
+       0.39 aJ. Zero-volt sources in the inputs of the load and the
+       load-of-load show where that energy is lost: 6.2, 4.9, 4.1 and
+       3.7 aJ in the relaxed load and under 0.01 aJ in the load-of-load.
+       E = A/t + B through the load's share at 100 and 300 ns gives a fixed
+       part of 4.2 aJ. The sweep of ``make datasheet`` at commit 639ccb4
+       (21.3, 15.3 and 11.5 aJ at 100, 158 and 251 ns) implies 5.0 aJ
+       through either pair, so the relaxed load holds about 85 % of the
+       fixed part, which is nearer 4 to 5 aJ than the 3 aJ above. The
+       totals of the split lie within 0.3 % of the sweep at 100 ns and 1 us.
+       The spec rows still judge the whole cycle energy.
      - The spec rows ``triode_slope`` and ``triode_slope_`` of inv_2,
-       inv_4, nand2, nor2 and aoi21.
+       inv_4, nand2, nor2 and aoi21. ``make split`` and
+       ``tests/test_split.py``.
    * - R26. The slope window can hold a single point
      - The window runs from 10 RC to a tenth of the minimum-energy ramp. At
        ss 125 C the minimum of scrl_nor2_1 lies at 237 ns and 10 RC at

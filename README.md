@@ -33,18 +33,26 @@ Two commands cover a fresh clone:
 make          # sets up .venv and builds the layouts and LEF views
 make check    # tests, a rebuild of every view from source, the routed blocks, and signoff run signoff/scrl.toml
 make datasheet  # the recovery and static benches at five ramps a decade, written to doc/datasheet.md
+make corners    # Liberty and the benches at nine points, judged by signoff run signoff/corners.toml
 ```
 
 `make` writes one GDS per cell to `build/gds/`, the merged library to `build/gds/scrl.gds`, extracts each cell with `signoff extract`, characterises it at tt and ss, copies the LEF, Liberty and Verilog views to `lef/`, `lib/` and `cells/`, and runs `scrl check` on every cell and `scrl stacks` on every schematic. `make sizing` prints the rise and fall delay of scrl_inv_1 into 10 fF at tt 27 C. `JOBS` sets the number of ngspice processes and OpenROAD threads (default: the number of cores).
 
 ## Liberty
 
-The characteriser (`python -m scrl.characterise`, run by `make liberty`) simulates the netlist that `signoff extract` writes for each cell, with the kit's combined models and the `[spice]` options of `signoff/scrl.toml`, in the energized static state (PC_P at 3.3 V, PC_N at 0 V). Each cell and corner is one ngspice process with one thread in its own folder under `build/characterise/`, and a pool of `JOBS` workers shares the cores. Each writes `build/lib/CORNER/CELL.lib`, and make merges them into one library per corner:
+The characteriser (`python -m scrl.characterise`, run by `make liberty`) simulates the netlist that `signoff extract` writes for each cell, with the kit's combined models and the `[spice]` options of `signoff/scrl.toml`, in the energized static state (PC_P at 3.3 V, PC_N at 0 V). Each cell and corner is one ngspice process with one thread in its own folder under `build/characterise/`, and a pool of `JOBS` workers shares the cores. Each writes `build/lib/CORNER/CELL.lib`, and make merges them into one library per corner. CI characterises tt and ss, and `make corners` all nine:
 
 | corner | process | temperature | PC_P | library |
 |---|---|---|---|---|
 | tt | tt | 27 C | 3.3 V | `lib/scrl__tt_027C_3v30.lib` |
 | ss | ss | 125 C | 3.3 V | `lib/scrl__ss_125C_3v30.lib` |
+| tt_n40C | tt | -40 C | 3.3 V | `lib/scrl__tt_n40C_3v30.lib` |
+| tt_125C | tt | 125 C | 3.3 V | `lib/scrl__tt_125C_3v30.lib` |
+| ss_n40C | ss | -40 C | 3.3 V | `lib/scrl__ss_n40C_3v30.lib` |
+| ss_027C | ss | 27 C | 3.3 V | `lib/scrl__ss_027C_3v30.lib` |
+| ff_n40C | ff | -40 C | 3.3 V | `lib/scrl__ff_n40C_3v30.lib` |
+| ff_027C | ff | 27 C | 3.3 V | `lib/scrl__ff_027C_3v30.lib` |
+| ff_125C | ff | 125 C | 3.3 V | `lib/scrl__ff_125C_3v30.lib` |
 
 The tables are NLDM delay, transition and internal energy over 8 input slews (0.02 to 3 ns) and 8 loads (0.5 fF to 0.1 pF). The driver is a straight ramp, delays are taken at 50 % and slews from 20 % to 80 %. An arc whose input passes to the output in more than one state of the other inputs gets one timing group per state, with `when` and `sdf_cond`. Pin capacitance is the charge the driver gives over the swing, at 0.2 ns and 10 fF. Leakage is given for every input state. Internal energy is the energy from the supplies less leakage and, on a rising output, less the load's C V^2. PC_P and PC_N are the primary power and ground pg_pins, VNW and VSUB the n-well and p-well pg_pins.
 
@@ -141,6 +149,14 @@ The static bench was checked once against second estimates, in runs outside CI. 
 
 `make datasheet` runs the recovery benches and the static bench at five ramps a decade at tt and ss and writes `doc/datasheet.md` and `doc/datasheet_energy.svg` with `python -m scrl.datasheet`.
 
+`make split` runs `benches/recovery_split.sp`, the recovery circuit of scrl_inv_1 at tt 27 C at four ramps from 100 ns to 3 us, with the last cycle's energy split by source and by cell, and `python -m scrl.split` prints the shares and the fixed part of a fit E = A/t + B (design review R25).
+
+## Corners
+
+`make corners` characterises every cell at tt, ss and ff, each at -40, 27 and 125 C and 3.3 V, copies the nine libraries to `lib/`, and runs `signoff run signoff/corners.toml --only lock,logic,liberty,arcs,spec`. That configuration includes `signoff/scrl.toml`, and so the specification's limits, and adds the seven corners beyond the two of CI with their Liberty. At those seven every multi-input bench screens all its input vectors (`fullscreen=1`), because the committed candidates were found at tt and ss. The drawn checks, the routed block, the rebuilt views and the planted faults do not depend on the corner and stay with `signoff/scrl.toml`. CI does not run `make corners`. The architecture calls this configuration `signoff/scrl-corners.toml`; ours is `signoff/corners.toml`, so signoff names its run `corners`, and its misses stand on `signoff/pending` under the locked key `corners`. The architecture asks for five ramps a decade in `make corners`; all nine points run the sweep of CI, two ramps a decade plus four refining the minimum, so that the run fits in a few hours on six cores (`doc/ci_budget.md` gives its time).
+
+After signoff, `python -m scrl.corners` (`make corners-report`) prints every point that misses a swing row (`swing_high`, `swing_low`, `null_residual` and their rows for each cell) and exits 1 unless each missed row is on `signoff/pending` as `corners:spec:ROW`, with a reason that names every missed corner, and no such row stands without a miss. It writes the figures of each point to `doc/corners.csv`, the plot of scrl_inv_1 at tt and three temperatures to `doc/datasheet_corners.svg`, and the section "Nine points" of `doc/datasheet.md`. `make datasheet` keeps that section, from `doc/corners.csv`.
+
 ## Sign-off
 
 The library is judged by `signoff`, the machine's sign-off command, which the project needs installed. It is configured in `signoff/scrl.toml`, which also lists the planted faults (patches under `tests/faults/`) that signoff applies to a copy of the project and that must each fail a check. The specification's corners and limits are in `signoff/scrl.limits.toml`, which is locked, and open items are in `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and that is the expected verdict until the list is empty.
@@ -162,11 +178,11 @@ The other patches under `tests/faults/` are applied by pytest to copies. Seven r
 | path | contents |
 |---|---|
 | `template/row.toml` | the row template: height, site, tracks, rails, clock tracks, bands and the kit rules the generators use |
-| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, `scrl stacks`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`), the flow's template numbers and track check, the recovery bench's post-processing (`recovery.py`, `triode.py`) and datasheet (`datasheet.py`), and the Liberty tables of `doc/cells.md` (`libtable.py`) |
-| `benches/` | the charge-recovery decks and their shared sweep, the static bench, and `inv_delay.sp` for `make sizing` |
+| `src/scrl/` | layer map and cross-sections, PCells, cell generators, the LEF writer, `scrl check`, `scrl stacks`, the characteriser (`characterise/`), the specify writer, the row tool and gate-level simulation (`bennett/`), the flow's template numbers and track check, the recovery bench's post-processing (`recovery.py`, `triode.py`), datasheet (`datasheet.py`), nine-point report (`corners.py`) and energy split (`split.py`), and the Liberty tables of `doc/cells.md` (`libtable.py`) |
+| `benches/` | the charge-recovery decks and their shared sweep, the static bench, `inv_delay.sp` for `make sizing` and `recovery_split.sp` for `make split` |
 | `cells/` | CDL schematics and Verilog models, written from each cell's function; the specify blocks are generated |
 | `lef/`, `lib/` | generated LEF and Liberty, committed |
 | `flow/` | Yosys and OpenROAD scripts of the block flow and their settings (`config.mk`) |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations of CI (`scrl.toml`) and of the nine points (`corners.toml`), locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` our own test inputs and blocks, `tests/faults/` planted patches |
 | `doc/` | cell notes, block notes, the generated energy datasheet, design review and CI budget |

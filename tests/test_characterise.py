@@ -162,12 +162,44 @@ def test_complete_output_is_read():
     (lambda text: text + "Error: measure  m0  trig(TARG) : out of interval\n", "ngspice reported"),
     (lambda text: text + "scrl something else\n", "unexpected line"),
     (lambda text: text.replace("scrl leakage 0 1.000000e-12 ", "scrl leakage 0 "), "leakage state lacks"),
+    (lambda text: "scrl retry 0 0\n" + text, "retry line lacks its point"),
+    (lambda text: "scrl retry 0 0 x\n" + text, "no number"),
+    (lambda text: "scrl retry 0 0 1\nscrl retry 0 0 1\n" + text, "retried twice"),
 ])
 def test_garbled_or_short_output_fails(change, message):
     cell = three_input_cell()
     text, arcs, points = printed(cell)
     with pytest.raises(ngspice.RunError, match=message):
         ngspice.parse(change(text), points, 8, 1)
+
+
+def test_a_point_run_twice_is_read_and_named():
+    cell = three_input_cell()
+    text, arcs, points = printed(cell)
+    assert ngspice.parse(text, points, 8, 1).retries == []
+    output = ngspice.parse("scrl retry 2 1 0\n" + text, points, 8, 1)
+    assert output.retries == [(2, 1, 0)]
+    assert len(output.points) == len(points)
+
+
+def test_every_transient_of_the_deck_is_followed_by_its_rerun_with_half_the_print_step():
+    cell = three_input_cell()
+    text, arcs, points = deck.write(cell, CORNER, GRID, Path("three.spice"), header="", options="")
+    lines = text.splitlines()
+    trans = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 2 * len(points)
+    for first, second in zip(trans[::2], trans[1::2]):
+        assert second - first == 5
+        _, step, stop, _, ceiling = lines[first].split()
+        _, half, stop_again, _, ceiling_again = lines[second].split()
+        assert (stop_again, ceiling_again) == (stop, ceiling)
+        assert float(half[:-1]) == pytest.approx(float(step[:-1]) / 2, rel=1e-5)
+        assert lines[first + 1] == "let t_last = time[length(time) - 1]"
+        # The rerun starts below the stop time, within a thousandth of it
+        threshold = float(lines[first + 2].split("<")[1].strip())
+        assert threshold == pytest.approx(float(stop[:-1]) * 1e-9 * (1 - 1e-3), rel=1e-5)
+        assert lines[first + 3].startswith("echo scrl retry ")
+        assert lines[second + 1] == "end"
 
 
 def test_a_missing_point_fails():

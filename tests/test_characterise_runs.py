@@ -18,8 +18,9 @@ ABSTOL = spice.option_values(CONFIG)["abstol"]
 def run(tmp_path: Path, name: str, function: str) -> Path:
     cell = setup.Cell(name, PORTS, {"Y": logic.parse(function)}, 1.0)
     # These cells hold no kit device, so the deck goes without the kit's models.
-    return characterise(cell, CORNER, GRID, CASES / f"{name}.spice", tmp_path / "lib", tmp_path / "runs",
-                        spice.options(CONFIG), header="", abstol=ABSTOL)
+    path, _ = characterise(cell, CORNER, GRID, CASES / f"{name}.spice", tmp_path / "lib", tmp_path / "runs",
+                           spice.options(CONFIG), header="", abstol=ABSTOL)
+    return path
 
 
 def read_cell(tmp_path: Path, path: Path, name: str):
@@ -127,8 +128,8 @@ def test_switched_output_energy_is_its_own_capacitance_times_v_squared(tmp_path)
 def test_a_cell_with_no_inputs_gives_its_outputs_and_the_hand_leakage(tmp_path):
     ports = (("HI", "O"), ("LO", "O"), ("PC_P", "P"), ("PC_N", "G"), ("VNW", "P"), ("VSUB", "G"))
     cell = setup.Cell("char_tie", ports, {"HI": logic.parse("1"), "LO": logic.parse("0")}, 1.0)
-    path = characterise(cell, CORNER, GRID, CASES / "char_tie.spice", tmp_path / "lib", tmp_path / "runs",
-                        spice.options(CONFIG), header="", abstol=ABSTOL)
+    path, _ = characterise(cell, CORNER, GRID, CASES / "char_tie.spice", tmp_path / "lib", tmp_path / "runs",
+                           spice.options(CONFIG), header="", abstol=ABSTOL)
     group = read_cell(tmp_path, path, "char_tie")
     # V^2 / R through the 1 Gohm from PC_P to PC_N and the 2 Gohm from VNW to VSUB, in pW
     assert float(group.attributes["cell_leakage_power"]) == pytest.approx((3.3 ** 2 / 1e9 + 3.3 ** 2 / 2e9) / 1e-12,
@@ -142,8 +143,8 @@ def test_a_dual_rail_pair_switches_together_and_leaks_in_its_legal_states_only(t
              ("VSUB", "G"))
     cell = setup.Cell("char_dualrail", ports, {"Y": logic.parse("A"), "Y_N": logic.parse("A_N")}, 1.0,
                       logic.legal("A ^ A_N", ["A", "A_N"]))
-    path = characterise(cell, CORNER, GRID, CASES / "char_dualrail.spice", tmp_path / "lib", tmp_path / "runs",
-                        spice.options(CONFIG), header="", abstol=ABSTOL)
+    path, _ = characterise(cell, CORNER, GRID, CASES / "char_dualrail.spice", tmp_path / "lib", tmp_path / "runs",
+                           spice.options(CONFIG), header="", abstol=ABSTOL)
     group = read_cell(tmp_path, path, "char_dualrail")
 
     # Each output crosses half the supply only with the partner switching the other way, and then
@@ -169,3 +170,23 @@ def test_a_dual_rail_pair_switches_together_and_leaks_in_its_legal_states_only(t
     assert sorted(leakage) == ["!A&A_N", "A&!A_N"]
     assert leakage["A&!A_N"] == pytest.approx(3.3 ** 2 / 1e9 / 1e-12, rel=1e-3)
     assert leakage["!A&A_N"] < 0.01
+
+
+def test_a_transient_that_stops_short_is_run_again_and_gives_the_same_figures(tmp_path):
+    """ngspice runs the rerun branch of the deck: here the first transient of one point is cut at
+    half its stop time, as "timestep too small" cuts it, and the rerun gives the figures of a clean run."""
+    from scrl.characterise import deck, ngspice
+
+    cell = setup.Cell("char_rc", PORTS, {"Y": logic.parse("A")}, 1.0)
+    text, _, points = deck.write(cell, CORNER, GRID, CASES / "char_rc.spice", "", spice.options(CONFIG))
+    clean = ngspice.parse(ngspice.run(text, tmp_path / "clean"), points, len(cell.states), 1)
+    assert clean.retries == []
+
+    lines = text.splitlines()
+    first = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    words = lines[first].split()
+    words[2] = f"{float(words[2][:-1]) / 2:.6g}n"
+    lines[first] = " ".join(words)
+    cut = ngspice.parse(ngspice.run("\n".join(lines), tmp_path / "cut"), points, len(cell.states), 1)
+    assert cut.retries == [(0, 0, 0)]
+    assert cut.points == clean.points

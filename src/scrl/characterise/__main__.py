@@ -19,10 +19,11 @@ class JobError(RuntimeError):
 
 
 def characterise(cell: setup.Cell, corner: setup.Corner, grid: setup.Grid, netlist: Path, out: Path, runs: Path,
-                 options: str, header: str, abstol: float) -> Path:
+                 options: str, header: str, abstol: float) -> tuple[Path, list[tuple[int, int, int]]]:
     """Runs one cell at one corner and writes its Liberty cell file, or writes nothing.
 
-    header holds the model lines, and abstol is the simulator's in A.
+    header holds the model lines, and abstol is the simulator's in A. Returns the file and the points
+    that ngspice ran a second time, as (arc, slew, load).
     """
     target = out / corner.label / f"{cell.name}.lib"
     target.unlink(missing_ok=True)
@@ -37,7 +38,7 @@ def characterise(cell: setup.Cell, corner: setup.Corner, grid: setup.Grid, netli
         raise JobError(f"{cell.name} at {corner.name}: {error}") from error
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(liberty.cell_file(result, corner, grid))
-    return target
+    return target, parsed.retries
 
 
 def cells_command(args: argparse.Namespace) -> int:
@@ -78,11 +79,13 @@ def cells_command(args: argparse.Namespace) -> int:
         try:
             cell = setup.cell(name, FUNCTIONS[name], args.cdl / f"{name}.cdl", args.lef / f"{name}.lef",
                               LEGAL.get(name))
-            target = characterise(cell, corner, setup.GRID, args.netlists / f"{name}.spice", args.out, args.runs,
-                                  options, headers[corner.name], abstol)
+            target, retries = characterise(cell, corner, setup.GRID, args.netlists / f"{name}.spice", args.out,
+                                           args.runs, options, headers[corner.name], abstol)
         except (JobError, setup.SetupError, liberty.LibertyError) as error:
             return f"FAIL {error}"
-        return f"wrote {target} in {time.monotonic() - started:.1f} s"
+        rerun = "".join(f"; point {arc} {slew} {load} (arc, slew, load) stopped short and was run again with "
+                        "half the print step" for arc, slew, load in retries)
+        return f"wrote {target} in {time.monotonic() - started:.1f} s{rerun}"
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         done = dict(zip(order, pool.map(work, [jobs[index] for index in order])))

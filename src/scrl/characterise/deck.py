@@ -13,6 +13,7 @@ SETTLE = 5.0     # ns of hold past the ramp, and more with the load
 SETTLE_PER_PF = 400.0
 SLEW_SPAN = 0.6  # share of the swing between the 20 % and 80 % points
 INPUT_OHMS = 1.0
+RETRY_SHORTFALL = 1e-3   # share of the stop time that a transient may end short of before its rerun
 
 
 @dataclass(frozen=True)
@@ -96,7 +97,19 @@ def write(cell: Cell, corner: Corner, grid: Grid, netlist: Path, header: str, op
             load = grid.loads[point.load] if port == arc.output else grid.loads[0]
             lines.append(f"alter c_{port} = {load:g}p")
         step = min(point.ramp / 20, 0.02)
-        lines.append(f"tran {_time(step / 10)} {_time(point.end + START)} 0 {_time(step)}")
+        stop = point.end + START
+        lines.append(f"tran {_time(step / 10)} {_time(stop)} 0 {_time(step)}")
+        # A transient that stops short is run once more with half the print step, which sets the first
+        # step. scrl_nand2_1 at ss -40 C stopped with "timestep too small" 3e-17 s into one point and
+        # ran through with the step halved. A second stop leaves the measurements to fail.
+        lines += [
+            "let t_last = time[length(time) - 1]",
+            f"if t_last < {stop * (1 - RETRY_SHORTFALL):.6g}e-9",
+            f"echo scrl retry {point.arc} {point.slew} {point.load}",
+            "destroy all",
+            f"tran {_time(step / 20)} {_time(stop)} 0 {_time(step)}",
+            "end",
+        ]
         out_rise = "rise" if arc.positive else "fall"
         out_fall = "fall" if arc.positive else "rise"
         lines += [

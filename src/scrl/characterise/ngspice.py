@@ -6,7 +6,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from scrl.characterise.deck import POINT_FIGURES, Point
@@ -22,6 +22,7 @@ class RunError(RuntimeError):
 class Output:
     points: dict[tuple[int, int, int], dict[str, float]]
     leakage: list[tuple[float, list[float]]]   # supply power and each output's level, per input state
+    retries: list[tuple[int, int, int]] = field(default_factory=list)   # points run twice, (arc, slew, load)
 
 
 def run(deck: str, folder: Path) -> str:
@@ -49,6 +50,7 @@ def parse(text: str, points: list[Point], states: int, outputs: int) -> Output:
     """Every point and leakage state of the deck, or a RunError that names the first gap."""
     found: dict[tuple[int, int, int], dict[str, float]] = {}
     leakage: dict[int, tuple[float, list[float]]] = {}
+    retries: list[tuple[int, int, int]] = []
     done = False
     for line in text.splitlines():
         stripped = line.strip()
@@ -69,6 +71,13 @@ def parse(text: str, points: list[Point], states: int, outputs: int) -> Output:
                 raise RunError(f"a leakage state lacks figures: {stripped!r}")
             values = _numbers(words[2:], line)
             leakage[int(values[0])] = (values[1], values[2:])
+        elif words[1:2] == ["retry"]:
+            if len(words) != 5:
+                raise RunError(f"a retry line lacks its point: {stripped!r}")
+            key = tuple(int(word) for word in _numbers(words[2:], line))
+            if key in retries:
+                raise RunError(f"point {key} was retried twice")
+            retries.append(key)
         elif words[1:] == ["done"]:
             done = True
         else:
@@ -81,4 +90,4 @@ def parse(text: str, points: list[Point], states: int, outputs: int) -> Output:
         raise RunError(f"leakage was printed for states {sorted(leakage)} of {states}")
     if not done:
         raise RunError("the deck did not reach its end")
-    return Output(found, [leakage[number] for number in range(states)])
+    return Output(found, [leakage[number] for number in range(states)], retries)

@@ -652,3 +652,25 @@ while adding scrl_nand2dr_1.
      - ``tests/test_gatesim.py`` checks, for ``bbmca_pe`` only, that both
        pairs of scrl_nand2dr_1 are complementary in every input vector of the
        RTL.
+   * - R40 (make corners). A transient of the characteriser stops at
+       ss -40 C
+     - In the first ``make corners`` at commit 3bd4d60, ngspice stopped
+       with "timestep too small" 3e-17 s into one point of scrl_nand2_1 at
+       ss -40 C (input B, the fastest slew, 2 fF), on the branch of the
+       held input's source, before any input moved. The measurements of the
+       point failed, and with them the cell's Liberty at that corner. The
+       same point ran through with the print step halved, with gmin at
+       1e-14 S, or with 10 ohms in the input, and the three gave the same
+       delays and slews to four digits. It still stopped with the step
+       ceiling halved, with gear integration, or with chgtol at 1e-17.
+     - Medium
+     - After each transient the deck compares the last time point with the
+       stop time and runs a transient that stops short once more with half
+       the print step, which sets the first step. The characteriser names
+       every point that it ran twice in its line of the run. A second stop
+       leaves the measurements to fail, and the cell with them.
+     - ``tests/test_characterise.py`` (the rerun after every transient, and
+       the retry line read and refused when garbled or repeated) and
+       ``tests/test_characterise_runs.py`` (ngspice runs the rerun of a
+       transient cut at half its stop time and gives the figures of a clean
+       run).

@@ -18,8 +18,10 @@ R27 while adding scrl_inv_2, scrl_inv_4 and scrl_nor2_1 to them. R28 to R30
 come from four small combinational blocks of a user's kind (a six-gate NAND
 circuit, an 8-bit parity tree, a 4-bit ripple-carry adder and a 5-input
 majority), each run through the default flow with ``make block gatesim``. R31
-to R36 were found while adding scrl_oai21_1 and scrl_aoi22_1, and R37 to R39
-while adding scrl_nand2dr_1.
+to R36 were found while adding scrl_oai21_1 and scrl_aoi22_1, R37 to R39
+while adding scrl_nand2dr_1, and R40 to R42 in the runs of ``make corners``.
+R41 changes the architecture's plan for ``make corners`` and was not read by
+another reader.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +47,10 @@ while adding scrl_nand2dr_1.
        screens all four legal vectors. CI screens the committed candidates,
        vectors 1, 2 and 3 (A B = 1 0, 0 1 and 1 1), and not vector 0. In the
        full screens of the working tree that became commit 151681e both
-       residuals of every vector were at most 8e-5 V. The other corners wait
-       for ``make corners`` (``plan:part:corners``).
+       residuals of every vector were at most 8e-5 V. In ``make corners`` at
+       commit 1048f1a, which screens all four vectors at the seven points
+       beyond tt 27 C and ss 125 C, the largest null residual of the cell
+       was 0.15 mV, at ff 125 C (``doc/datasheet.md``, "Nine points").
    * - R2. Series stacks lose energy that does not fall with ramp time
      - A nand2 with "1" on the output-side nfet and "0" on the lower one. The
        inner node follows the output only to about 2.5 V while the output is at
@@ -87,8 +91,14 @@ while adding scrl_nand2dr_1.
        from there.
      - Fix in place. Spec row ``gmin_independence``: the minimum cycle energy
        of scrl_inv_1 moves by 2.0 % at tt 27 C and 0.06 % at ss 125 C when
-       gmin drops to 1e-18 S. The run at ss -40 C belongs to ``make corners``
-       (pending row ``plan:part:corners``). The characteriser reads ``[spice]`` through
+       gmin drops to 1e-18 S. ``make corners`` at commit 1048f1a shows the
+       fix falling short below 27 C: scrl_inv_1 moves by 15.8, 16.5 and
+       12.5 % at tt, ss and ff -40 C and by 5.3 % at ss 27 C, and every
+       cell misses the 5 % row at -40 C, by 10 to 21 % (rows
+       ``corners:spec:gmin_independence`` and its cell rows on
+       ``signoff/pending``). gmin is not changed in this issue: it sets
+       every Liberty table and bench of CI, so a new value needs its own
+       runs at tt and ss. The characteriser reads ``[spice]`` through
        ``scrl.spice``, and in signoff's arcs check the Liberty leakage of
        scrl_inv_1 lies within 0.2 % of signoff's own runs at tt 27 C and
        ss 125 C.
@@ -218,8 +228,9 @@ while adding scrl_nand2dr_1.
        ngspice error.
      - High
      - The step is limited by t_r only inside the ramps. CI sweeps two points a
-       decade plus four refining the minimum, and ``make datasheet`` and
-       ``make corners`` run the full grid. Each vector of a multi-input cell
+       decade plus four refining the minimum, and so does ``make corners`` at
+       its nine points, so that it ends in hours. ``make datasheet`` runs the
+       full grid at tt and ss. Each vector of a multi-input cell
        runs at three ramps and only the worst is swept. ``set num_threads=1``
        is used, with per-ramp settings that run clean at each corner on the
        extracted netlists.
@@ -448,8 +459,10 @@ while adding scrl_nand2dr_1.
      - Medium
      - Each deck sets ``chgtol_bench``: 1e-17 for scrl_nor2_1 and 1e-16 for
        the others, chosen by running each sweep at tt 27 C and ss 125 C.
-       Each point prints it. Another corner may need another value, which
-       ``make corners`` will show.
+       Each point prints it. In ``make corners`` at commit 1048f1a, 80 of
+       the 81 recovery runs went through; recovery_oai21 at ff 27 C stopped
+       in its 1 ns ramp (vector 4, level 1) in all eight attempts, and
+       signoff voided the run (R42).
      - The CI runs of the benches at tt 27 C and ss 125 C, which signoff voids
        on any ngspice error.
    * - R28 (blocks of a user's kind). Generated net names match ports but
@@ -674,3 +687,48 @@ while adding scrl_nand2dr_1.
        ``tests/test_characterise_runs.py`` (ngspice runs the rerun of a
        transient cut at half its stop time and gives the figures of a clean
        run).
+   * - R41 (make corners). Five ramps a decade at nine points do not fit in
+       a working day
+     - The architecture asks ``make corners`` to sweep five ramps a decade, as
+       ``make datasheet`` does. From 10 ps to 100 us that is 36 grid ramps
+       a sweep against 15 at two a decade, and both add the same six ramps
+       placed from the minimum (``benches/recovery_sweep.inc``), and
+       at seven of the nine points every input vector of the multi-input
+       cells is screened as well, because the committed candidates were found
+       at tt 27 C and ss 125 C only. The run with the shorter sweep already
+       takes the time given in ``doc/ci_budget.md`` on six cores.
+     - Low
+     - ``make corners`` sweeps each point as CI does, two ramps a decade and
+       the refining points around the minimum, and the README says so. The minimum's
+       ramp and energy come from the refining points, so the grid sets how
+       finely they are placed, not which decade holds them. The full grid at
+       the seven added corners is not run.
+     - ``signoff/corners.toml`` and the run of ``make corners`` in
+       ``doc/ci_budget.md``.
+   * - R42 (make corners). The nine points
+     - ``make corners`` at commit 1048f1a ran the benches of the nine cells
+       at tt, ss and ff, each at -40, 27 and 125 C. Every swing row that has
+       a figure is met at every point. The null residual is at most 2.23 mV
+       (scrl_aoi22_1 at ss 125 C) against 100 mV. The architecture expects
+       ss -40 C to be the weakest point for the null residual, because the
+       pfet keeps about 0.24 V of overdrive at the null end. The runs put it
+       second: its worst is 2.11 mV (scrl_aoi22_1), against 2.23 mV at
+       ss 125 C and 1.82 mV at tt 125 C. The three inverters show at most
+       0.01 mV, the figure's step, at every point. Two
+       runs gave no figure: recovery_oai21 at ff 27 C stopped in ngspice
+       (R27), and at ff 125 C the points of scrl_aoi22_1's level-0 vector at
+       1.33 and 1.78 us did not close within 1 % in eight attempts, so its
+       post-processor found no minimum between closed points. Every cell
+       misses the triode slope at -40 C (0.29 to 0.62) and at ss 27 C (0.26
+       to 0.54), where the minimum-energy ramp moves out to 2.4 to 13 us and
+       the slope window, which ends at a tenth of it, grows with it. R25 traces the miss at tt 27 C to the relaxed
+       load; the other points were not split.
+     - High
+     - No fix in this issue. Each missed row is on ``signoff/pending`` as
+       ``corners:spec:ROW`` with its figures and points, and ``make corners``
+       prints every point that misses a swing row, here the two runs without
+       a figure. The bench of scrl_oai21_1 keeps its chgtol, and the closure
+       limit of the post-processor stays at 1 %.
+     - ``make corners`` and ``python -m scrl.corners`` with
+       ``tests/test_corners.py``; ``doc/corners.csv`` and the section "Nine
+       points" of ``doc/datasheet.md`` hold the figures of the run.

@@ -277,3 +277,53 @@ def test_plot_of_a_run_without_the_process_fails(project, run, tmp_path):
 def test_miss_line_without_a_unit():
     miss = Miss(Row("triode_slope", "recovery.slope_error", None, 0.15, ""), "tt", 0.2)
     assert miss.line() == "corners:spec:triode_slope at tt: 0.2, against at most 0.15"
+
+
+def test_a_run_whose_post_processor_did_not_finish_is_named_and_its_point_left_empty(project, run):
+    (run / "spec" / "recovery" / "tt_perdecade_5.0" / "recovery.csv").unlink()
+    with pytest.raises(corners.CornersError, match="holds no recovery.csv"):
+        corners.read_sweeps(run)
+    unfinished = []
+    runs = corners.read_sweeps(run, unfinished)
+    assert unfinished == [run / "spec" / "recovery" / "tt_perdecade_5.0"]
+    assert ("recovery", "tt") not in runs.sweeps
+    rows = corners.figure_rows(runs, corners.read_corners(Path("nine.toml")))
+    inverter = next(row for row in rows if row["corner"] == "tt" and row["cell"] == "scrl_inv_1")
+    assert all(inverter[name] == "" for name in corners.FIGURES)
+
+
+def figures_file(project, corner, text):
+    path = project / "run" / "spec" / "recovery" / corner / "figures.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_a_row_that_signoff_left_out_is_read_from_each_point_and_a_point_without_it_misses(project):
+    rows = corners.read_rows(Path("nine.toml"))
+    # signoff wrote no swing_high: one point gave no figure, so the item ended in error
+    found = corners.read_values(values(project, ["null_residual,tt,0.01", "null_residual,ss_n40C,0.02"]))
+    figures_file(project, "tt", "swing_high_v = 3.3\nnull_residual_v = 0.5\n")
+    values_read, notes = corners.point_figures(project / "run", rows, found, ["tt", "ss_n40C"])
+    assert values_read["swing_high", "tt"] == 3.3
+    assert ("swing_high", "ss_n40C") not in values_read
+    # a row that signoff wrote is not read again from the files
+    assert values_read["null_residual", "tt"] == 0.01
+    assert notes == ["signoff's values.csv holds no figure of swing_high; read from figures.txt at tt"]
+    misses = corners.swing_misses(rows, values_read, ["tt", "ss_n40C"])
+    assert [(miss.row.name, miss.corner, miss.value) for miss in misses] == [("swing_high", "ss_n40C", None)]
+
+
+def test_a_garbled_or_low_figure_of_a_point_read_from_its_file_misses(project):
+    rows = corners.read_rows(Path("nine.toml"))
+    found = corners.read_values(values(project, ["null_residual,tt,0.01", "null_residual,ss_n40C,0.02"]))
+    figures_file(project, "tt", "swing_high_v = high\n")
+    figures_file(project, "ss_n40C", "swing_high_v = 3.19\n")
+    values_read, notes = corners.point_figures(project / "run", rows, found, ["tt", "ss_n40C"])
+    misses = corners.swing_misses(rows, values_read, ["tt", "ss_n40C"])
+    assert [(miss.row.name, miss.corner, miss.value) for miss in misses] == [
+        ("swing_high", "tt", None), ("swing_high", "ss_n40C", 3.19)]
+    assert notes == ["signoff's values.csv holds no figure of swing_high; read from figures.txt at ss_n40C"]
+    (project / "run" / "spec" / "recovery" / "ss_n40C" / "figures.txt").unlink()
+    (project / "run" / "spec" / "recovery" / "tt" / "figures.txt").unlink()
+    _, notes = corners.point_figures(project / "run", rows, found, ["tt", "ss_n40C"])
+    assert notes == ["signoff's values.csv holds no figure of swing_high; read nothing: no point has a figures.txt"]

@@ -154,6 +154,35 @@ def swing_misses(rows: dict[str, Row], values: dict[tuple[str, str], float], cor
     return misses
 
 
+def point_figures(out: Path, rows: dict[str, Row], values: dict[tuple[str, str], float],
+                  corners: list[str]) -> tuple[dict[tuple[str, str], float], list[str]]:
+    """values, with each swing row that values.csv leaves out at every corner read from each point's
+    figures.txt. signoff writes no value of a row whose item ended in error, such as a run that gave no
+    figure at one corner; the other corners' figures are still in the files it read. Returns the values
+    and a note per row so read."""
+    found = dict(values)
+    notes = []
+    for row in sorted((row for row in rows.values() if row.swing), key=lambda row: row.name):
+        if any((row.name, corner) in values for corner in corners):
+            continue
+        bench, _, figure = row.figure.rpartition(".")
+        read = []
+        for corner in corners:
+            path = out / "spec" / bench / corner / "figures.txt"
+            if not path.is_file():
+                continue
+            try:
+                figures = datasheet.read_figures(path)
+            except datasheet.DatasheetError as error:
+                raise CornersError(str(error)) from error
+            if figure in figures:
+                found[row.name, corner] = figures[figure]
+                read.append(corner)
+        notes.append(f"signoff's values.csv holds no figure of {row.name}; read "
+                     + (f"from figures.txt at {', '.join(read)}" if read else "nothing: no point has a figures.txt"))
+    return found, notes
+
+
 # PENDING
 
 
@@ -211,9 +240,12 @@ def compare(misses: list[Miss], pending: dict[str, str], rows: dict[str, Row]) -
 # FIGURES
 
 
-def read_sweeps(out: Path) -> datasheet.Runs:
+def read_sweeps(out: Path, unfinished: list[Path] | None = None) -> datasheet.Runs:
+    """The sweeps of the run. A bench run whose post-processor did not finish (signoff reports it as
+    giving no value) is added to unfinished and left out, so its point's figures are missing; without
+    unfinished, it stops the read."""
     try:
-        return datasheet.read_runs([out], full_screen=False)
+        return datasheet.read_runs([out], full_screen=False, unfinished=unfinished)
     except datasheet.DatasheetError as error:
         raise CornersError(str(error)) from error
 
@@ -410,10 +442,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         rows = read_rows(args.config)
         corners = read_corners(args.config)
-        values = read_values(args.out / "spec" / "values.csv")
-        misses = swing_misses(rows, values, [corner.name for corner in corners])
+        names = [corner.name for corner in corners]
+        values, notes = point_figures(args.out, rows, read_values(args.out / "spec" / "values.csv"), names)
+        misses = swing_misses(rows, values, names)
         problems = compare(misses, read_pending(args.pending), rows)
-        runs = read_sweeps(args.out)
+        unfinished: list[Path] = []
+        runs = read_sweeps(args.out, unfinished)
         write_csv(args.csv, figure_rows(runs, corners), args.run_name)
         plot(runs, corners, args.plot)
         link = Path(os.path.relpath(args.plot.resolve(), args.datasheet.resolve().parent)).as_posix()
@@ -423,6 +457,11 @@ def main(argv: list[str] | None = None) -> int:
         print(f"scrl.corners: {error}", file=sys.stderr)
         return 1
     print(f"scrl.corners: wrote {args.csv}, {args.plot} and the nine-point section of {args.datasheet}")
+    for note in notes:
+        print(f"scrl.corners: {note}")
+    for folder in unfinished:
+        print(f"scrl.corners: {folder.parent.name} at {folder.name} gave no figures, because its post-processor "
+              "did not finish (signoff's report gives the reason); its point counts as missing")
     for problem in problems:
         print(f"scrl.corners: {problem}", file=sys.stderr)
     print(f"make corners: {len(misses)} points miss a swing row" if misses else "make corners: no point misses a swing row")

@@ -321,7 +321,12 @@ def corner_rank(corner: str) -> tuple[int, str]:
     return (CORNER_ORDER.index(corner) if corner in CORNER_ORDER else len(CORNER_ORDER), corner)
 
 
-def read_runs(folders: list[Path], full_screen: bool = True) -> Runs:
+def read_runs(folders: list[Path], full_screen: bool = True, unfinished: list[Path] | None = None) -> Runs:
+    """The sweeps and static figures of signoff's run folders.
+
+    A recovery run without recovery.csv stops the read, unless unfinished is a list: the run is then
+    added to it and left out, and its figures count as missing.
+    """
     sources: dict[str, list[Path]] = {}
     sweeps: dict[tuple[str, str], Sweep] = {}
     static: dict[str, dict[str, float]] = {}
@@ -348,6 +353,9 @@ def read_runs(folders: list[Path], full_screen: bool = True) -> Runs:
         corners = {}
         for bench, run in runs:
             if bench != STATIC:
+                if unfinished is not None and not (run / "recovery.csv").is_file():
+                    unfinished.append(run)
+                    continue
                 sweep = read_sweep(run, bench, full_screen)
                 register(bench, sweep.corner, folder)
                 sweeps[bench, sweep.corner] = sweep

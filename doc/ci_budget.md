@@ -2,6 +2,40 @@
 
 CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We measure each stage on two cores with `taskset -c 0,1`, on a fresh clone beside the project.
 
+## make corners, a benchmark
+
+`make corners` ran at commit 1048f1a with `taskset -c 2-7 make corners JOBS=6`, six cores, from 06:52 to 08:20 UTC on 21 December 2026, while a CI run held cores 0 and 1. It took 88 min 20 s (5300 s). The stage times come from the file times of the run and from signoff's report.
+
+| stage | wall time |
+|---|---|
+| layout, LEF and `signoff extract` (the layouts were built already) | about 10 s |
+| characterisation of twelve cells at nine corners, 108 ngspice runs on six cores (9565 s of runs) | 26 min 44 s |
+| merge of the nine libraries | 34 s |
+| `signoff run signoff/corners.toml --only lock,logic,liberty,arcs,spec -j 6` | 60 min 49 s |
+| of which the spec check (81 recovery runs and 9 static runs) | 3634 s |
+| of which the arcs check, beside the spec check | 680 s |
+| of which the logic check, beside both | 166 s |
+| `python -m scrl.corners` | a few seconds |
+
+The run ended with SIGNOFF FAIL, because the pending list then held only the locked row `corners:*`, which signoff says covers nothing by itself. The rows `corners:spec:ROW` that now stand in its place were written from this run's report, and `python -m scrl.corners` was run again on the same run folder to check them against its list. An earlier try at commit 3bd4d60 stopped in its characterisation, 36 minutes after it started, when one point of scrl_nand2_1 at ss -40 C stopped in ngspice (design review R40).
+
+## With make corners
+
+`make corners` is not part of CI. CI still characterises and judges only tt 27 C and ss 125 C. Its rebuilt check names the Liberty of those two corners only, so CI does not rebuild the seven libraries that `make corners` commits, and `make corners` compares nothing with them either: it overwrites them. The changes for `make corners` leave its work as it was, but for a rerun of a characterisation transient that stops short (design review R40), which no point of those two corners needs.
+
+One CI run was made at commit 3bd4d60, on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`, from 06:13 to 07:13 UTC on 21 December 2026. For all but two minutes of it, `make corners` held the other six cores (`taskset -c 2-7`, six ngspice processes). It took 60 min 25 s (3625 s) and ended with SIGNOFF OPEN, every check passing but the spec rows of `signoff/pending`. The stage times below come from its log.
+
+| stage | run at 3bd4d60 |
+|---|---|
+| pytest (800 tests) | 115.7 s |
+| signoff's spec check (the benches) | 1965 s |
+| signoff's arcs check, beside the spec check | 1275 s |
+| signoff's logic check, beside both | 393 s |
+| signoff's faults check, after them | 191 s, 9 of 9 |
+| whole run | 60 min 25 s |
+
+The run is 24 min 27 s shorter than the run at 8abd9a0, which had the machine to itself, though the cells, benches and checks are the same; the spec check alone took 713 s less. We have not traced the difference to a cause, so the run does not show that CI meets the 60-minute limit, and the row `plan:miss:ci_budget` stands.
+
 ## With scrl_nand2dr_1
 
 Two CI runs were made with the twelve cells and the block that uses them all, each on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`. In the run at ccc0a0e, `make datasheet JOBS=6` ran on the other six cores for its whole length. The run at 8abd9a0 had the machine to itself. Both ended with SIGNOFF OPEN, every check passing but the spec rows of `signoff/pending`. The stage times come from the file times of each run and from signoff's report.

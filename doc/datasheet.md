@@ -168,9 +168,83 @@ These benches have no output, so their figures are marked missing:
 - recovery_aoi22 at tt
 - recovery_aoi22 at ss
 
+<!-- make corners: start -->
+## Nine points
+
+`make corners` runs every recovery testbench at tt, ss and ff, each at -40, 27 and 125 C and 3.3 V. Each point sweeps two ramps a decade and four more around the minimum, as in CI. At the seven points beyond tt 27 C and ss 125 C every input vector of the multi-input cells is screened, and at those two the committed candidates are, as in CI.
+
+### Minimum cycle energy E1 + E0 (aJ)
+
+| Cell | tt 27 C | ss 125 C | tt -40 C | tt 125 C | ss -40 C | ss 27 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| scrl_inv_1 | 7.32 | 54.8 | 3.32 | 65.0 | 3.19 | 5.63 | 3.55 | 10.6 | 91.8 |
+| scrl_inv_2 | 16.0 | 91.1 | 7.73 | 114 | 7.41 | 12.7 | 8.27 | 22.0 | 166 |
+| scrl_inv_4 | 33.0 | 175 | 16.1 | 223 | 15.4 | 26.4 | 17.1 | 45.5 | 335 |
+| scrl_nand2_1 | 40.4 | 215 | 22.8 | 242 | 21.5 | 33.3 | 24.7 | 52.8 | 276 |
+| scrl_nor2_1 | 48.4 | 246 | 23.1 | 306 | 21.7 | 36.1 | 25.2 | 65.9 | 420 |
+| scrl_aoi21_1 | 137 | 562 | 68.9 | 725 | 63.5 | 108 | 77.2 | 186 | 1026 |
+| scrl_oai21_1 | 126 | 513 | 69.8 | 635 | 64.4 | 102 | 77.5 | missing | 881 |
+| scrl_aoi22_1 | 301 | 1151 | 168 | 1365 | 154 | 245 | 187 | 387 | missing |
+| scrl_nand2dr_1 | 83.4 | 436 | 43.8 | 533 | 41.3 | 67.5 | 47.5 | 112 | 701 |
+
+### Ramp at the minimum (ns)
+
+| Cell | tt 27 C | ss 125 C | tt -40 C | tt 125 C | ss -40 C | ss 27 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| scrl_inv_1 | 1155 | 100 | 3652 | 86.6 | 3652 | 2371 | 3162 | 422 | 75.0 |
+| scrl_inv_2 | 1000 | 100 | 4217 | 75.0 | 3652 | 2371 | 3652 | 422 | 42.2 |
+| scrl_inv_4 | 1000 | 115 | 3652 | 86.6 | 4217 | 2371 | 3162 | 422 | 42.2 |
+| scrl_nand2_1 | 3652 | 316 | 8660 | 237 | 10000 | 7499 | 10000 | 2371 | 133 |
+| scrl_nor2_1 | 2371 | 237 | 10000 | 133 | 10000 | 4217 | 8660 | 1000 | 100 |
+| scrl_aoi21_1 | 3162 | 316 | 13335 | 237 | 13335 | 7499 | 13335 | 1334 | 133 |
+| scrl_oai21_1 | 3652 | 365 | 13335 | 237 | 13335 | 7499 | 11548 | missing | 133 |
+| scrl_aoi22_1 | 4217 | 422 | 13335 | 365 | 13335 | 10000 | 13335 | 2371 | missing |
+| scrl_nand2dr_1 | 3162 | 237 | 10000 | 237 | 10000 | 7499 | 8660 | 1334 | 115 |
+
+### Null residual (mV)
+
+The largest distance of any output from 1.65 V at the end of the relaxed hold, against 100 mV.
+
+| Cell | tt 27 C | ss 125 C | tt -40 C | tt 125 C | ss -40 C | ss 27 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| scrl_inv_1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| scrl_inv_2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0100 |
+| scrl_inv_4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.0100 |
+| scrl_nand2_1 | 0.0300 | 0.0800 | 0 | 0.120 | 0 | 0.0100 | 0.0100 | 0.0600 | 0.170 |
+| scrl_nor2_1 | 0.0100 | 0.0800 | 0 | 0.120 | 0.0400 | 0.0200 | 0 | 0.0400 | 0.160 |
+| scrl_aoi21_1 | 0.260 | 0.770 | 0.160 | 0.830 | 0.940 | 0.620 | 0.0800 | 0.280 | 1.02 |
+| scrl_oai21_1 | 0.580 | 1.01 | 0.360 | 0.840 | 0.880 | 0.800 | 0.370 | missing | 1.01 |
+| scrl_aoi22_1 | 0.440 | 2.23 | 0.490 | 1.82 | 2.11 | 1.30 | 0.230 | 0.750 | missing |
+| scrl_nand2dr_1 | 0.0200 | 0.0800 | 0 | 0.130 | 0.0500 | 0.0200 | 0.0100 | 0.0400 | 0.150 |
+
+| Figure | tt 27 C | ss 125 C | tt -40 C | tt 125 C | ss -40 C | ss 27 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| Worst null residual (mV) | 0.580 (scrl_oai21_1) | 2.23 (scrl_aoi22_1) | 0.490 (scrl_aoi22_1) | 1.82 (scrl_aoi22_1) | 2.11 (scrl_aoi22_1) | 1.30 (scrl_aoi22_1) | 0.370 (scrl_oai21_1) | 0.750 (scrl_aoi22_1) | 1.02 (scrl_aoi21_1) |
+
+### Triode slope error
+
+The largest |simulated - estimated| log-log slope of energy against ramp time, from 10 RC to a tenth of the minimum-energy ramp, against 0.15.
+
+| Cell | tt 27 C | ss 125 C | tt -40 C | tt 125 C | ss -40 C | ss 27 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| scrl_inv_1 | 0.196 | 0.0986 | 0.333 | 0.0952 | 0.294 | 0.260 | 0.368 | 0.106 | 0.112 |
+| scrl_inv_2 | 0.273 | 0.104 | 0.433 | 0.103 | 0.402 | 0.366 | 0.471 | 0.148 | 0.122 |
+| scrl_inv_4 | 0.274 | 0.104 | 0.436 | 0.103 | 0.401 | 0.361 | 0.467 | 0.148 | 0.123 |
+| scrl_nand2_1 | 0.333 | 0.120 | 0.429 | 0.113 | 0.478 | 0.430 | 0.566 | 0.297 | 0.140 |
+| scrl_nor2_1 | 0.296 | 0.120 | 0.533 | 0.176 | 0.490 | 0.308 | 0.483 | 0.224 | 0.172 |
+| scrl_aoi21_1 | 0.363 | 0.164 | 0.539 | 0.166 | 0.496 | 0.457 | 0.582 | 0.220 | 0.211 |
+| scrl_oai21_1 | 0.384 | 0.143 | 0.580 | 0.141 | 0.536 | 0.486 | 0.621 | missing | 0.189 |
+| scrl_aoi22_1 | 0.350 | 0.151 | 0.537 | 0.135 | 0.492 | 0.538 | 0.581 | 0.313 | missing |
+| scrl_nand2dr_1 | 0.324 | 0.113 | 0.505 | 0.129 | 0.462 | 0.421 | 0.457 | 0.183 | 0.161 |
+
+![Energy per cycle of scrl_inv_1 against ramp time at tt and three temperatures](datasheet_corners.svg)
+
+Every figure of this section comes from the run `make corners at commit 1048f1a (signoff run signoff/corners.toml --only lock,logic,liberty,arcs,spec)`.
+<!-- make corners: end -->
+
 ## Run
 
-Every figure in this note comes from the run `the runs of make datasheet at commit 639ccb4 (signoff sim --at perdecade=5 --at fullscreen=1) without recovery_aoi22, whose runs at tt 27 C and ss 125 C stopped with timestep too small (design review R36)`.
+Every figure in this note but those of the nine points comes from the run `the runs of make datasheet at commit 639ccb4 (signoff sim --at perdecade=5 --at fullscreen=1) without recovery_aoi22, whose runs at tt 27 C and ss 125 C stopped with timestep too small (design review R36)`.
 
 - tt: `build/datasheet/tt, build/datasheet/tt_static`
 - ss: `build/datasheet/ss, build/datasheet/ss_static`

@@ -731,4 +731,6 @@ another reader.
        limit of the post-processor stays at 1 %.
      - ``make corners`` and ``python -m scrl.corners`` with
        ``tests/test_corners.py``; ``doc/corners.csv`` and the section "Nine
-       points" of ``doc/datasheet.md`` hold the figures of the run.
+       points" of ``doc/datasheet.md`` hold the figures of the run. A second
+       signoff step at commit 0496f3b over the same libraries gave the same
+       ``doc/corners.csv`` byte for byte.

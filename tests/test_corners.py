@@ -270,8 +270,11 @@ def test_plot_of_a_run_without_the_process_fails(project, run, tmp_path):
     cold = [corner for corner in corners.read_corners(Path("nine.toml")) if corner.process == "ss"]
     with pytest.raises(CornersError, match="no closed sweep of scrl_inv_1 at tt"):
         corners.plot(runs, cold, tmp_path / "plot.svg")
-    corners.plot(runs, corners.read_corners(Path("nine.toml")), tmp_path / "plot.svg")
-    assert "<!-- scrl_inv_1 tt 27 C -->" in (tmp_path / "plot.svg").read_text()
+    corners.plot(runs, corners.read_corners(Path("nine.toml")), tmp_path / "plot.svg",
+                 "Written by make corners from src/scrl/corners.py, run: make corners at commit 0123abc")
+    text = (tmp_path / "plot.svg").read_text()
+    assert "<!-- scrl_inv_1 tt 27 C -->" in text
+    assert "Written by make corners from src/scrl/corners.py, run: make corners at commit 0123abc" in text
 
 
 def test_miss_line_without_a_unit():

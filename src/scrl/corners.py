@@ -387,7 +387,7 @@ def replace_section(text: str, new: str) -> str:
     return text[:start] + new + text[end + len(SECTION_END) + 1:]
 
 
-def plot(runs: datasheet.Runs, corners: list[setup.Corner], out: Path) -> None:
+def plot(runs: datasheet.Runs, corners: list[setup.Corner], out: Path, note: str = "") -> None:
     import matplotlib
 
     matplotlib.use("Agg")
@@ -423,7 +423,7 @@ def plot(runs: datasheet.Runs, corners: list[setup.Corner], out: Path) -> None:
         axes.set_ylabel("Energy per cycle E1 + E0 (aJ)")
         figure.tight_layout()
         out.parent.mkdir(parents=True, exist_ok=True)
-        figure.savefig(out, format="svg", metadata={"Date": None})
+        figure.savefig(out, format="svg", metadata={"Date": None, "Description": note or None})
 
 
 # COMMAND
@@ -449,7 +449,7 @@ def main(argv: list[str] | None = None) -> int:
         unfinished: list[Path] = []
         runs = read_sweeps(args.out, unfinished)
         write_csv(args.csv, figure_rows(runs, corners), args.run_name)
-        plot(runs, corners, args.plot)
+        plot(runs, corners, args.plot, f"Written by make corners from src/scrl/corners.py, run: {args.run_name}")
         link = Path(os.path.relpath(args.plot.resolve(), args.datasheet.resolve().parent)).as_posix()
         text = datasheet.read_lines(args.datasheet)
         args.datasheet.write_text(replace_section("\n".join(text) + "\n", section(args.csv, link)))

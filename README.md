@@ -155,7 +155,7 @@ The static bench was checked once against second estimates, in runs outside CI. 
 
 `make corners` characterises every cell at tt, ss and ff, each at -40, 27 and 125 C and 3.3 V, copies the nine libraries to `lib/`, and runs `signoff run signoff/corners.toml --only lock,logic,liberty,arcs,spec`. That configuration includes `signoff/scrl.toml`, and so the specification's limits, and adds the seven corners beyond the two of CI with their Liberty. At those seven every multi-input bench screens all its input vectors (`fullscreen=1`), because the committed candidates were found at tt and ss. The drawn checks, the routed block, the rebuilt views and the planted faults do not depend on the corner and stay with `signoff/scrl.toml`. CI does not run `make corners`. The architecture calls this configuration `signoff/scrl-corners.toml`; ours is `signoff/corners.toml`, so signoff names its run `corners`, and its misses stand on `signoff/pending` under the locked key `corners`. The architecture asks for five ramps a decade in `make corners`; all nine points run the sweep of CI, two ramps a decade plus four refining the minimum, so that the run fits in a few hours on six cores (`doc/ci_budget.md` gives its time).
 
-After signoff, `python -m scrl.corners` (`make corners-report`) prints every point that misses a swing row (`swing_high`, `swing_low`, `null_residual` and their rows for each cell) and exits 1 unless each missed row is on `signoff/pending` as `corners:spec:ROW`, with a reason that names every missed corner, and no such row stands without a miss. It writes the figures of each point to `doc/corners.csv`, the plot of scrl_inv_1 at tt and three temperatures to `doc/datasheet_corners.svg`, and the section "Nine points" of `doc/datasheet.md`. `make datasheet` keeps that section, from `doc/corners.csv`. The committed figures come from `make corners` at commit 1048f1a; its misses are the `corners` rows of `signoff/pending` (design review R42).
+After signoff, `python -m scrl.corners` (`make corners-report`) prints every point that misses a swing row (`swing_high`, `swing_low`, `null_residual` and their rows for each cell) and exits 1 unless each missed row is on `signoff/pending` as `corners:spec:ROW`, with a reason that names every missed corner, and no such row stands without a miss. It writes the figures of each point to `doc/corners.csv`, the plot of scrl_inv_1 at tt and three temperatures to `doc/datasheet_corners.svg`, and the section "Nine points" of `doc/datasheet.md`. `make datasheet` keeps that section, from `doc/corners.csv`. The committed figures come from `make corners` at commit 1048f1a; its misses are the `corners` rows of `signoff/pending` (design review R42). Because `--only` leaves the drawn checks, the routed block, the rebuilt views and the faults to CI, the best verdict of this run is SIGNOFF PARTIAL, with spec OPEN while misses stand on the list.
 
 ## Sign-off
 

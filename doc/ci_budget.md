@@ -4,7 +4,7 @@ CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We m
 
 ## make corners, a benchmark
 
-`make corners` ran at commit 1048f1a with `taskset -c 2-7 make corners JOBS=6`, six cores, from 06:52 to 08:20 UTC on 21 December 2026, while a CI run held cores 0 and 1. It took 88 min 20 s (5300 s). The stage times come from the file times of the run and from signoff's report.
+`make corners` ran at commit 1048f1a with `taskset -c 2-7 make corners JOBS=6`, six cores, from 06:52 to 08:20 UTC on 21 December 2026, while CI runs held cores 0 and 1. It took 88 min 20 s (5300 s). The stage times come from the file times of the run and from signoff's report.
 
 | stage | wall time |
 |---|---|
@@ -17,24 +17,24 @@ CI runs `.ci/run`, which calls `make check` and must end within 60 minutes. We m
 | of which the logic check, beside both | 166 s |
 | `python -m scrl.corners` | a few seconds |
 
-The run ended with SIGNOFF FAIL, because the pending list then held only the locked row `corners:*`, which signoff says covers nothing by itself. The rows `corners:spec:ROW` that now stand in its place were written from this run's report, and `python -m scrl.corners` was run again on the same run folder to check them against its list. An earlier try at commit 3bd4d60 stopped in its characterisation, 36 minutes after it started, when one point of scrl_nand2_1 at ss -40 C stopped in ngspice (design review R40).
+The run ended with SIGNOFF FAIL, because the pending list then held only the locked row `corners:*`, which signoff says covers nothing by itself. The rows `corners:spec:ROW` that now stand in its place were written from this run's report, and `python -m scrl.corners` was run again on the same run folder to check them against its list. The signoff step alone was then run again at commit 0496f3b, with those rows and the same libraries and netlists (`taskset -c 2-7`, `-j 6`, 52 min 25 s). It ended with SIGNOFF PARTIAL, because `--only` leaves the other checks out, with lock, liberty, logic and arcs passing and spec OPEN, 30 of 57 items passing and every other one on the list. `python -m scrl.corners` on that run wrote `doc/corners.csv` equal byte for byte to the one from the run at 1048f1a. An earlier try at commit 3bd4d60 stopped in its characterisation, 36 minutes after it started, when one point of scrl_nand2_1 at ss -40 C stopped in ngspice (design review R40).
 
 ## With make corners
 
 `make corners` is not part of CI. CI still characterises and judges only tt 27 C and ss 125 C. Its rebuilt check names the Liberty of those two corners only, so CI does not rebuild the seven libraries that `make corners` commits, and `make corners` compares nothing with them either: it overwrites them. The changes for `make corners` leave its work as it was, but for a rerun of a characterisation transient that stops short (design review R40), which no point of those two corners needs.
 
-One CI run was made at commit 3bd4d60, on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`, from 06:13 to 07:13 UTC on 21 December 2026. For all but two minutes of it, `make corners` held the other six cores (`taskset -c 2-7`, six ngspice processes). It took 60 min 25 s (3625 s) and ended with SIGNOFF OPEN, every check passing but the spec rows of `signoff/pending`. The stage times below come from its log.
+Three CI runs were made this way, each on a fresh clone beside the project with an empty HOME and `CI=true`, under `taskset -c 0,1`, on 21 December 2026. In each, work of `make corners` held the other six cores (`taskset -c 2-7`, six ngspice processes) for all but a few minutes: its characterisation and signoff step during the run at 3bd4d60, its signoff step during the run at bafe837, and the second signoff step, at 0496f3b (see above), during the run at 0496f3b. Each ended with SIGNOFF OPEN, every check passing but the spec rows of `signoff/pending`. The stage times come from their logs.
 
-| stage | run at 3bd4d60 |
-|---|---|
-| pytest (800 tests) | 115.7 s |
-| signoff's spec check (the benches) | 1965 s |
-| signoff's arcs check, beside the spec check | 1275 s |
-| signoff's logic check, beside both | 393 s |
-| signoff's faults check, after them | 191 s, 9 of 9 |
-| whole run | 60 min 25 s |
+| stage | run at 3bd4d60 | run at bafe837 | run at 0496f3b |
+|---|---|---|---|
+| pytest | 115.7 s (800 tests) | 161.8 s (806 tests) | 107.3 s (809 tests) |
+| signoff's spec check (the benches) | 1965 s | 1915 s | 1601 s |
+| signoff's arcs check, beside the spec check | 1275 s | 1022 s | 1044 s |
+| signoff's logic check, beside both | 393 s | 208 s | 305 s |
+| signoff's faults check, after them | 191 s, 9 of 9 | 133 s, 9 of 9 | 182 s, 9 of 9 |
+| whole run | 60 min 25 s | 59 min 35 s | 49 min 42 s |
 
-The run is 24 min 27 s shorter than the run at 8abd9a0, which had the machine to itself, though the cells, benches and checks are the same; the spec check alone took 713 s less. We have not traced the difference to a cause, so the run does not show that CI meets the 60-minute limit, and the row `plan:miss:ci_budget` stands.
+The runs are 24 to 35 minutes shorter than the run at 8abd9a0, which had the machine to itself, though the cells, benches and checks of CI are the same; the spec check alone took 713 to 1077 s less. We have not traced the difference to a cause, so these runs do not show that CI meets the 60-minute limit, and the row `plan:miss:ci_budget` stands.
 
 ## With scrl_nand2dr_1
 

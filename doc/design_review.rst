@@ -94,7 +94,8 @@ another reader.
        gmin drops to 1e-18 S. ``make corners`` at commit 1048f1a shows the
        fix falling short below 27 C: scrl_inv_1 moves by 15.8, 16.5 and
        12.5 % at tt, ss and ff -40 C and by 5.3 % at ss 27 C, and every
-       cell misses the 5 % row at -40 C, by 10 to 21 % (rows
+       cell misses the 5 % row at all three -40 C points, with 7.5 to
+       21.5 % (rows
        ``corners:spec:gmin_independence`` and its cell rows on
        ``signoff/pending``). gmin is not changed in this issue: it sets
        every Liberty table and bench of CI, so a new value needs its own

@@ -670,12 +670,12 @@ another reader.
        ss -40 C
      - In the first ``make corners`` at commit 3bd4d60, ngspice stopped
        with "timestep too small" 3e-17 s into one point of scrl_nand2_1 at
-       ss -40 C (input B, the fastest slew, 2 fF), on the branch of the
-       held input's source, before any input moved. The measurements of the
+       ss -40 C (input B, the fastest slew, 2 fF), on the branch of B's
+       source, before any input moved. The measurements of the
        point failed, and with them the cell's Liberty at that corner. The
        same point ran through with the print step halved, with gmin at
-       1e-14 S, or with 10 ohms in the input, and the three gave the same
-       delays and slews to four digits. It still stopped with the step
+       1e-14 S, or with 10 ohms in the input, and the three gave delays and
+       slews within 0.02 % of each other. It still stopped with the step
        ceiling halved, with gear integration, or with chgtol at 1e-17.
      - Medium
      - After each transient the deck compares the last time point with the

@@ -21,7 +21,8 @@ majority), each run through the default flow with ``make block gatesim``. R31
 to R36 were found while adding scrl_oai21_1 and scrl_aoi22_1, R37 to R39
 while adding scrl_nand2dr_1, and R40 to R42 in the runs of ``make corners``.
 R41 changes the architecture's plan for ``make corners`` and was not read by
-another reader.
+another reader. R43 comes from a DRC report on commit 266e9e2 under the kit's
+rule diff/tap.22, which neither of signoff's decks checks.
 
 .. list-table::
    :header-rows: 1
@@ -735,3 +736,28 @@ another reader.
        points" of ``doc/datasheet.md`` hold the figures of the run. A second
        signoff step at commit 0496f3b over the same libraries gave the same
        ``doc/corners.csv`` byte for byte.
+   * - R43. hvi encloses the substrate tap by too little at a block's edge
+     - scrl_tap_1 drew its substrate tap from y 0.14 um, and hvi ends at the
+       cell's bottom edge, so hvi enclosed the tap by 0.14 um against the
+       0.18 um of diff/tap.22. Inside a block the next row's hvi covers the
+       shared edge, but the first and last rows end there. At commit 266e9e2
+       the report found 12 such places in the routed ``bbmca_pe``, 45 in
+       signoff's abutment array and 3 in the cell's own DRC. The kit's
+       KLayout deck and Magic's rules do not check diff/tap.22, so signoff
+       passed them.
+     - High
+     - The substrate tap spans y 0.18 to 0.41 um. Its top stays 0.185 um
+       below the hvntm band (hvntm.6a), so the tap is 0.23 um tall and its
+       licons have 0.03 um of tap above and below. The tap PCell takes the
+       kit's rule for a licon in a tap, inside it (licon.6) with 0.12 um
+       along it (licon.7), in place of licon.5a, which is for diffusion.
+       ``scrl check`` holds every cell to the 0.18 um enclosure, with hvi
+       ending at the top and bottom edges. scrl_aoi21_1, scrl_oai21_1 and
+       scrl_aoi22_1 draw diffusion 0.15 um from their left edge, which meets
+       the rule only beside a neighbour, so the check takes hvi past a side
+       edge as continuing; the flow's end caps and fill give every cell one.
+     - ``scrl check`` (rule hvi) with ``tests/test_check.py``: the
+       substrate tap grown down to 0.175 um or hvi cut back 5 nm from the
+       bottom edge fails, the drawn tap passes, and hvi cut back from
+       scrl_aoi21_1's left edge fails. ``tests/test_pcell_sizes.py`` draws
+       the 0.23 um tap and refuses one of 0.165 um.

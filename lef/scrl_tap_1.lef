@@ -46,7 +46,7 @@ MACRO scrl_tap_1
   END VSUB
   OBS
       LAYER li1 ;
-        RECT 0.385 0.085 1.055 0.360 ;
+        RECT 0.385 0.085 1.055 0.380 ;
         RECT 0.385 3.530 1.055 3.985 ;
   END
 END scrl_tap_1

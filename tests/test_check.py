@@ -321,6 +321,43 @@ def test_hvntm_enclosure_short(work, area):
     assert len(found) == 1 and "less than 0.185 um" in found[0].message
 
 
+# HVI
+# The substrate tap of scrl_tap_1 is y 0.18 to 0.41 and x 0.33 to 1.11, so hvi from y 0 gives exactly
+# the 0.18 um enclosure below it.
+def hvi_failures(work: Path, name: str) -> list[check.Failure]:
+    return [failure for failure in failures(work, name) if failure.rule == "hvi"]
+
+
+@pytest.mark.parametrize(("bottom", "fails"), [(0.005, True), (0.0, False)])
+def test_hvi_cut_back_from_the_bottom_edge(work, bottom, fails):
+    if bottom:
+        edit(work, cut(LAYER.HVI, box(0, 0, 1.44, bottom)), "scrl_tap_1")
+    found = hvi_failures(work, "scrl_tap_1")
+    assert [failure.message for failure in found] == (["hvi encloses diffusion or tap by less than 0.18 um"]
+                                                      if fails else [])
+    assert all(failure.place[0] == 0.72 for failure in found)
+
+
+@pytest.mark.parametrize(("bottom", "fails"), [(0.175, True), (0.18, False)])
+def test_substrate_tap_grown_towards_the_bottom_edge(work, bottom, fails):
+    edit(work, add(LAYER.TAP, box(0.33, bottom, 1.11, 0.41)), "scrl_tap_1")
+    assert len(hvi_failures(work, "scrl_tap_1")) == (1 if fails else 0)
+
+
+def test_hvi_continues_past_a_side_edge(work):
+    # The nfet diffusion of scrl_aoi21_1 starts 0.15 um from the left edge, where the neighbour's hvi
+    # takes over; cutting hvi back from that edge leaves it short.
+    assert hvi_failures(work, "scrl_aoi21_1") == []
+    edit(work, cut(LAYER.HVI, box(0, 0, 0.005, 4.07)), "scrl_aoi21_1")
+    found = hvi_failures(work, "scrl_aoi21_1")
+    assert len(found) == 2 and all(failure.place[0] < 0.005 for failure in found)
+
+
+def test_diffusion_outside_hvi(work):
+    edit(work, cut(LAYER.HVI, box(0.2, 0.6, 1.3, 1.5)))
+    assert len(hvi_failures(work, INV)) == 1
+
+
 # BANDS
 @pytest.mark.parametrize("name", ["scrl_fill_1", "scrl_inv_1"])
 @pytest.mark.parametrize(("side", "area"), [("left", box(0, 0.595, 0.005, 1.515)),

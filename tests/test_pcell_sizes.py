@@ -44,7 +44,7 @@ def enclosed(cut: kdb.Polygon, outer: kdb.Region, along: float, side: float) -> 
                for dx, dy in ((dbu(along), dbu(side)), (dbu(side), dbu(along))))
 
 
-def check_cuts(shapes: dict, well, end: float) -> kdb.Region:
+def check_cuts(shapes: dict, well, end: float, side: float) -> kdb.Region:
     """Licons in the well layer, each with its enclosures by the well and by li1 kept."""
     rules = template.get().rules
     licons = shapes[tuple(LAYER.LICON1)]
@@ -54,7 +54,7 @@ def check_cuts(shapes: dict, well, end: float) -> kdb.Region:
     for licon in licons.each():
         box = licon.bbox()
         assert (box.width(), box.height()) == (dbu(rules["licon_size"]),) * 2
-        assert enclosed(licon, outer, end, rules["licon_diff_enclosure"]), f"{well} around {box}"
+        assert enclosed(licon, outer, end, side), f"{well} around {box}"
         assert enclosed(licon, li1, rules["li_licon_enclosure_end"], 0.0), f"li1 around {box}"
     return licons
 
@@ -87,7 +87,7 @@ def check_fet(device, w: float, l: float, nf: int) -> None:
         assert (gate.bbox().width(), gate.bbox().height()) == (dbu(l), dbu(w))
 
     # CONTACTS
-    licons = check_cuts(shapes, LAYER.DIFF, rules["licon_diff_enclosure_end"])
+    licons = check_cuts(shapes, LAYER.DIFF, rules["licon_diff_enclosure_end"], rules["licon_diff_enclosure"])
     assert licons.separation_check(poly, dbu(rules["licon_gate_space"])).is_empty()
     columns = {}
     for licon in licons.each():
@@ -141,7 +141,9 @@ def test_fet_size(kind, w, l, nf):
 @pytest.mark.parametrize("w", [0.42, 0.425, 0.595, 0.685, 0.935])
 def test_fet_contact_argument(w):
     device = fet(kind=NFET, w=w, l=0.505, nf=1, contacts=1)
-    assert check_cuts(drawn(device), LAYER.DIFF, template.get().rules["licon_diff_enclosure_end"]).count() == 2
+    rules = template.get().rules
+    assert check_cuts(drawn(device), LAYER.DIFF, rules["licon_diff_enclosure_end"],
+                      rules["licon_diff_enclosure"]).count() == 2
     assert off_grid(device) == []
 
 
@@ -157,7 +159,8 @@ def test_fet_under_limits(arguments, named):
 
 
 # TAPS AND GUARD RING
-TAP_SIZES = [(0.785, 0.275), (0.275, 0.785), (0.255, 0.415), (0.415, 0.255), (1.005, 0.265), (0.41, 0.25)]
+TAP_SIZES = [(0.785, 0.275), (0.275, 0.785), (0.255, 0.415), (0.415, 0.255), (1.005, 0.265), (0.41, 0.25),
+             (0.78, 0.23), (0.41, 0.17), (0.175, 0.41)]
 
 
 @pytest.mark.parametrize("kind", ["ntap", "ptap"])
@@ -168,7 +171,8 @@ def test_tap_size(kind, width, height):
     shapes = drawn(device)
     taps = shapes[tuple(LAYER.TAP)]
     assert taps.count() == 1 and taps.bbox() == kdb.Box(0, 0, dbu(width), dbu(height))
-    licons = check_cuts(shapes, LAYER.TAP, template.get().rules["licon_tap_enclosure_end"])
+    rules = template.get().rules
+    licons = check_cuts(shapes, LAYER.TAP, rules["licon_tap_enclosure_end"], rules["licon_tap_enclosure"])
     assert licons.count() == device.info["contacts"]
     check_ports(device, shapes)
 
@@ -176,8 +180,8 @@ def test_tap_size(kind, width, height):
 @pytest.mark.parametrize(("arguments", "named"), [
     ({"width": 0.145}, "width"),
     ({"height": 0.145}, "height"),
-    ({"height": 0.245}, "height"),
-    ({"width": 0.245, "height": 0.78}, "width"),
+    ({"height": 0.165}, "height"),
+    ({"width": 0.165, "height": 0.78}, "width"),
     ({"width": 0.405}, "width"),
     ({"width": 0.27, "height": 0.405}, "height"),
 ])
@@ -208,7 +212,8 @@ def test_guard_ring_size(kind, inner_width, inner_height, ring_width):
     (taps,) = shapes[tuple(LAYER.TAP)].each()
     assert kdb.Polygon(list(taps.each_point_hole(0))).bbox() == inner
     assert taps.bbox() == inner.enlarged(dbu(ring_width), dbu(ring_width))
-    licons = check_cuts(shapes, LAYER.TAP, template.get().rules["licon_tap_enclosure_end"])
+    rules = template.get().rules
+    licons = check_cuts(shapes, LAYER.TAP, rules["licon_tap_enclosure_end"], rules["licon_tap_enclosure"])
     assert licons.count() == device.info["contacts"]
     check_ports(device, shapes)
 

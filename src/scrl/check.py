@@ -366,32 +366,53 @@ def check_bands(cell: Cell) -> list[Failure]:
     return failures
 
 
-# HVNTM
-def check_hvntm(cell: Cell) -> list[Failure]:
-    """hvntm must enclose thick-oxide n+ diffusion, which neither DRC deck checks."""
-    row = template.get()
-    enclosure = cell.dbu_of(row.rules["hvntm_enclosure"])
-    boundary = cell.boundary()
-    hvntm = cell.region(LAYER.HVNTM)
+# ENCLOSURES
+def check_enclosure(cell: Cell, rule: str, outer: tuple[int, int], inner: kdb.Region, what: str) -> list[Failure]:
+    """outer must enclose each polygon of inner by the template's {rule}_enclosure.
 
-    # A band that reaches a side edge continues in the neighbour, because every row cell draws the
-    # same bands; signoff's abutment check judges the pair itself.
+    outer that reaches a side edge is taken to continue into the neighbour; the top and bottom
+    edges end it.
+    """
+    row = template.get()
+    key = f"{rule}_enclosure"
+    enclosure = cell.dbu_of(row.rules[key])
+    boundary = cell.boundary()
+    region = cell.region(outer)
     if boundary is not None:
         for edge in (boundary.left, boundary.right):
             strip = kdb.Region(kdb.Box(edge - 1, boundary.bottom, edge + 1, boundary.top))
-            for piece in (hvntm & strip).each():
+            for piece in (region & strip).each():
                 box = piece.bbox()
-                hvntm.insert(kdb.Box(edge - enclosure, box.bottom, edge + enclosure, box.top))
-        hvntm.merge()
+                region.insert(kdb.Box(edge - enclosure, box.bottom, edge + enclosure, box.top))
+        region.merge()
 
-    n_diffusion = cell.region(LAYER.DIFF) & cell.region(LAYER.NSDM) & cell.region(LAYER.HVI)
     failures = []
-    for polygon in n_diffusion.each():
-        uncovered = kdb.Region(polygon).sized(enclosure) - hvntm
+    for polygon in inner.each():
+        uncovered = kdb.Region(polygon).sized(enclosure) - region
         if not uncovered.is_empty():
-            failures.append(Failure(cell.name, "hvntm", f"hvntm encloses thick-oxide n+ diffusion by less than "
-                                    f"{row.rules['hvntm_enclosure']} um", cell.centre(uncovered.bbox())))
+            failures.append(Failure(cell.name, rule, f"{rule} encloses {what} by less than {row.rules[key]} um",
+                                    cell.centre(uncovered.bbox())))
     return failures
+
+
+def check_hvntm(cell: Cell) -> list[Failure]:
+    """hvntm must enclose thick-oxide n+ diffusion, which neither DRC deck checks.
+
+    A band that reaches a side edge continues in the neighbour, because every row cell draws the
+    same bands; signoff's abutment check judges the pair itself.
+    """
+    n_diffusion = cell.region(LAYER.DIFF) & cell.region(LAYER.NSDM) & cell.region(LAYER.HVI)
+    return check_enclosure(cell, "hvntm", LAYER.HVNTM, n_diffusion, "thick-oxide n+ diffusion")
+
+
+def check_hvi(cell: Cell) -> list[Failure]:
+    """hvi must enclose every diffusion and tap (diff/tap.22), which neither DRC deck checks.
+
+    hvi that reaches a side edge continues in the neighbour, because a row holds end caps and fill
+    from end to end. The top and bottom edges end it, as the first and last rows of a block do.
+    """
+    diffusion = (cell.region(LAYER.DIFF) + cell.region(LAYER.TAP)).merged()
+    return check_enclosure(cell, "hvi", LAYER.HVI, diffusion, "diffusion or tap")
 
 
 # CELL
@@ -410,6 +431,7 @@ def check_cell(gds: Path, lef: Path, name: str) -> list[Failure]:
     failures += check_clocks(cell, devices)
     failures += check_bands(cell)
     failures += check_hvntm(cell)
+    failures += check_hvi(cell)
     return failures
 
 

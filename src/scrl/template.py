@@ -89,13 +89,13 @@ SCHEMA: dict[str, dict[str, str]] = {
 TRACK_SCHEMA = {"direction": DIRECTION, "offset": NUMBER, "pitch": NUMBER}
 RULES = (
     "diff_extension poly_extension poly_space licon_size licon_space licon_diff_enclosure "
-    "licon_diff_enclosure_end licon_tap_enclosure_end licon_gate_space licon_poly_enclosure "
+    "licon_diff_enclosure_end licon_tap_enclosure licon_tap_enclosure_end licon_gate_space licon_poly_enclosure "
     "licon_poly_enclosure_end poly_licon_diff_space npc_enclosure poly_licon_psdm_space li_width "
     "li_space li_licon_enclosure_end li_area mcon_size mcon_space met1_mcon_enclosure "
     "met1_mcon_enclosure_end met1_width met1_area via_size via_space met1_via_enclosure "
     "met1_via_enclosure_end met2_via_enclosure met2_via_enclosure_end met2_width met2_area "
     "diff_width tap_width diff_space diff_tap_space ndiff_ptap_space ndiff_nwell_space "
-    "nwell_pdiff_enclosure implant_enclosure implant_width hvntm_enclosure hvntm_ptap_space "
+    "nwell_pdiff_enclosure implant_enclosure implant_width hvntm_enclosure hvi_enclosure hvntm_ptap_space "
     "hvntm_width nwell_width hv_nwell_space guard_ring_width"
 ).split()
 

@@ -33,7 +33,7 @@ def _contact_row(c: gf.Component, x0: float, y0: float, x1: float, y1: float) ->
     along = (x0, x1) if horizontal else (y0, y1)
     across = (y0, y1) if horizontal else (x0, x1)
     middle = _middle(*across)
-    if min(middle - across[0], across[1] - middle) < licon / 2 + rules["licon_diff_enclosure"] - 1e-9:
+    if min(middle - across[0], across[1] - middle) < licon / 2 + rules["licon_tap_enclosure"] - 1e-9:
         return 0
     positions = contact_row(*along, licon, rules["licon_space"], rules["licon_tap_enclosure_end"])
     if not positions:
@@ -78,7 +78,7 @@ def tap(kind: str = "ptap", width: float = 0.78, height: float = 0.27, implants:
     count = _contact_row(c, 0, 0, width, height)
     if count == 0:
         sides = sorted([("width", width), ("height", height)], key=lambda side: side[1])
-        narrow = sides[0][1] < rules["licon_size"] + 2 * rules["licon_diff_enclosure"] - 1e-9
+        narrow = sides[0][1] < rules["licon_size"] + 2 * rules["licon_tap_enclosure"] - 1e-9
         name, value = sides[0] if narrow else sides[1]
         raise ValueError(f"{kind}: {name} {value} um leaves no room for a licon with its tap enclosure")
     if implants:

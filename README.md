@@ -77,8 +77,9 @@ The `specify` block of each Verilog model is written by `python -m scrl.specify`
 | clocks | traced through licon, li1, mcon and vias: every pfet reaches PC_P and every nfet PC_N through devices of its own kind, no source or drain reaches an edge rail, and no clock is joined to a rail or to the other clock |
 | bands | at both side edges, psdm, nsdm and hvntm span exactly the template's bands, the n-well its well span and hvi the full height |
 | hvntm | hvntm encloses thick-oxide n+ diffusion by the template's hvntm enclosure, with a band that reaches a side edge taken to continue into the neighbour, which the bands rule makes true |
+| hvi | hvi encloses every diffusion and tap by the template's hvi enclosure (0.18 um, diff/tap.22), with hvi taken to end at the top and bottom edges, where a block's first and last rows end, and to continue past a side edge, because the flow fills every row from end cap to end cap |
 
-The hvntm rule is checked here because neither DRC deck checks it. The other rules overlap signoff's drc, lvs and lef checks in part, and are kept because the template states them as invariants of every cell.
+The hvntm and hvi rules are checked here because neither DRC deck checks them. The other rules overlap signoff's drc, lvs and lef checks in part, and are kept because the template states them as invariants of every cell.
 
 `make invariants` also runs `scrl stacks cells/*.cdl`, which checks every input state of each schematic at switch level in the energized state. It reports an inner node or output that is held only through a device of the wrong kind, a state that joins PC_P to PC_N, and an output whose level differs from the cell's function in `scrl.cells.FUNCTIONS`, and exits 1 on a finding and 2 on a schematic it can't read. `doc/cells.md` ("Series stacks and pass devices") describes it.
 

@@ -6,7 +6,7 @@ Every row cell is drawn in the template of `template/row.toml`. The nfet sits in
 
 | y span (um) | layer | contents |
 |---|---|---|
-| 0 to 0.535 | psdm | substrate taps (0.14 to 0.41) |
+| 0 to 0.535 | psdm | substrate taps (0.18 to 0.41) |
 | 0.535 to 1.87 | nsdm | nfet diffusion (0.78 to 1.33), hvntm band 0.595 to 1.515 |
 | 1.87 to 3.355 | psdm | pfet diffusion (2.00 to 3.22) |
 | 3.355 to 4.07 | nsdm | n-well taps (3.49 to 3.74) |
@@ -482,6 +482,8 @@ At the same commit, `signoff run signoff/scrl.toml --only drc,abutment,lvs,pex,l
 ## scrl_tap_1 and scrl_fill_1
 
 scrl_tap_1 is three sites wide. Its n-well tap and substrate tap are kept 0.33 um from the side edges, because a row ends on a tap and the n-well must enclose the n-tap by that much there. Two sites are too few: the licon of a tap needs 0.12 um of tap beyond it in one direction, which neither direction of a 0.30 um tap gives. The clock tracks pass through without a connection.
+
+The substrate tap starts 0.18 um above the bottom edge, because hvi ends there in the first and last row of a block and must enclose the tap by that much (diff/tap.22). Its top stays 0.185 um below the hvntm band (hvntm.6a), so the tap is 0.23 um tall and each licon has 0.03 um of tap above and below it. The kit asks only that a tap's licon lie inside the tap (licon.6) with 0.12 um of tap beyond it along the tap (licon.7); the 0.04 um of licon.5a applies to diffusion.
 
 scrl_fill_1 is one site wide and holds the rails, clock tracks, n-well, thick-oxide layer and the implant bands.
 
